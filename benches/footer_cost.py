@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+"""Footer cost in read access"""
+
+import pathlib
+import sys
+
+# Find the kaoret package and the deck writer from the project's root
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parent), str(HERE), str(HERE.parent / "scripts")]
+
+from kaoret import readout, spice
+from write_benches import read_access
+
+# The reference run ties the rail to vssa with a 0 V source, a measurement aid only
+SHORT = ["* Footer shorted for the reference", "vfooter_short xdut.xarray.vgnd vssa 0"]
+
+
+def access_ns(name, extra):
+    lines = [line for line in read_access()[1:] if not line.startswith(".include") and line != ".end"]
+    return spice.run(name, spice.deck(f"Kaoret read access, {name}", extra + lines), ["access_ns", "bit_errors"])
+
+
+def main():
+    built = access_ns("built", [])
+    shorted = access_ns("shorted", SHORT)
+    if built["bit_errors"] or shorted["bit_errors"]:
+        raise spice.SimulationError(f"reads failed: {int(built['bit_errors'])} and {int(shorted['bit_errors'])} bits wrong")
+    print(f"access_ns = {built['access_ns']:.4f}")
+    print(f"shorted_access_ns = {shorted['access_ns']:.4f}")
+    print(f"slowdown_pct = {100 * (built['access_ns'] / shorted['access_ns'] - 1):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, readout.ReadoutError) as error:
+        sys.exit(f"footer_cost: {error}")

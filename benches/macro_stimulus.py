@@ -1,0 +1,99 @@
+"""Clock-cycle stimulus for the macro benches."""
+
+PERIOD_NS = 20.0
+EDGE_NS = 0.1
+INPUTS = ["clk", "rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)] + ["trim0", "trim1", "trim2", "test_en"]
+PORTS = ("clk rst_n cs we sleep " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(16))
+         + " trim0 trim1 trim2 test_en " + " ".join(f"dout{i}" for i in range(16)) + " ready vgnd_test vdd 0 vssa")
+from sleep_array import NOMINAL_CODE
+
+
+def word(address):
+    """Distinct word for each address, near-complementary between neighbours."""
+    mask = 0xAAAA if address & 1 else 0x5555
+    return mask ^ (address * 0x0101)
+
+
+class Stimulus:
+    """Cycle-by-cycle pin values, turned into PWL sources behind kit buffers."""
+
+    def __init__(self, trim_code=NOMINAL_CODE):
+        self.cycles = []
+        self.trim_code = trim_code
+        self.reads = []
+
+    def cycle(self, cs=0, we=0, sleep=0, address=0, data=0, expect=None, clock=True):
+        """One clock cycle whose rising edge samples these inputs, or a cycle with the clock held low."""
+        self.cycles.append(dict(cs=cs, we=we, sleep=sleep, address=address, data=data, clock=clock))
+        if expect is not None:
+            self.reads.append((len(self.cycles), expect))
+        return len(self.cycles)
+
+    def edge_ns(self, number):
+        return number * PERIOD_NS
+
+    def end_ns(self):
+        return (len(self.cycles) + 1) * PERIOD_NS
+
+    def sources(self):
+        """PWL sources into sky130_fd_sc_hd__buf_2 drivers on the bench supply."""
+        values = {name: [] for name in INPUTS}
+        for number, pins in enumerate(self.cycles, start=1):
+            change = self.edge_ns(number) - PERIOD_NS / 2
+            bits = dict(cs=pins["cs"], we=pins["we"], sleep=pins["sleep"], test_en=0)
+            bits.update({f"addr{i}": pins["address"] >> i & 1 for i in range(4)})
+            bits.update({f"din{i}": pins["data"] >> i & 1 for i in range(16)})
+            for name, bit in bits.items():
+                values[name].append((change, bit))
+        for i in range(3):
+            values[f"trim{i}"] = [(0.0, self.trim_code >> i & 1)]
+        values["rst_n"] = [(0.0, 0), (PERIOD_NS * 0.6, 1)]
+        values["clk"] = [(0.0, 0)]
+        for number, pins in enumerate(self.cycles, start=1):
+            if pins["clock"]:
+                values["clk"] += [(self.edge_ns(number), 1), (self.edge_ns(number) + PERIOD_NS / 2, 0)]
+        lines = ["* Input drivers, 100 ps edges into kit buffers"]
+        for name in INPUTS:
+            lines.append(f"v{name}_src {name}_src 0 pwl({pwl(values[name])})")
+            lines.append(f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
+        return lines
+
+
+def pwl(points):
+    """PWL text for a list of (time_ns, bit), holding each level until the next change."""
+    text, level = ["0 {%s}" % ("vdd" if points[0][1] and points[0][0] == 0 else "0")], points[0][1] if points[0][0] == 0 else 0
+    for time, bit in points:
+        if bit != level and time > 0:
+            text += [f"{time:g}n {{{'0' if bit else 'vdd'}}}", f"{time + EDGE_NS:g}n {{{'vdd' if bit else '0'}}}"]
+            level = bit
+    return " ".join(text).replace("{0}", "0") + f" 1u {{{'vdd' if level else '0'}}}".replace("{0}", "0")
+
+
+def macro_lines():
+    """Supplies, the macro and its output loads."""
+    lines = ["* Supplies", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0", "",
+             "* Macro", f"xdut {PORTS} kaoret", "", "* Output loads, an inverter input and 5 fF each"]
+    for name in [f"dout{i}" for i in range(16)] + ["ready"]:
+        lines.append(f"x{name}_load {name} 0 0 vdrv vdrv {name}_sink sky130_fd_sc_hd__inv_1")
+        lines.append(f"x{name}_cap {name} 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5")
+    return lines
+
+
+def includes():
+    return [".include ../cells/bitcell.sp", ".include ../cells/column.sp", ".include ../cells/array.sp", ".include ../cells/kaoret.sp"]
+
+
+def read_checks(stimulus, sample_ns_after_edge=18.0, name="bit_errors", first=0, last=None):
+    """Measures of every dout bit after each read, and the count of wrong ones."""
+    lines, terms = [], []
+    for number, expect in stimulus.reads[first:last]:
+        at = stimulus.edge_ns(number) + sample_ns_after_edge
+        for bit in range(16):
+            label = f"r{number}b{bit}"
+            lines.append(f"meas tran {label} find v(dout{bit}) at={at:g}n")
+            wanted = expect >> bit & 1
+            terms.append(f"({label} lt vdd_half)" if wanted else f"({label} gt vdd_half)")
+    lines.append(f"let {name} = 0")
+    for start in range(0, len(terms), 16):
+        lines.append(f"let {name} = {name} + " + " + ".join(terms[start:start + 16]))
+    return lines

@@ -1,0 +1,92 @@
+"""Sleeping array decks shared by the command benches."""
+
+from kaoret import spice
+
+ROWS = COLUMNS = 16
+NOMINAL_CODE = 2
+TESTER = ["* Tester voltmeter, 1 Mohm and 10 pF of off-chip equipment", "rtester pin 0 1meg", "ctester pin 0 10p"]
+
+
+def stored(row, column, inverse=False):
+    """Checkerboard bit of one cell."""
+    return (row + column + inverse) & 1
+
+
+def cell(row, column):
+    return f"xarray.xcolumn{column}.xcell{row}"
+
+
+def nodes(inverse=False):
+    """(high node, low node) of every cell for the checkerboard or its inverse."""
+    pairs = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            q, qb = f"v({cell(row, column)}.q)", f"v({cell(row, column)}.qb)"
+            pairs.append((q, qb) if stored(row, column, inverse) else (qb, q))
+    return pairs
+
+
+def netlist(footer_on=False, code=NOMINAL_CODE, test_en=False, inverse=False, rail_guess=0.35, hold_high=False):
+    """Array and test buffer with every control line held through a kit buffer."""
+    wl = " ".join(f"wl{i}" for i in range(ROWS))
+    din = " ".join(f"din{i}" for i in range(COLUMNS))
+    dout = " ".join(f"dout{i}" for i in range(COLUMNS))
+    levels = {"low": "0", "footer_g": "{vdd}" if footer_on else "0", "test_en": "{vdd}" if test_en else "0",
+              "test_en_b": "0" if test_en else "{vdd}"}
+    levels.update({f"trim{i}": "{vdd}" if code >> i & 1 else "0" for i in range(3)})
+    lines = ["* Supplies", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0", "", "* Held control lines"]
+    for name, level in levels.items():
+        lines.append(f"v{name}_src {name}_src 0 {level}")
+        lines.append(f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
+    lines += ["* Wordlines and enables low, bitlines precharged, kick line low",
+              f"xarray {' '.join(['low'] * ROWS)} low low low {' '.join(['low'] * COLUMNS)} {dout} footer_g low trim0 trim1 trim2 test_en test_en_b bus vdd vssa 0 array",
+              "", "* Test buffer and tester", "xbuffer bus pin test_en test_en_b vdd 0 test_buffer", *TESTER, "", "* Stored checkerboard, low nodes guided"]
+    # A transient holds each high node by .ic; an .ic on a low node would pin the rail to vssa
+    for high, low in nodes(inverse):
+        lines.append(f".ic {high}={{vdd}}" if hold_high else f".nodeset {high}={{vdd}}")
+        lines.append(f".nodeset {low}={rail_guess}")
+    lines.append(f".nodeset v(xarray.vgnd)={rail_guess}")
+    return lines
+
+
+def retention_count(name="lost"):
+    """Control lines that count the cells whose high node no longer clears the low one by half the cell's supply."""
+    lines = [f"let {name} = 0", "let margin = 0.5 * (v(vdd) - v(xarray.vgnd))"]
+    terms = [f"({high} - {low} lt margin)" for high, low in nodes()]
+    for start in range(0, len(terms), 16):
+        lines.append(f"let {name} = {name} + " + " + ".join(terms[start:start + 16]))
+    return lines
+
+
+def set_code(code, vdd):
+    return [f"alter vtrim{i}_src dc = {vdd if code >> i & 1 else 0}" for i in range(3)]
+
+
+CODES = range(8)
+
+
+def sweep_body(vdd, low_gmin=True):
+    """Every code at 25 C through the buffer, then again with gmin ten times lower."""
+    body = netlist(test_en=True) + [".temp 25", ".control"]
+    for again in (False, True)[:1 + low_gmin]:
+        if again:
+            body.append("option gmin=1e-16")
+        suffix = "_low" if again else ""
+        for code in CODES:
+            body += set_code(code, vdd) + ["op"]
+            body += [f"let rail{code}{suffix} = 1000 * v(xarray.vgnd)", f"let pin{code}{suffix} = 1000 * v(pin)"]
+            if not again:
+                body += retention_count(f"lost{code}")
+            body.append(f"print rail{code}{suffix} pin{code}{suffix}" + ("" if again else f" lost{code}"))
+    return body + [".endc"]
+
+
+def sweep_names(low_gmin=True):
+    names = [f"{name}{code}" for code in CODES for name in ("rail", "pin", "lost")]
+    return names + ([f"{name}{code}_low" for code in CODES for name in ("rail", "pin")] if low_gmin else [])
+
+
+def settled_mv(code=0):
+    """Rail of the sleeping array at one code, from an operating point guided by .nodeset."""
+    body = netlist(code=code) + [".control", "op", "let settled_mv = 1000 * v(xarray.vgnd)", "print settled_mv", ".endc"]
+    return spice.run("settled", spice.deck("Kaoret settled rail", body), ["settled_mv"])["settled_mv"]

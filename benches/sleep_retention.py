@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Data retention through sleep"""
+
+import pathlib
+import sys
+
+# Find the kaoret package and the shared decks from the project's root
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parent), str(HERE)]
+
+import sleep_array
+from kaoret import readout, spice
+from macro_stimulus import Stimulus, macro_lines, read_checks
+
+SLEEP_NS = 2000.0
+
+
+def checkerboard(row, inverse):
+    return sum(sleep_array.stored(row, column, inverse) << column for column in range(16))
+
+
+def retention_deck():
+    """Checkerboard written, 2 us asleep at code 0 with the clock stopped, woken and read, then the inverse."""
+    stimulus = Stimulus(trim_code=0)
+    stimulus.cycle()
+    sleep_edges = []
+    for inverse in (False, True):
+        for row in range(16):
+            stimulus.cycle(cs=1, we=1, address=row, data=checkerboard(row, inverse))
+        sleep_edges.append(stimulus.cycle(sleep=1))
+        for _ in range(int(SLEEP_NS / 20)):
+            stimulus.cycle(sleep=1, clock=False)
+        for _ in range(3):
+            stimulus.cycle()
+        for row in range(16):
+            stimulus.cycle(cs=1, address=row, expect=checkerboard(row, inverse))
+    stimulus.cycle()
+
+    body = macro_lines() + [""] + stimulus.sources() + ["", ".control", f"tran 0.05n {stimulus.end_ns():g}n",
+                                                       "let vdd_half = 0.5 * v(vdd)[0]"]
+    for number, edge in enumerate(sleep_edges):
+        start = stimulus.edge_ns(edge)
+        body += [f"meas tran kick{number} max v(xdut.xarray.vgnd) from={start:g}n to={start + 20:g}n",
+                 f"meas tran end{number} find v(xdut.xarray.vgnd) at={start + SLEEP_NS:g}n",
+                 f"let kick{number}_mv = 1000 * kick{number}", f"let end{number}_mv = 1000 * end{number}"]
+    body += read_checks(stimulus, name="bit_errors")
+    body += ["print bit_errors kick0_mv kick1_mv end0_mv end1_mv", ".endc"]
+    return spice.deck("Kaoret data retention through sleep", body)
+
+
+def main():
+    settled = sleep_array.settled_mv(code=0)
+    figures = spice.run("retention", retention_deck(), ["bit_errors", "kick0_mv", "kick1_mv", "end0_mv", "end1_mv"])
+    for number in (0, 1):
+        print(f"sleep_retention: sleep {number} kicked to {figures[f'kick{number}_mv']:.1f} mV, "
+              f"{figures[f'end{number}_mv']:.1f} mV after 2 us, settled value {settled:.1f} mV", file=sys.stderr)
+
+    # Give no figure unless each sleep started at or above the settled rail
+    low = [number for number in (0, 1) if figures[f"kick{number}_mv"] < settled]
+    if low:
+        raise spice.SimulationError(f"sleep {low[0]} started at {figures[f'kick{low[0]}_mv']:.1f} mV, below the settled {settled:.1f} mV")
+    print(f"bit_errors = {int(figures['bit_errors'])}")
+    print(f"settled_mv = {settled:.2f}")
+    print(f"kick_mv = {min(figures['kick0_mv'], figures['kick1_mv']):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, readout.ReadoutError) as error:
+        sys.exit(f"sleep_retention: {error}")

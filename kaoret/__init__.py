@@ -1,0 +1,1 @@
+"""Kaoret SRAM macro support code."""

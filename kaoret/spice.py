@@ -1,0 +1,62 @@
+"""ngspice runs for the command benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+from kaoret.readout import ReadoutError, check_op_fallback, parse_figures, require
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LEVELS = ["bitcell", "column", "array", "kaoret"]
+_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|undefined parameter", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, netlist and run folder that signoff hands a command bench."""
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "temp", "corner")}
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def deck(title, body, levels=LEVELS):
+    """A deck around the signoff header and netlist, with the levels above the listed cells."""
+    env = environment()
+    lines = [title, f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / "cells" / level}.sp"' for level in levels]
+    return "\n".join(lines + body + [".end", ""])
+
+
+def run(name, text, wanted, minutes=40):
+    """Run one deck in the bench's folder and return the wanted figures that it prints.
+
+    Any ngspice error, a non-zero exit, or an operating point that fell back to a
+    transient one fails the run.
+    """
+    folder = pathlib.Path(environment()["dir"])
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    print(f"spice: running {path.name}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
+    log = done.stdout + "\n" + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder / (name + '.log')}")
+    if match := _ERROR.search(log):
+        raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {folder / (name + '.log')}")
+    check_op_fallback(log)
+    # Keep only the wanted names, because the kit's model warnings also read as "name = value"
+    pattern = re.compile(r"^\s*(" + "|".join(map(re.escape, wanted)) + r")\s*=")
+    printed = "\n".join(line for line in done.stdout.splitlines() if pattern.match(line))
+    try:
+        return require(parse_figures(printed), wanted)
+    except ReadoutError as error:
+        raise SimulationError(f"{name}: {error}") from None

@@ -1,0 +1,118 @@
+"""Production trim of the sleep rail."""
+
+import math
+from numbers import Integral, Real
+
+CODES = range(8)
+
+# Distances closer than this count as a tie, so float rounding never picks the code
+TIE_MV = 1e-6
+
+
+class TrimError(ValueError):
+    pass
+
+
+def _check_reading(value, what):
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise TrimError(f"{what} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise TrimError(f"{what} is not finite: {value!r}")
+    return float(value)
+
+
+def _check_code(code, what):
+    if isinstance(code, bool) or not isinstance(code, Integral):
+        raise TrimError(f"{what} is not an integer code: {code!r}")
+    if not CODES.start <= code < CODES.stop:
+        raise TrimError(f"{what} {code} is outside 0..7")
+    return int(code)
+
+
+def pick_code(sweep, target_mv=300.0):
+    target_mv = _check_reading(target_mv, "target")
+    try:
+        entries = list(sweep)
+    except TypeError:
+        raise TrimError(f"sweep is not iterable: {sweep!r}") from None
+    if not entries:
+        raise TrimError("empty sweep, no code was read")
+
+    # Check every entry
+    readings = {}
+    retaining = []
+    for entry in entries:
+        if not isinstance(entry, tuple) or len(entry) != 3:
+            raise TrimError(f"sweep entry is not a (code, reading_mv, retains) tuple: {entry!r}")
+        code, reading, retains = entry
+        code = _check_code(code, "code")
+        reading = _check_reading(reading, f"reading at code {code}")
+        if not isinstance(retains, bool):
+            raise TrimError(f"retains at code {code} is not True or False: {retains!r}")
+        if code in readings:
+            raise TrimError(f"code {code} appears twice in the sweep")
+        readings[code] = reading
+        if retains:
+            retaining.append((code, reading))
+    if not retaining:
+        listed = ", ".join(f"{code}: {readings[code]:.1f} mV" for code in sorted(readings))
+        raise TrimError(f"no code retains the pattern ({listed})")
+
+    # Nearest retaining code
+    nearest = min(abs(reading - target_mv) for _, reading in retaining)
+    tied = [(reading, -code) for code, reading in retaining
+            if abs(reading - target_mv) <= nearest + TIE_MV]
+    # On a tie take the lower reading, the stronger bank with more retention margin
+    reading, negative_code = min(tied)
+    return -negative_code
+
+
+def settled_reading(read, code, interval_s=0.1, tolerance_mv=2.0, max_reads=50):
+    """Read the pin every interval_s after a code change until two readings agree.
+
+    read(code, elapsed_s) returns the pin voltage in mV, elapsed_s seconds after
+    the code was set. The later reading of the first agreeing pair is returned.
+    """
+    code = _check_code(code, "code")
+    interval_s = _check_reading(interval_s, "interval_s")
+    tolerance_mv = _check_reading(tolerance_mv, "tolerance_mv")
+    if interval_s <= 0 or tolerance_mv <= 0:
+        raise TrimError(f"interval_s and tolerance_mv must be positive, got {interval_s} and {tolerance_mv}")
+    if isinstance(max_reads, bool) or not isinstance(max_reads, Integral) or max_reads < 2:
+        raise TrimError(f"max_reads must be an integer of at least 2, got {max_reads!r}")
+
+    # Wait out the rail's own settling. The sleeping rail has a time constant of tens
+    # of ms at a slow part (about 1.5 pF x 72 mV / 3 pA = 36 ms), so a reading taken
+    # within milliseconds of a code change is still falling from the kick.
+    previous = None
+    for count in range(1, max_reads + 1):
+        elapsed_s = count * interval_s
+        reading = _check_reading(read(code, elapsed_s), f"reading at code {code}, {elapsed_s:.3g} s")
+        if previous is not None and abs(reading - previous) <= tolerance_mv:
+            return reading
+        previous = reading
+    raise TrimError(
+        f"code {code} did not settle within {tolerance_mv} mV in {max_reads} reads "
+        f"{interval_s} s apart (last {previous:.3f} mV)"
+    )
+
+
+def trim_sweep(read_settled, retains, codes=CODES):
+    """Step the codes in ascending order and return the (code, reading_mv, retains) sweep."""
+    codes = list(codes)
+    if not codes:
+        raise TrimError("no codes to step")
+    for code in codes:
+        _check_code(code, "code")
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise TrimError(f"codes must be stepped in strictly ascending order, got {codes}")
+
+    sweep = []
+    for code in codes:
+        sweep.append((code, read_settled(code), retains(code)))
+    return sweep
+
+
+def production_trim(read_settled, retains, codes=CODES, target_mv=300.0):
+    """Return the trim code from read_settled(code) -> mV and retains(code) -> bool."""
+    return pick_code(trim_sweep(read_settled, retains, codes), target_mv)

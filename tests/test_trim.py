@@ -1,0 +1,226 @@
+import math
+
+import pytest
+
+from kaoret.trim import TrimError, pick_code, production_trim, settled_reading, trim_sweep
+
+SWEEP = [
+    (0, 452.0, True),
+    (1, 398.0, True),
+    (2, 341.0, True),
+    (3, 309.0, True),
+    (4, 284.0, True),
+    (5, 262.0, True),
+    (6, 243.0, True),
+    (7, 226.0, True),
+]
+
+
+def test_picks_nearest_code_that_retains():
+    print("picker: nearest retaining code")
+    sweep = [(0, 412.0, True), (1, 331.0, True), (2, 288.0, False), (3, 251.0, True)]
+    assert pick_code(sweep, target_mv=300.0) == 1
+
+
+def test_picks_inner_code_of_full_sweep():
+    print("picker: code 3 of a full sweep, in both orders")
+    assert pick_code(SWEEP) == 3
+    assert pick_code(list(reversed(SWEEP))) == 3
+
+
+def test_unequal_distances_in_both_orders():
+    print("picker: 296 mV beats 305 mV whichever comes first")
+    sweep = [(2, 305.0, True), (5, 296.0, True)]
+    assert pick_code(sweep) == 5
+    assert pick_code(list(reversed(sweep))) == 5
+    sweep = [(2, 304.0, True), (5, 295.0, True)]
+    assert pick_code(sweep) == 2
+    assert pick_code(list(reversed(sweep))) == 2
+
+
+def test_target_moves_the_pick():
+    print("picker: a 400 mV target picks code 1")
+    assert pick_code(SWEEP, target_mv=400.0) == 1
+
+
+def test_tie_takes_lower_reading():
+    print("picker: 280 and 320 mV tie, 280 mV wins in both orders")
+    sweep = [(1, 380.0, True), (3, 320.0, True), (4, 280.0, True), (6, 230.0, True)]
+    assert pick_code(sweep) == 4
+    assert pick_code(list(reversed(sweep))) == 4
+
+
+def test_tie_after_float_rounding():
+    print("picker: 299.9 and 300.1 mV tie despite rounding")
+    sweep = [(3, 300.1, True), (4, 299.9, True)]
+    assert pick_code(sweep) == 4
+    assert pick_code(list(reversed(sweep))) == 4
+
+
+def test_nearest_code_that_loses_data_is_skipped():
+    print("picker: nearest code loses data, next one is kept")
+    sweep = [(code, reading, code != 3) for code, reading, _ in SWEEP]
+    assert pick_code(sweep) == 4
+    sweep = [(code, reading, code not in (3, 4)) for code, reading, _ in SWEEP]
+    assert pick_code(sweep) == 5
+
+
+def test_empty_sweep_fails():
+    print("picker: empty sweep")
+    with pytest.raises(TrimError, match="empty"):
+        pick_code([])
+
+
+def test_no_retaining_code_fails():
+    print("picker: no code retains")
+    with pytest.raises(TrimError, match="no code retains"):
+        pick_code([(code, reading, False) for code, reading, _ in SWEEP])
+
+
+@pytest.mark.parametrize(
+    "entry, message",
+    [
+        ((3, 309.0), "tuple"),
+        ((3, 309.0, True, 1), "tuple"),
+        ([3, 309.0, True], "tuple"),
+        ("3,309,True", "tuple"),
+        ((8, 309.0, True), "outside"),
+        ((-1, 309.0, True), "outside"),
+        ((3.0, 309.0, True), "integer"),
+        (("3", 309.0, True), "integer"),
+        ((True, 309.0, True), "integer"),
+        ((None, 309.0, True), "integer"),
+        ((3, math.nan, True), "finite"),
+        ((3, math.inf, True), "finite"),
+        ((3, -math.inf, True), "finite"),
+        ((3, "309.0", True), "not a number"),
+        ((3, None, True), "not a number"),
+        ((3, True, True), "not a number"),
+        ((3, 309.0, 1), "True or False"),
+        ((3, 309.0, "yes"), "True or False"),
+        ((3, 309.0, None), "True or False"),
+    ],
+)
+def test_garbled_entry_fails(entry, message):
+    print(f"picker: garbled entry {entry!r}")
+    sweep = [row for row in SWEEP if row[0] != 3] + [entry]
+    with pytest.raises(TrimError, match=message):
+        pick_code(sweep)
+
+
+def test_duplicate_code_fails():
+    print("picker: code 3 read twice")
+    with pytest.raises(TrimError, match="twice"):
+        pick_code(SWEEP + [(3, 309.0, True)])
+
+
+def test_sweep_that_is_not_iterable_fails():
+    print("picker: sweep is not iterable")
+    with pytest.raises(TrimError, match="iterable"):
+        pick_code(None)
+
+
+def decay(start_mv, final_mv, tau_s):
+    def read(code, elapsed_s):
+        return final_mv + (start_mv - final_mv) * math.exp(-elapsed_s / tau_s)
+    return read
+
+
+def test_settled_reading_waits_out_the_kick():
+    print("settling: 450 mV falling to 300 mV with tau 36 ms")
+    times = []
+
+    def read(code, elapsed_s):
+        times.append(elapsed_s)
+        return decay(450.0, 300.0, 0.036)(code, elapsed_s)
+
+    reading = settled_reading(read, 2)
+    assert abs(reading - 300.0) < 2.0
+    assert len(times) > 2
+    assert reading != read(2, times[0])
+    assert times[:3] == pytest.approx([0.1, 0.2, 0.3])
+
+
+def test_settled_reading_of_a_rising_rail():
+    print("settling: 150 mV rising to 300 mV with tau 36 ms")
+    reading = settled_reading(decay(150.0, 300.0, 0.036), 5)
+    assert abs(reading - 300.0) < 2.0
+
+
+def test_shorter_interval_accepts_too_early():
+    print("settling: 10 ms reads agree while the rail still falls")
+    reading = settled_reading(decay(450.0, 300.0, 0.036), 2, interval_s=0.01, tolerance_mv=2.0)
+    assert reading > 302.0
+
+
+def test_ramp_never_settles():
+    print("settling: 5 mV per read ramp raises")
+    with pytest.raises(TrimError, match="did not settle"):
+        settled_reading(lambda code, elapsed_s: 300.0 + 50.0 * elapsed_s, 0)
+
+
+def test_garbled_reading_fails():
+    print("settling: NaN and text readings raise")
+    with pytest.raises(TrimError, match="finite"):
+        settled_reading(lambda code, elapsed_s: math.nan, 0)
+    with pytest.raises(TrimError, match="not a number"):
+        settled_reading(lambda code, elapsed_s: "300", 0)
+
+
+def test_bad_settling_arguments_fail():
+    print("settling: bad code, interval and read count raise")
+    read = decay(450.0, 300.0, 0.036)
+    with pytest.raises(TrimError):
+        settled_reading(read, 8)
+    with pytest.raises(TrimError):
+        settled_reading(read, 0, interval_s=0.0)
+    with pytest.raises(TrimError):
+        settled_reading(read, 0, max_reads=1)
+
+
+def test_production_trim_steps_codes_in_order():
+    print("production: codes stepped 0 to 7, code 3 kept")
+    readings = {code: reading for code, reading, _ in SWEEP}
+    stepped = []
+
+    def read_settled(code):
+        stepped.append(code)
+        return readings[code]
+
+    assert production_trim(read_settled, lambda code: True) == 3
+    assert stepped == list(range(8))
+
+
+def test_production_trim_with_settling():
+    print("production: each code read after its own settling")
+    finals = {code: reading for code, reading, _ in SWEEP}
+
+    def read_settled(code):
+        previous = finals[code - 1] if code else 900.0
+        return settled_reading(decay(previous, finals[code], 0.036), code)
+
+    assert production_trim(read_settled, lambda code: code != 3) == 4
+
+
+def test_production_sweep_is_reported():
+    print("production: the sweep comes back for the spread report")
+    readings = {code: reading for code, reading, _ in SWEEP}
+    sweep = trim_sweep(readings.get, lambda code: code > 0)
+    assert sweep[0] == (0, 452.0, False)
+    assert sweep[-1] == (7, 226.0, True)
+
+
+def test_production_trim_refuses_unordered_codes():
+    print("production: codes out of order or repeated raise")
+    with pytest.raises(TrimError, match="ascending"):
+        production_trim(lambda code: 300.0, lambda code: True, codes=[0, 2, 1])
+    with pytest.raises(TrimError, match="ascending"):
+        production_trim(lambda code: 300.0, lambda code: True, codes=[0, 1, 1])
+    with pytest.raises(TrimError, match="no codes"):
+        production_trim(lambda code: 300.0, lambda code: True, codes=[])
+
+
+def test_production_trim_passes_garbled_readings_on():
+    print("production: a NaN reading stops the trim")
+    with pytest.raises(TrimError, match="finite"):
+        production_trim(lambda code: math.nan if code == 4 else 300.0, lambda code: True)
