@@ -97,3 +97,22 @@ def read_checks(stimulus, sample_ns_after_edge=18.0, name="bit_errors", first=0,
     for start in range(0, len(terms), 16):
         lines.append(f"let {name} = {name} + " + " + ".join(terms[start:start + 16]))
     return lines
+
+
+def stored_pattern(word_of_row):
+    """Every cell's state at the start, high nodes by .ic and low nodes by .nodeset, with each output latch at 0.
+
+    A guided start lets the operating point converge, which it does not reliably
+    do from 256 cells and 16 latches left at their metastable points.
+    """
+    lines = ["* Starting state"]
+    for row in range(16):
+        word = word_of_row(row)
+        for column in range(16):
+            cell = f"xdut.xarray.xcolumn{column}.xcell{row}"
+            high, low = (f"{cell}.q", f"{cell}.qb") if word >> column & 1 else (f"{cell}.qb", f"{cell}.q")
+            lines += [f".ic v({high})={{vdd}}", f".nodeset v({low})=0"]
+    for column in range(16):
+        latch = f"xdut.xarray.xcolumn{column}.xsense"
+        lines += [f".ic v({latch}.qb)={{vdd}}", f".nodeset v({latch}.q)=0"]
+    return lines

@@ -33,8 +33,7 @@ def main():
     vdd = float(spice.environment()["vdd"])
 
     # Trim at 25 C, as in production
-    sweep = spice.run("trim_sweep", spice.deck("Kaoret trim sweep", sleep_array.sweep_body(vdd, low_gmin=False)),
-                      sleep_array.sweep_names(low_gmin=False))
+    sweep = sleep_array.sweep(vdd, low_gmin=False)
     code = trim.production_trim(lambda c: sweep[f"pin{c}"], lambda c: sweep[f"lost{c}"] == 0, sleep_array.CODES)
     print(f"retention_current: trimmed to code {code} at 25 C", file=sys.stderr)
 

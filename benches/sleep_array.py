@@ -12,6 +12,11 @@ def stored(row, column, inverse=False):
     return (row + column + inverse) & 1
 
 
+def checkerboard(row, inverse=False):
+    """Checkerboard word of one row."""
+    return sum(stored(row, column, inverse) << column for column in range(COLUMNS))
+
+
 def cell(row, column):
     return f"xarray.xcolumn{column}.xcell{row}"
 
@@ -26,13 +31,12 @@ def nodes(inverse=False):
     return pairs
 
 
-def netlist(footer_on=False, code=NOMINAL_CODE, test_en=False, inverse=False, rail_guess=0.35, hold_high=False):
+def netlist(footer_on=False, code=NOMINAL_CODE, inverse=False, rail_guess=0.35, hold_high=False):
     """Array and test buffer with every control line held through a kit buffer."""
     wl = " ".join(f"wl{i}" for i in range(ROWS))
     din = " ".join(f"din{i}" for i in range(COLUMNS))
     dout = " ".join(f"dout{i}" for i in range(COLUMNS))
-    levels = {"low": "0", "footer_g": "{vdd}" if footer_on else "0", "test_en": "{vdd}" if test_en else "0",
-              "test_en_b": "0" if test_en else "{vdd}"}
+    levels = {"low": "0", "footer_g": "{vdd}" if footer_on else "0", "test_en": "0", "test_en_b": "{vdd}"}
     levels.update({f"trim{i}": "{vdd}" if code >> i & 1 else "0" for i in range(3)})
     lines = ["* Supplies", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0", "", "* Held control lines"]
     for name, level in levels.items():
@@ -66,24 +70,50 @@ CODES = range(8)
 
 
 def sweep_body(vdd, low_gmin=True):
-    """Every code at 25 C through the buffer, then again with gmin ten times lower."""
-    body = netlist(test_en=True) + [".temp 25", ".control"]
+    """Every code at 25 C with the test buffer off, then again with gmin ten times lower.
+
+    The operating point of the whole array with the buffer powered does not
+    converge to the stored state, so the buffer's reading is taken in a deck of
+    its own. The gate into the bus carries no DC current, so the pin reads the
+    buffer's output for the rail's settled value.
+    """
+    body = netlist() + [".temp 25", ".control"]
     for again in (False, True)[:1 + low_gmin]:
         if again:
             body.append("option gmin=1e-16")
         suffix = "_low" if again else ""
         for code in CODES:
-            body += set_code(code, vdd) + ["op"]
-            body += [f"let rail{code}{suffix} = 1000 * v(xarray.vgnd)", f"let pin{code}{suffix} = 1000 * v(pin)"]
+            body += set_code(code, vdd) + ["op", f"let rail{code}{suffix} = 1000 * v(xarray.vgnd)"]
             if not again:
                 body += retention_count(f"lost{code}")
-            body.append(f"print rail{code}{suffix} pin{code}{suffix}" + ("" if again else f" lost{code}"))
+            body.append(f"print rail{code}{suffix}" + ("" if again else f" lost{code}"))
+    return body + [".endc"]
+
+
+def reading_body(rails_mv):
+    """The test buffer alone, enabled and loaded by the tester, with its input at each settled rail."""
+    body = ["* Supplies and enables", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
+    for name, level in (("test_en", "{vdd}"), ("test_en_b", "0")):
+        body += [f"v{name}_src {name}_src 0 {level}", f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2"]
+    body += ["* Rail held at its settled value, read through the sleep block's test gate", "vrail rail 0 0.3", "vvssa vssa 0 0",
+             "xsleep rail vssa 0 0 0 0 0 test_en test_en_b bus vdd 0 sleep",
+             "xbuffer bus pin test_en test_en_b vdd 0 test_buffer", *TESTER, ".temp 25", ".control"]
+    for code, rail in enumerate(rails_mv):
+        body += [f"alter vrail dc = {rail / 1000:.6f}", "op", f"let pin{code} = 1000 * v(pin)", f"print pin{code}"]
     return body + [".endc"]
 
 
 def sweep_names(low_gmin=True):
-    names = [f"{name}{code}" for code in CODES for name in ("rail", "pin", "lost")]
-    return names + ([f"{name}{code}_low" for code in CODES for name in ("rail", "pin")] if low_gmin else [])
+    names = [f"{name}{code}" for code in CODES for name in ("rail", "lost")]
+    return names + ([f"rail{code}_low" for code in CODES] if low_gmin else [])
+
+
+def sweep(vdd, low_gmin=True):
+    """Rail, lost cells and pin reading of every code at 25 C."""
+    figures = spice.run("trim_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd, low_gmin)), sweep_names(low_gmin))
+    rails = [figures[f"rail{code}"] for code in CODES]
+    pins = spice.run("trim_reading", spice.deck("Kaoret test pin reading", reading_body(rails), levels=[]), [f"pin{code}" for code in CODES])
+    return figures | pins
 
 
 def settled_mv(code=0):

@@ -10,13 +10,11 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import sleep_array
 from kaoret import readout, spice
-from macro_stimulus import Stimulus, macro_lines, read_checks
+from macro_stimulus import Stimulus, macro_lines, stored_pattern, read_checks
 
 SLEEP_NS = 2000.0
 
 
-def checkerboard(row, inverse):
-    return sum(sleep_array.stored(row, column, inverse) << column for column in range(16))
 
 
 def retention_deck():
@@ -26,17 +24,17 @@ def retention_deck():
     sleep_edges = []
     for inverse in (False, True):
         for row in range(16):
-            stimulus.cycle(cs=1, we=1, address=row, data=checkerboard(row, inverse))
+            stimulus.cycle(cs=1, we=1, address=row, data=sleep_array.checkerboard(row, inverse))
         sleep_edges.append(stimulus.cycle(sleep=1))
         for _ in range(int(SLEEP_NS / 20)):
             stimulus.cycle(sleep=1, clock=False)
         for _ in range(3):
             stimulus.cycle()
         for row in range(16):
-            stimulus.cycle(cs=1, address=row, expect=checkerboard(row, inverse))
+            stimulus.cycle(cs=1, address=row, expect=sleep_array.checkerboard(row, inverse))
     stimulus.cycle()
 
-    body = macro_lines() + [""] + stimulus.sources() + ["", ".control", f"tran 0.05n {stimulus.end_ns():g}n",
+    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_array.checkerboard) + ["", ".control", f"tran 0.1n {stimulus.end_ns():g}n 0 1n",
                                                        "let vdd_half = 0.5 * v(vdd)[0]"]
     for number, edge in enumerate(sleep_edges):
         start = stimulus.edge_ns(edge)

@@ -10,7 +10,7 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import sleep_array
 from kaoret import readout, spice
-from macro_stimulus import Stimulus, macro_lines
+from macro_stimulus import Stimulus, macro_lines, stored_pattern
 
 
 def entry_deck(settled_mv):
@@ -21,7 +21,7 @@ def entry_deck(settled_mv):
     for _ in range(2):
         stimulus.cycle(sleep=1)
     start = stimulus.edge_ns(edge)
-    body = macro_lines() + [""] + stimulus.sources() + ["", ".control", "save v(xdut.xarray.vgnd)", f"tran 0.02n {stimulus.end_ns():g}n",
+    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_array.checkerboard) + ["", ".control", "save v(xdut.xarray.vgnd)", f"tran 0.02n {stimulus.end_ns():g}n 0 0.2n",
                                                        f"meas tran reach when v(xdut.xarray.vgnd)={0.9e-3 * settled_mv:g} rise=1 td={start:g}n",
                                                        f"meas tran peak max v(xdut.xarray.vgnd) from={start:g}n to={stimulus.end_ns():g}n",
                                                        f"let settle_us = 1e6 * (reach - {start * 1e-9:g})", "let peak_mv = 1000 * peak",

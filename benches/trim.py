@@ -16,8 +16,7 @@ CODES = sleep_array.CODES
 
 def main():
     vdd = float(spice.environment()["vdd"])
-    deck = spice.deck("Kaoret trim sweep", sleep_array.sweep_body(vdd))
-    figures = spice.run("trim_sweep", deck, sleep_array.sweep_names())
+    figures = sleep_array.sweep(vdd)
 
     # Refuse any figure that moves with gmin
     for code in CODES:

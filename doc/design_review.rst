@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and arithmetic, with no
+simulation. A second review worked three further cases through the plan. This
+table keeps every finding, the fix that the design carries, and the test or run
+that covers it. Severity is serious where a row of the specification would be
+missed or mismeasured, and minor otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A footer sized over every pull-down of the array (W/L near 12,000) leaks
+       10 to 280 times the sleeping array's current, so the rail sits near 20 mV
+       and no code reaches 250 mV.
+     - serious
+     - The footer is sized over the 16 read paths of one row, W/L of 45
+       (6.72/0.15). Its share of the sleep current is printed.
+     - rows retention_ratio and vgnd_trimmed; retention_current prints
+       footer_share
+   * - 2
+     - Leakage alone takes 0.1 to 0.6 s to lift a 0.6 to 1.4 pF rail at the
+       cold corners, far beyond the 2 ms start-up limit.
+     - serious
+     - A 0.4 pF MIM kick capacitor from the kick line lifts the rail at sleep
+       entry. The timing block delays the kick about 1 ns behind the footer
+       edge in both directions.
+     - rows vgnd_startup and data_retention (which refuses a figure unless the
+       kick lands at or above the settled rail); wake_settle for the negative
+       kick
+   * - 3
+     - A passive test gate loaded by a 10 pF voltmeter pulls the rail down, so
+       every code reads low.
+     - serious
+     - The test gate feeds a gate-input OTA follower that drives the pin
+       through its own transmission gate, powered only in test mode.
+     - rows vgnd_trimmed and test_buffer_stability
+   * - 4
+     - ngspice's default gmin puts about 1 pA on each junction of the sleeping
+       rail, as large as the signal.
+     - serious
+     - gmin and abstol are 1e-15 for every bench. The trim and
+       retention_current benches rerun with gmin ten times lower and refuse a
+       figure if the rail moves over 2 mV or a current over 2%. A command fails
+       when ngspice's log shows the transient fallback of an operating point.
+     - benches trim and retention_current; tests/test_readout.py
+   * - 5
+     - SNM from a test cell on the self-biased rail lifts that rail during the
+       sweep, and a .dc sweep ignores .ic, so the stored state is undefined.
+     - serious
+     - Butterfly of two open-loop halfcells on a bench source above the
+       highest sleep rail. kaoret/snm.py takes the largest square of each lobe.
+     - row hold_snm_sleep; tests/test_snm.py
+   * - 6
+     - Equation (3) of the SBVR reference gives a negative W/L at a 300 mV rail,
+       and one minimum diode is far stronger than the whole bank needs.
+     - serious
+     - One bank in the sleep block. Each unit is a string of two diode-connected
+       nfet_01v8, sized from the weak-inversion balance in the design notes.
+     - rows vgnd_trimmed and vgnd_untrimmed
+   * - 7
+     - The installed kit's sf section is fast N and slow P, and fs the reverse.
+       A cell sized at sf shows a ratio near 1 at fs and 70 C.
+     - serious
+     - fs is run hot and sf cold. The pull-up has a 0.5 um channel, which cuts
+       its leakage at fs and 70 C, and read access under mismatch runs at ss
+       and fs.
+     - rows retention_ratio at fs and 70 C, read_access_mismatch at fs
+   * - 8
+     - An .ic on every storage node holds each low node at 0 V and pins the
+       rail to vssa.
+     - serious
+     - .ic on high nodes only, .nodeset on low nodes.
+     - benches trim, retention_current and read_access
+   * - 9
+     - The first CPU budget was twice the 30-minute aim on 8 cores.
+     - serious
+     - The trim judges retention from operating points, data_retention runs
+       the full transient at code 0 only, the clock stops during the 2 us
+       sleeps, and the faults aim at rows run at one corner.
+     - CI wall time in the README
+   * - 10
+     - A controller simulated as RTL draws nothing from vdd.
+     - minor
+     - Yosys maps the controller to sky130_fd_sc_hd and every bench runs that
+       netlist as transistors.
+     - row supply_current
+   * - 11
+     - An open test_en floats to mid-rail and closes the test gate onto a pin
+       that a board may tie to vss.
+     - minor
+     - A long-channel pull-down holds test_en low inside the macro, and the
+       test buffer separates the pin from the rail.
+     - one retention_current run with test_en undriven, outside CI
+   * - 12
+     - A write and a sleep request at the same edge have no defined outcome. A
+       controller that sleeps drops the last sample without telling the host.
+     - serious
+     - An access accepted while ready is high always completes. Sleep starts at
+       the first later edge with cs low.
+     - logic bench (case and planted fault ctrl_sleep_drops_write); the active
+       bench writes with sleep at one edge, sleeps, wakes and reads the word
+   * - 13
+     - A predecoder that aliases addresses passes benches that write a word and
+       read it straight back, or that store a pattern depending only on addr[0].
+     - serious
+     - The active bench writes a distinct word to every address, then reads all
+       16 again after the alternating cycles. The supply current is averaged
+       over the first 32 cycles only.
+     - rows function and function_typical
+   * - 14
+     - A tester that reads each code within milliseconds sees a rail still
+       falling from the kick (time constant about 36 ms at a slow part) and
+       keeps too strong a bank.
+     - serious
+     - The production procedure steps codes 0 to 7 and accepts a reading only
+       when two taken 100 ms apart agree within 2 mV.
+     - kaoret/trim.py settled_reading and its tests
