@@ -66,7 +66,8 @@ def pwl(points):
         if bit != level and time > 0:
             text += [f"{time:g}n {{{'0' if bit else 'vdd'}}}", f"{time + EDGE_NS:g}n {{{'vdd' if bit else '0'}}}"]
             level = bit
-    return " ".join(text).replace("{0}", "0") + f" 1u {{{'vdd' if level else '0'}}}".replace("{0}", "0")
+    # Hold the last level well past any run's end
+    return " ".join(text).replace("{0}", "0") + f" 1 {{{'vdd' if level else '0'}}}".replace("{0}", "0")
 
 
 def macro_lines():

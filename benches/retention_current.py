@@ -14,9 +14,9 @@ from kaoret import readout, spice, trim
 FOOTER = "@m.xarray.xsleep.xfooter.msky130_fd_pr__nfet_01v8[id]"
 
 
-def currents_body(vdd, code):
+def currents_body(vdd, code, test_en_open=False):
     """Idle and sleep currents in vssa, averaged over a settled window, then sleep again at gmin ten times lower."""
-    body = sleep_array.netlist(code=code, hold_high=True) + [".control", f"save i(vvssa) v(xarray.vgnd) {FOOTER}"]
+    body = sleep_array.netlist(code=code, hold_high=True, test_en_open=test_en_open) + [".control", f"save i(vvssa) v(xarray.vgnd) {FOOTER}"]
     window = "from=100n to=200n"
     body += ["alter vfooter_g_src dc = %g" % vdd, "tran 1n 200n", f"meas tran idle_a avg i(vvssa) {window}"]
     body += ["let idle_pa = 1e12 * idle_a", "print idle_pa"]
@@ -24,12 +24,16 @@ def currents_body(vdd, code):
              f"meas tran rail_v avg v(xarray.vgnd) {window}", f"meas tran footer_a avg {FOOTER} {window}"]
     body += ["let sleep_pa = 1e12 * sleep_a", "let rail_mv = 1000 * rail_v", "let footer_share = footer_a / sleep_a",
              "print sleep_pa rail_mv footer_share"]
-    body += ["option gmin=1e-16", "tran 1n 200n", f"meas tran sleep_low_a avg i(vvssa) {window}",
+    body += ["option gmin=1e-17", "tran 1n 200n", f"meas tran sleep_low_a avg i(vvssa) {window}",
              "let sleep_low_pa = 1e12 * sleep_low_a", "print sleep_low_pa", ".endc"]
     return body
 
 
 def main():
+    # The open test_en case is a record kept outside CI
+    test_en_open = sys.argv[1:] == ["--test-en-open"]
+    if sys.argv[1:] and not test_en_open:
+        sys.exit(f"retention_current: unknown arguments {' '.join(sys.argv[1:])}")
     vdd = float(spice.environment()["vdd"])
 
     # Trim at 25 C, as in production
@@ -39,7 +43,7 @@ def main():
 
     # Idle and sleep at the corner's temperature
     names = ["idle_pa", "sleep_pa", "rail_mv", "footer_share", "sleep_low_pa"]
-    figures = spice.run("currents", spice.deck("Kaoret array currents", currents_body(vdd, code)), names)
+    figures = spice.run("currents", spice.deck("Kaoret array currents", currents_body(vdd, code, test_en_open)), names)
     readout.check_current_agreement(figures["sleep_pa"], figures["sleep_low_pa"])
     if figures["idle_pa"] <= 0 or figures["sleep_pa"] <= 0:
         raise spice.SimulationError(f"array current has the wrong sign: idle {figures['idle_pa']} pA, sleep {figures['sleep_pa']} pA")

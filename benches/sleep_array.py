@@ -31,20 +31,21 @@ def nodes(inverse=False):
     return pairs
 
 
-def netlist(footer_on=False, code=NOMINAL_CODE, inverse=False, rail_guess=0.35, hold_high=False):
+def netlist(footer_on=False, code=NOMINAL_CODE, inverse=False, rail_guess=0.35, hold_high=False, test_en_open=False):
     """Array and test buffer with every control line held through a kit buffer."""
     wl = " ".join(f"wl{i}" for i in range(ROWS))
     din = " ".join(f"din{i}" for i in range(COLUMNS))
     dout = " ".join(f"dout{i}" for i in range(COLUMNS))
-    levels = {"low": "0", "footer_g": "{vdd}" if footer_on else "0", "test_en": "0", "test_en_b": "{vdd}"}
+    levels = {"low": "0", "footer_g": "{vdd}" if footer_on else "0"} | ({} if test_en_open else {"test_en": "0"})
     levels.update({f"trim{i}": "{vdd}" if code >> i & 1 else "0" for i in range(3)})
     lines = ["* Supplies", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0", "", "* Held control lines"]
     for name, level in levels.items():
         lines.append(f"v{name}_src {name}_src 0 {level}")
         lines.append(f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
     lines += ["* Wordlines and enables low, bitlines precharged, kick line low",
-              f"xarray {' '.join(['low'] * ROWS)} low low low {' '.join(['low'] * COLUMNS)} {dout} footer_g low trim0 trim1 trim2 test_en test_en_b bus vdd vssa 0 array",
-              "", "* Test buffer and tester", "xbuffer bus pin test_en test_en_b vdd 0 test_buffer", *TESTER, "", "* Stored checkerboard, low nodes guided"]
+              f"xarray {' '.join(['low'] * ROWS)} low low low {' '.join(['low'] * COLUMNS)} {dout} footer_g low trim0 trim1 trim2 test_en_int test_en_b bus vdd vssa 0 array",
+              "", "* Test input, buffer and tester" + (", test_en left open" if test_en_open else ""),
+              "xtest_input test_en test_en_int test_en_b vdd 0 test_input", "xbuffer bus pin test_en_int test_en_b vdd 0 test_buffer", *TESTER, "", "* Stored checkerboard, low nodes guided"]
     # A transient holds each high node by .ic; an .ic on a low node would pin the rail to vssa
     for high, low in nodes(inverse):
         lines.append(f".ic {high}={{vdd}}" if hold_high else f".nodeset {high}={{vdd}}")
@@ -54,9 +55,9 @@ def netlist(footer_on=False, code=NOMINAL_CODE, inverse=False, rail_guess=0.35, 
 
 
 def retention_count(name="lost"):
-    """Control lines that count the cells whose high node no longer clears the low one by half the cell's supply."""
-    lines = [f"let {name} = 0", "let margin = 0.5 * (v(vdd) - v(xarray.vgnd))"]
-    terms = [f"({high} - {low} lt margin)" for high, low in nodes()]
+    """Control lines that count the cells whose high node no longer clears the low one by half the cell's supply, at the run's last point."""
+    lines = [f"let {name} = 0", "let last = length(time) - 1", "let margin = 0.5 * (v(vdd)[$&last] - v(xarray.vgnd)[$&last])"]
+    terms = [f"({high}[$&last] - {low}[$&last] lt margin)" for high, low in nodes()]
     for start in range(0, len(terms), 16):
         lines.append(f"let {name} = {name} + " + " + ".join(terms[start:start + 16]))
     return lines
@@ -72,18 +73,21 @@ CODES = range(8)
 def sweep_body(vdd, low_gmin=True):
     """Every code at 25 C with the test buffer off, then again with gmin ten times lower.
 
-    The operating point of the whole array with the buffer powered does not
+    Each code starts from an operating point with the high nodes held by .ic,
+    then runs 100 ns free, and the rail and the stored nodes are read at its end.
+    The operating point of the whole array with the test buffer powered does not
     converge to the stored state, so the buffer's reading is taken in a deck of
     its own. The gate into the bus carries no DC current, so the pin reads the
     buffer's output for the rail's settled value.
     """
-    body = netlist() + [".temp 25", ".control"]
+    body = netlist(hold_high=True) + [".temp 25", ".control"]
     for again in (False, True)[:1 + low_gmin]:
         if again:
-            body.append("option gmin=1e-16")
+            body.append("option gmin=1e-17")
         suffix = "_low" if again else ""
         for code in CODES:
-            body += set_code(code, vdd) + ["op", f"let rail{code}{suffix} = 1000 * v(xarray.vgnd)"]
+            body += set_code(code, vdd) + ["tran 1n 100n", f"meas tran rail_v{code}{suffix} find v(xarray.vgnd) at=100n",
+                                           f"let rail{code}{suffix} = 1000 * rail_v{code}{suffix}"]
             if not again:
                 body += retention_count(f"lost{code}")
             body.append(f"print rail{code}{suffix}" + ("" if again else f" lost{code}"))
@@ -93,11 +97,11 @@ def sweep_body(vdd, low_gmin=True):
 def reading_body(rails_mv):
     """The test buffer alone, enabled and loaded by the tester, with its input at each settled rail."""
     body = ["* Supplies and enables", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
-    for name, level in (("test_en", "{vdd}"), ("test_en_b", "0")):
-        body += [f"v{name}_src {name}_src 0 {level}", f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2"]
+    body += ["vtest_en_src test_en_src 0 {vdd}", "xtest_en_drive test_en_src 0 0 vdrv vdrv test_en sky130_fd_sc_hd__buf_2",
+             "xtest_input test_en test_en_int test_en_b vdd 0 test_input"]
     body += ["* Rail held at its settled value, read through the sleep block's test gate", "vrail rail 0 0.3", "vvssa vssa 0 0",
-             "xsleep rail vssa 0 0 0 0 0 test_en test_en_b bus vdd 0 sleep",
-             "xbuffer bus pin test_en test_en_b vdd 0 test_buffer", *TESTER, ".temp 25", ".control"]
+             "xsleep rail vssa 0 0 0 0 0 test_en_int test_en_b bus vdd 0 sleep",
+             "xbuffer bus pin test_en_int test_en_b vdd 0 test_buffer", *TESTER, ".temp 25", ".control"]
     for code, rail in enumerate(rails_mv):
         body += [f"alter vrail dc = {rail / 1000:.6f}", "op", f"let pin{code} = 1000 * v(pin)", f"print pin{code}"]
     return body + [".endc"]
@@ -117,6 +121,7 @@ def sweep(vdd, low_gmin=True):
 
 
 def settled_mv(code=0):
-    """Rail of the sleeping array at one code, from an operating point guided by .nodeset."""
-    body = netlist(code=code) + [".control", "op", "let settled_mv = 1000 * v(xarray.vgnd)", "print settled_mv", ".endc"]
+    """Rail of the sleeping array at one code, 100 ns after an operating point with the high nodes held by .ic."""
+    body = netlist(code=code, hold_high=True) + [".control", "tran 1n 100n", "meas tran settled find v(xarray.vgnd) at=100n",
+                                                 "let settled_mv = 1000 * settled", "print settled_mv", ".endc"]
     return spice.run("settled", spice.deck("Kaoret settled rail", body), ["settled_mv"])["settled_mv"]

@@ -12,9 +12,6 @@ xdecoder addr_q0 addr_q1 addr_q2 addr_q3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 w
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se we_en din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 footer_g kick_line trim0 trim1 trim2 test_en_int test_en_b bus vdd vssa vss array
 
 * Test mode
-* The pull-down holds an open test_en low, so the test gate stays open and the sleeping rail never sees the pin.
-xtest_pull test_en vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 5 uA against a driven pin
-xtest_inv test_en vss vss vdd vdd test_en_b sky130_fd_sc_hd__inv_1
-xtest_buf test_en_b vss vss vdd vdd test_en_int sky130_fd_sc_hd__inv_1
+xtest_input test_en test_en_int test_en_b vdd vss test_input
 xbuffer bus vgnd_test test_en_int test_en_b vdd vss test_buffer
 .ends kaoret

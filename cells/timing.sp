@@ -19,17 +19,21 @@ xwe wl_en_int we_q vss vss vdd vdd we_en_int sky130_fd_sc_hd__and2_1
 xwebuf we_en_int vss vss vdd vdd we_en sky130_fd_sc_hd__buf_8 $ 32 write pull-downs of 2 um, about 120 fF
 
 * Sense enable chain
-* Eight stages wait for a 100 mV bitline split plus five sigma of sense offset at fs and 70 C.
+* Two long-channel stages set the delay, about 0.8 ns at tt, so the sense amplifier
+* waits for a 100 mV bitline split plus five sigma of sense offset at fs and 70 C.
+* The wordline's own driver path is only three gates, so a chain of plain
+* inverters fired the sense amplifier with the wordline, on the coupling left by
+* the previous write.
 xchain1 wl_en_int vss vss vdd vdd chain1 sky130_fd_sc_hd__inv_1
-xchain2 chain1 vss vss vdd vdd chain2 sky130_fd_sc_hd__inv_1
+xslow1_p chain2 chain1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.5 um channel, about 0.4 ns a stage at tt
+xslow1_n chain2 chain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xchain3 chain2 vss vss vdd vdd chain3 sky130_fd_sc_hd__inv_1
-xchain4 chain3 vss vss vdd vdd chain4 sky130_fd_sc_hd__inv_1
+xslow2_p chain4 chain3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslow2_n chain4 chain3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xchain5 chain4 vss vss vdd vdd chain5 sky130_fd_sc_hd__inv_1
 xchain6 chain5 vss vss vdd vdd chain6 sky130_fd_sc_hd__inv_1
-xchain7 chain6 vss vss vdd vdd chain7 sky130_fd_sc_hd__inv_1
-xchain8 chain7 vss vss vdd vdd chain8 sky130_fd_sc_hd__inv_1
 xread we_q vss vss vdd vdd read sky130_fd_sc_hd__inv_1
-xse chain8 phase read vss vss vdd vdd se_int sky130_fd_sc_hd__and3_1
+xse chain6 phase read vss vss vdd vdd se_int sky130_fd_sc_hd__and3_1
 xsebuf se_int vss vss vdd vdd se sky130_fd_sc_hd__buf_4 $ 16 sense amplifiers, about 100 fF
 
 * Footer gate driver

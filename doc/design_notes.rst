@@ -68,3 +68,45 @@ Input changes on the clock edge
     The first active deck started its clock pulse half a period late, so every
     input changed exactly at a rising edge. The clock is now a PWL source whose
     edges fall on whole periods, and the inputs change at the falling edge.
+
+Test-enable pull-down at ss
+    The pull-down on test_en was first one nfet_01v8 of 0.42/20. The kit's
+    model check rejects that size at ss (Pclm negative), which left the whole
+    macro without an operating point at that corner. Two 0.42/10 devices in
+    series carry about 2 uA from a driven pin at every corner.
+
+Slow transient runs
+    With ngspice's default sparse solver and a 0.05 ns step limit, the active
+    bench had not finished 1,180 ns of the macro after 30 minutes. KLU made the
+    same run about three times faster, and a step limit of 0.5 ns, with edges
+    still resolved by the solver's own error control, another two to three
+    times.
+
+Sense enable fired with the wordline
+    The first active run at tt read 222 bits wrong, always in the read that
+    follows a write. The sense-enable chain of eight minimum inverters was only
+    about 0.1 ns slower than the wordline's three-gate path, so the latch fired
+    before the bitlines split and resolved on the 60 mV left by the write
+    driver's data edge coupling into the bitlines. Two 0.42/1.5 inverters in the
+    chain now hold the sense enable about 1.6 ns behind the wordline at tt.
+
+Operating point of the sleeping array
+    An operating point of the whole array guided by .nodeset alone converged to
+    the stored state at tt, ff and sf, but at fs (every code) and at ss (one
+    code) Newton's method failed from the guess, and gmin stepping then landed
+    on the metastable solution with every cell at mid-rail and the rail near
+    1 V. Raising the iteration limit did not help, and neither did the test
+    buffer powered in the same run. The trim, retention and start-up benches
+    now hold each cell's high node by .ic and guide the low node by .nodeset,
+    as for any latch, take the operating point that this gives, and run 100 ns
+    free before reading the rail and counting the cells whose nodes have
+    closed. Retention itself is proven by the full transient of data_retention
+    at code 0, the highest rail. The pin reading is taken from the test buffer
+    in a run of its own, with its input at each settled rail through the sleep
+    block's own test gate, since the gate carries no DC current.
+
+gmin at the weakest code
+    At fs and 25 C the code 0 rail moved 8 mV between gmin of 1e-15 and 1e-16,
+    where the other codes moved about 1 mV, because the base string alone
+    carries only a few picoamperes there. gmin is now 1e-16 for every bench and
+    the trim's check reruns at 1e-17.

@@ -1,0 +1,52 @@
+import os
+import pathlib
+
+import pytest
+
+from kaoret import spice
+
+
+@pytest.fixture
+def bench_folder(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* empty header\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    for name, value in (("header", tmp_path / "header.spice"), ("netlist", tmp_path / "cells.spice"), ("dir", tmp_path),
+                        ("vdd", "1.8"), ("temp", "25"), ("corner", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
+    return tmp_path
+
+
+def divider(extra=""):
+    return spice.deck("divider", ["v1 top 0 1.8", "r1 top mid 3k", "r2 mid 0 1k", ".control", "op",
+                                  "let mid_mv = 1000 * v(mid)", "print mid_mv", extra, ".endc"], levels=[])
+
+
+def test_reads_a_known_divider(bench_folder):
+    print("spice: a 3:1 divider of 1.8 V reads 450 mV")
+    figures = spice.run("divider", divider(), ["mid_mv"])
+    assert figures["mid_mv"] == pytest.approx(450.0, abs=0.01)
+
+
+def test_fails_on_a_missing_figure(bench_folder):
+    print("spice: a figure that the deck never prints fails")
+    with pytest.raises(spice.SimulationError, match="missing figures: top_mv"):
+        spice.run("divider", divider(), ["mid_mv", "top_mv"])
+
+
+def test_fails_on_an_ngspice_error(bench_folder):
+    print("spice: an unknown control command fails")
+    with pytest.raises(spice.SimulationError, match="divider"):
+        spice.run("divider", divider("frobnicate"), ["mid_mv"])
+
+
+def test_ignores_model_warnings_that_look_like_figures(bench_folder):
+    print("spice: 'A2 = 1.16 is larger than 1' from the kit does not count as a figure")
+    figures = spice.run("divider", divider("echo A2 = 1.1601 is larger than 1."), ["mid_mv"])
+    assert set(figures) == {"mid_mv"}
+
+
+def test_needs_the_signoff_environment(monkeypatch):
+    print("spice: outside signoff the run refuses to start")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError, match="run this bench through signoff"):
+        spice.environment()

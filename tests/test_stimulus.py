@@ -1,0 +1,25 @@
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "scripts")]
+
+import write_benches
+from macro_stimulus import pwl, word
+
+
+def test_every_address_holds_its_own_word():
+    print("stimulus: 16 distinct words, so an aliased row cannot pass")
+    assert len({word(address) for address in range(16)}) == 16
+
+
+def test_active_rereads_every_address_after_the_alternating_cycles():
+    print("stimulus: all 16 words read again after the 32 alternating cycles")
+    deck = "\n".join(write_benches.active())
+    assert deck.count("let reread_errors = reread_errors +") == 16
+    assert "from=40n to=680n" in deck
+
+
+def test_pwl_holds_levels_between_changes():
+    print("stimulus: a bit that rises at 10 ns and falls at 50 ns")
+    assert pwl([(10.0, 1), (30.0, 1), (50.0, 0)]) == "0 0 10n 0 10.1n {vdd} 50n {vdd} 50.1n 0 1 0"
