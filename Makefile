@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kaoret.toml
 
-.PHONY: all views check test signoff crossings test-en-open trim-settling clean
+.PHONY: all views check test signoff records test-en-open trim-settling clean
 
 all: views
 	signoff sim $(CONFIG) active --corner tt
@@ -25,6 +25,15 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Records kept outside CI
+records: test-en-open trim-settling
+
+test-en-open:
+	signoff sim records/test_en_open.toml retention_current --corner tt
+
+trim-settling:
+	signoff sim records/trim_settling.toml trim_settling --corner ss --at temp=25
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ xunit7_bottom unit7_mid unit7_mid unit7_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.
 xunit7_select unit7_low trim2 vssa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Kick capacitor
-xkick kick_line vgnd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.4 pF, so a full kick lifts a 1 pF rail above its code 0 value
+xkick kick_line vgnd sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 0.6 pF against 1.2 pF of rail, so a kick at 1.62 V lands near 530 mV, above the code 0 rail at every corner
 
 * Test gate onto the test bus
 xgate_n vgnd test_en bus vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size keeps the bus under 20 fF

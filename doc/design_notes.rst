@@ -110,3 +110,18 @@ gmin at the weakest code
     where the other codes moved about 1 mV, because the base string alone
     carries only a few picoamperes there. gmin is now 1e-16 for every bench and
     the trim's check reruns at 1e-17.
+
+Kick too small
+    With a 0.4 pF kick capacitor the startup run at tt landed the rail at
+    441 mV against a settled code 0 value of 432 mV, a margin of 9 mV that the
+    1.62 V corners would lose. The rail carries about 1.2 pF besides the kick
+    capacitor, so a 0.6 pF capacitor lands a 1.62 V kick near 530 mV.
+
+Supply current over the limit
+    The first passing active run drew 153.7 uA against 150 uA at tt. Separate
+    supplies on a 120 ns run showed 88 uA in the array, 29 uA in the timing
+    block, 24 uA in the controller and 4 uA in the decoder. The precharge
+    turned on at the clock's fall while the write driver and the wordline were
+    still on, so the two fought for a few hundred picoseconds every cycle. The
+    precharge now waits until the wordline and write enables have fallen,
+    which cut the array's share to 73 uA.
