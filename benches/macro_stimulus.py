@@ -117,3 +117,8 @@ def stored_pattern(word_of_row):
         latch = f"xdut.xarray.xcolumn{column}.xsense"
         lines += [f".ic v({latch}.qb)={{vdd}}", f".nodeset v({latch}.q)=0"]
     return lines
+
+
+def saved(*extra):
+    """Save only the supply, the outputs and the named nodes, to keep a long run's memory small."""
+    return "save v(vdd) i(vdd) " + " ".join([f"v(dout{bit})" for bit in range(16)] + list(extra))

@@ -80,7 +80,8 @@ def sweep_body(vdd, low_gmin=True):
     its own. The gate into the bus carries no DC current, so the pin reads the
     buffer's output for the rail's settled value.
     """
-    body = netlist(hold_high=True) + [".temp 25", ".control"]
+    storage = " ".join(node for pair in nodes() for node in pair)
+    body = netlist(hold_high=True) + [".temp 25", ".control", f"save v(vdd) v(xarray.vgnd) {storage}"]
     for again in (False, True)[:1 + low_gmin]:
         if again:
             body.append("option gmin=1e-17")
@@ -91,6 +92,7 @@ def sweep_body(vdd, low_gmin=True):
             if not again:
                 body += retention_count(f"lost{code}")
             body.append(f"print rail{code}{suffix}" + ("" if again else f" lost{code}"))
+            body.append("destroy all")
     return body + [".endc"]
 
 

@@ -34,7 +34,7 @@ def retention_deck():
             stimulus.cycle(cs=1, address=row, expect=sleep_array.checkerboard(row, inverse))
     stimulus.cycle()
 
-    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_array.checkerboard) + ["", ".control", f"tran 0.1n {stimulus.end_ns():g}n 0 1n",
+    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_array.checkerboard) + ["", ".control", saved("v(xdut.xarray.vgnd)"), f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n",
                                                        "let vdd_half = 0.5 * v(vdd)[0]"]
     for number, edge in enumerate(sleep_edges):
         start = stimulus.edge_ns(edge)

@@ -125,3 +125,16 @@ Supply current over the limit
     still on, so the two fought for a few hundred picoseconds every cycle. The
     precharge now waits until the wordline and write enables have fallen,
     which cut the array's share to 73 uA.
+
+Sense latch resolved backwards by the integrator
+    At sf the active run read every bit inverted, and at ss the first read
+    after a 2 us sleep failed, while the same decks with a 0.2 ns step limit
+    read correctly. With the trapezoidal rule and a step limit of 0.5 ns or
+    more, ngspice resolved the sense latch against a 0.7 V split. Every bench
+    now integrates with Gear's method, which read correctly at 0.5 ns.
+
+Memory of the long runs
+    Eight macro runs at once used about 3.4 GB each and the kernel killed four
+    of them. Each macro bench now saves only the supply, the outputs and the
+    nodes that it measures, and the array sweeps discard each code's results
+    once printed.

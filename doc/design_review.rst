@@ -29,7 +29,7 @@ missed or mismeasured, and minor otherwise.
      - Leakage alone takes 0.1 to 0.6 s to lift a 0.6 to 1.4 pF rail at the
        cold corners, far beyond the 2 ms start-up limit.
      - serious
-     - A 0.4 pF MIM kick capacitor from the kick line lifts the rail at sleep
+     - A 0.6 pF MIM kick capacitor from the kick line lifts the rail at sleep
        entry. The timing block delays the kick about 1 ns behind the footer
        edge in both directions.
      - rows vgnd_startup and data_retention (which refuses a figure unless the
@@ -122,4 +122,5 @@ missed or mismeasured, and minor otherwise.
      - serious
      - The production procedure steps codes 0 to 7 and accepts a reading only
        when two taken 100 ms apart agree within 2 mV.
-     - kaoret/trim.py settled_reading and its tests
+     - kaoret/trim.py settled_reading and its tests; one transient code step
+       at ss and 25 C, recorded outside CI (make trim-settling)

@@ -23,3 +23,19 @@ def test_active_rereads_every_address_after_the_alternating_cycles():
 def test_pwl_holds_levels_between_changes():
     print("stimulus: a bit that rises at 10 ns and falls at 50 ns")
     assert pwl([(10.0, 1), (30.0, 1), (50.0, 0)]) == "0 0 10n 0 10.1n {vdd} 50n {vdd} 50.1n 0 1 0"
+
+
+def test_checkerboard_alternates_by_row_and_column():
+    print("stimulus: checkerboard rows 0xAAAA and 0x5555, inverse swaps them")
+    import sleep_array
+    assert [sleep_array.checkerboard(row) for row in range(3)] == [0xAAAA, 0x5555, 0xAAAA]
+    assert sleep_array.checkerboard(0, inverse=True) == 0x5555
+
+
+def test_every_stored_node_pair_is_listed_once():
+    print("stimulus: 256 cells, each with its high node first")
+    import sleep_array
+    pairs = sleep_array.nodes()
+    assert len(pairs) == 256 and len({high for high, _ in pairs}) == 256
+    assert pairs[0] == ("v(xarray.xcolumn0.xcell0.qb)", "v(xarray.xcolumn0.xcell0.q)")
+    assert pairs[1] == ("v(xarray.xcolumn1.xcell0.q)", "v(xarray.xcolumn1.xcell0.qb)")
