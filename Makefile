@@ -23,8 +23,11 @@ check: views test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Each macro run holds about 3 GB, so six at a time fit the 24 GB build machine
+JOBS ?= 6
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 # Records kept outside CI
 records: test-en-open trim-settling
