@@ -10,7 +10,7 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import sleep_array
 from kaoret import readout, spice
-from macro_stimulus import Stimulus, macro_lines, stored_pattern, read_checks
+from macro_stimulus import Stimulus, macro_lines, read_checks, saved, stored_pattern
 
 SLEEP_NS = 2000.0
 

@@ -138,3 +138,22 @@ Memory of the long runs
     of them. Each macro bench now saves only the supply, the outputs and the
     nodes that it measures, and the array sweeps discard each code's results
     once printed.
+
+Records outside CI
+------------------
+
+These runs are kept outside CI and were run once on the schematic with
+`make records` on 2026-12-25.
+
+test_en left open (records/test_en_open.toml, retention_current at tt, 70 C)
+    With test_en undriven, held only by the macro's pull-down, the array drew
+    74.74 pA asleep against 752.8 pA idle, a ratio of 0.0993, the same as with
+    test_en driven low (74.75 pA, 0.0993). The test gate stays open.
+
+Trim code step (records/trim_settling.toml, ss, 1.62 V, 25 C)
+    The sleeping array settled at code 0 (391 mV) was stepped to code 7 and
+    followed for 800 ms. The rail read 340 mV 2 ms after the step, 258 mV
+    after 10 ms, 209 mV after 50 ms and 208.4 mV from 200 ms on. A reading
+    taken within milliseconds would have been 131 mV high. The production rule
+    (readings 100 ms apart agreeing within 2 mV) accepted 208.43 mV at 200 ms,
+    0.01 mV from the final value.
