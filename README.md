@@ -36,7 +36,36 @@ array then draws a fraction of its idle leakage.
 
 ## Results
 
-RESULTS_TABLE
+The table below is copied from the CI run of commit 14a68cd on 2026-12-25: `.ci/run` in a fresh
+clone with an empty HOME, whose sign-off ended SIGNOFF OPEN (not signed off: the rows below without a
+figure are open). The clone had no ../shared beside it, so that run left the lock comparison out. Every figure comes from the schematic, since
+nothing is drawn or extracted yet and the yield model is not built. Where gives the corner of the
+worst figure; each row runs at the corners that the specification names for it. The rows of the
+model and of the controller's flow have no bench yet and stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bits lost over a checkerboard and its inverse, each written, slept 2 us from the settled virtual ground, woken and read | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bits read wrong over 16 alternating writes and reads at 50 MHz | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bits read wrong over 16 alternating writes and reads at 50 MHz, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Array retention current in sleep over idle current with the footer on, at 70 C, after trim at 25 C | at most 0.25 | 0.1091 |  | ff temp=70 | 0.02427 | 0.1091 | met on the schematic |
+| Stretch retention ratio at typical and 70 C | at most 0.1 | 0.0993 |  | tt temp=70 | 0.0993 | 0.0993 | met on the schematic (stretch) |
+| Hold SNM of a bitcell at the highest virtual ground of sleep at code 0, every mismatch sample, at 1.62 V, 0 C and 70 C | at least 80 | 334.6 | mV | sf temp=0 vdd=1.62 sample 1 | 334.6 | 457 | met on the schematic |
+| Virtual ground read at the test pin after the production trim at 25 C | at least 250, at most 350 | 281.59 | mV | fs temp=25 | 281.59 | 296.65 | met on the schematic |
+| Virtual ground at the nominal code before trim at 25 C, reported for its spread, with no limit | no limit | 289.58 | mV | tt temp=25 | 253.68 | 310.82 | measured on the schematic (stretch) |
+| Virtual ground within 50 mV of ground after the wake clock edge | at most 20 | 2.5274 | ns | ss | 2.5274 | 2.5274 | met on the schematic |
+| Read access from wordline rise to valid output | at most 6 | 3.1334 | ns | ss temp=70 | 3.1334 | 3.1334 | met on the schematic |
+| Read access over a fixed-seed mismatch run at 70 C | at most 6 | 3.2778 | ns | ss temp=70 sample 4 | 2.456 | 3.2778 | met on the schematic |
+| Read access with the footer against the same column with its footer shorted | at most 10 | 0.011 | % | ss temp=70 | 0.011 | 0.011 | met on the schematic (stretch) |
+| Whole macro's average supply current at 50 MHz, alternating write and read | at most 150 | 128.32 | uA | tt | 128.32 | 128.32 | met on the schematic |
+| Virtual ground from sleep entry at code 0 to 90% of its settled value, within half an ECG sample period | at most 2000 | 0.002709 | us | sf | 0.0014358 | 0.002709 | met on the schematic |
+| Phase margin of the virtual-ground test buffer driving the test pin and the tester's load | at least 60 | 74.072 | deg | ff | 74.072 | 76.426 | met on the schematic |
+| Retention current of the yield model against the transistor-level array at the trimmed code | at most 25 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Router violations of the placed and routed controller | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed controller at 50 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
 ## Pins
 
@@ -95,7 +124,9 @@ under PDK_ROOT. Two commands do all the set-up:
 Each simulation of the whole macro holds about 3 GB, so the sign-off runs six
 at a time (`make check JOBS=N` changes that).
 
-CI_TIME
+That CI run took 51 minutes of wall time and 247 CPU minutes on 8 cores, against the
+30-minute aim and the 120-minute limit. The whole-macro transients set the time: the active bench
+takes about 10 minutes a corner and data retention about 20.
 
 ## Files
 
