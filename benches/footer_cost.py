@@ -4,9 +4,8 @@
 import pathlib
 import sys
 
-# Find the kaoret package and the deck writer from the project's root
-HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE.parent), str(HERE), str(HERE.parent / "scripts")]
+# Find the kaoret package from the project's root
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from kaoret import readout, spice
 from write_benches import read_access
@@ -31,7 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, readout.ReadoutError) as error:
-        sys.exit(f"footer_cost: {error}")
+    spice.bench_main("footer_cost", main)

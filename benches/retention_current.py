@@ -4,28 +4,49 @@
 import pathlib
 import sys
 
-# Find the kaoret package and the shared array decks from the project's root
-HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE.parent), str(HERE)]
+# Find the kaoret package from the project's root
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import sleep_array
-from kaoret import readout, spice, trim
+from kaoret import readout, sleep_decks, spice, trim
 
-FOOTER = "@m.xarray.xsleep.xfooter.msky130_fd_pr__nfet_01v8[id]"
+# Off devices of a cell storing q high: the left pull-down, the right pull-up and the right access device
+PROBES = {
+    "pull_down": "@m.xcell.xleft.xpd.msky130_fd_pr__nfet_01v8[id]",
+    "pull_up": "@m.xcell.xright.xpu.msky130_fd_pr__pfet_01v8[id]",
+    "access": "@m.xcell.xright.xpg.msky130_fd_pr__nfet_01v8[id]",
+}
+FOOTER = ["@m.xsleep.xfooter_0.msky130_fd_pr__nfet_01v8[id]", "@m.xsleep.xfooter_1.msky130_fd_pr__nfet_01v8[id]"]
 
 
 def currents_body(vdd, code, test_en_open=False):
     """Idle and sleep currents in vssa, averaged over a settled window, then sleep again at gmin ten times lower."""
-    body = sleep_array.netlist(code=code, hold_high=True, test_en_open=test_en_open) + [".control", f"save i(vvssa) v(xarray.vgnd) {FOOTER}"]
+    body = sleep_decks.netlist(code=code, test_en_open=test_en_open) + [".control", "save i(vvssa) v(xarray.vgnd)"]
     window = "from=100n to=200n"
     body += ["alter vfooter_g_src dc = %g" % vdd, "tran 1n 200n", f"meas tran idle_a avg i(vvssa) {window}"]
     body += ["let idle_pa = 1e12 * idle_a", "print idle_pa"]
     body += ["alter vfooter_g_src dc = 0", "tran 1n 200n", f"meas tran sleep_a avg i(vvssa) {window}",
-             f"meas tran rail_v avg v(xarray.vgnd) {window}", f"meas tran footer_a avg {FOOTER} {window}"]
-    body += ["let sleep_pa = 1e12 * sleep_a", "let rail_mv = 1000 * rail_v", "let footer_share = footer_a / sleep_a",
-             "print sleep_pa rail_mv footer_share"]
+             f"meas tran rail_v avg v(xarray.vgnd) {window}"]
+    body += ["let sleep_pa = 1e12 * sleep_a", "let rail_mv = 1000 * rail_v", "print sleep_pa rail_mv"]
     body += ["option gmin=1e-17", "tran 1n 200n", f"meas tran sleep_low_a avg i(vvssa) {window}",
              "let sleep_low_pa = 1e12 * sleep_low_a", "print sleep_low_pa", ".endc"]
+    return body
+
+
+def classes_body(vdd, code, rail_mv):
+    """One schematic bitcell and the schematic sleep block on a bench source at the sleeping rail, each off device probed.
+
+    The split is taken on the schematic, whose device names are known, at the rail that the array run settled at.
+    """
+    cells = pathlib.Path(spice.ROOT) / "cells"
+    body = [f'.include "{cells / name}.sp"' for name in ("halfcell", "bitcell", "sleep")]
+    body += ["* Supply, precharged bitlines and the rail held at its sleeping value", f"vdd vdd 0 {vdd}", f"vrail vgnd 0 {rail_mv / 1000:.6f}",
+             "vvssa vssa 0 0", "xcell vdd vdd 0 vdd vgnd 0 bitcell", f".nodeset v(xcell.q)={vdd} v(xcell.qb)={rail_mv / 1000:.6f}",
+             "xsleep vgnd vssa 0 0 " + " ".join(str(vdd if code >> bit & 1 else 0) for bit in range(3)) + f" 0 {vdd} bus vdd 0 sleep",
+             ".control", "op"]
+    for name, probe in PROBES.items():
+        body.append(f"let {name}_pa = 1e12 * abs({probe})")
+    body.append("let footer_pa = 1e12 * (" + " + ".join(f"abs({probe})" for probe in FOOTER) + ")")
+    body += ["let sleep_block_pa = 1e12 * abs(i(vvssa))", "print " + " ".join(f"{name}_pa" for name in PROBES) + " footer_pa sleep_block_pa", ".endc"]
     return body
 
 
@@ -37,27 +58,36 @@ def main():
     vdd = float(spice.environment()["vdd"])
 
     # Trim at 25 C, as in production
-    sweep = sleep_array.sweep(vdd, low_gmin=False)
-    code = trim.production_trim(lambda c: sweep[f"pin{c}"], lambda c: sweep[f"lost{c}"] == 0, sleep_array.CODES)
+    sweep = sleep_decks.sweep(vdd)
+    code = trim.production_trim(lambda c: sweep[f"pin{c}"], lambda c: sweep[f"lost{c}"] == 0, supply_mv=1000 * vdd)
     print(f"retention_current: trimmed to code {code} at 25 C", file=sys.stderr)
 
     # Idle and sleep at the corner's temperature
-    names = ["idle_pa", "sleep_pa", "rail_mv", "footer_share", "sleep_low_pa"]
+    names = ["idle_pa", "sleep_pa", "rail_mv", "sleep_low_pa"]
     figures = spice.run("currents", spice.deck("Kaoret array currents", currents_body(vdd, code, test_en_open)), names)
     readout.check_current_agreement(figures["sleep_pa"], figures["sleep_low_pa"])
     if figures["idle_pa"] <= 0 or figures["sleep_pa"] <= 0:
         raise spice.SimulationError(f"array current has the wrong sign: idle {figures['idle_pa']} pA, sleep {figures['sleep_pa']} pA")
 
+    # Split the sleep current by device class
+    split = spice.run("classes", spice.deck("Kaoret sleep current by device class", classes_body(vdd, code, figures["rail_mv"]), levels=[], netlist=False),
+                      [f"{name}_pa" for name in PROBES] + ["footer_pa", "sleep_block_pa"])
+    cells = 256
+    array_split = {name: cells * split[f"{name}_pa"] for name in ("pull_down", "access", "pull_up")}
+    bank = split["sleep_block_pa"] - split["footer_pa"]
+    print(f"retention_current: schematic split at {figures['rail_mv']:.1f} mV, " + ", ".join(f"{name} {value:.3g} pA" for name, value in array_split.items())
+          + f", footer {split['footer_pa']:.3g} pA, bank {bank:.3g} pA", file=sys.stderr)
+
     print(f"trim_code = {code}")
     print(f"idle_pa = {figures['idle_pa']:.4g}")
     print(f"sleep_pa = {figures['sleep_pa']:.4g}")
     print(f"rail_mv = {figures['rail_mv']:.4g}")
-    print(f"footer_share = {figures['footer_share']:.4g}")
+    for name, value in array_split.items():
+        print(f"{name}_pa = {value:.4g}")
+    print(f"footer_pa = {split['footer_pa']:.4g}")
+    print(f"bank_pa = {bank:.4g}")
     print(f"ratio = {figures['sleep_pa'] / figures['idle_pa']:.4g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, readout.ReadoutError, trim.TrimError) as error:
-        sys.exit(f"retention_current: {error}")
+    spice.bench_main("retention_current", main)

@@ -4,13 +4,11 @@
 import pathlib
 import sys
 
-# Find the kaoret package and the shared decks from the project's root
-HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE.parent), str(HERE)]
+# Find the kaoret package from the project's root
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import sleep_array
-from kaoret import readout, spice
-from macro_stimulus import Stimulus, macro_lines, read_checks, saved, stored_pattern
+from kaoret import readout, sleep_decks, spice
+from kaoret.stimulus import Stimulus, macro_lines, read_checks, saved, stored_pattern
 
 SLEEP_NS = 2000.0
 
@@ -24,17 +22,17 @@ def retention_deck():
     sleep_edges = []
     for inverse in (False, True):
         for row in range(16):
-            stimulus.cycle(cs=1, we=1, address=row, data=sleep_array.checkerboard(row, inverse))
+            stimulus.cycle(cs=1, we=1, address=row, data=sleep_decks.checkerboard(row, inverse))
         sleep_edges.append(stimulus.cycle(sleep=1))
         for _ in range(int(SLEEP_NS / 20)):
             stimulus.cycle(sleep=1, clock=False)
         for _ in range(3):
             stimulus.cycle()
         for row in range(16):
-            stimulus.cycle(cs=1, address=row, expect=sleep_array.checkerboard(row, inverse))
+            stimulus.cycle(cs=1, address=row, expect=sleep_decks.checkerboard(row, inverse))
     stimulus.cycle()
 
-    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_array.checkerboard) + ["", ".control", saved("v(xdut.xarray.vgnd)"), f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n",
+    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard) + ["", ".control", saved("v(xdut.xarray.vgnd)"), f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n",
                                                        "let vdd_half = 0.5 * v(vdd)[0]"]
     for number, edge in enumerate(sleep_edges):
         start = stimulus.edge_ns(edge)
@@ -47,7 +45,7 @@ def retention_deck():
 
 
 def main():
-    settled = sleep_array.settled_mv(code=0)
+    settled = sleep_decks.settled_mv(code=0)
     figures = spice.run("retention", retention_deck(), ["bit_errors", "kick0_mv", "kick1_mv", "end0_mv", "end1_mv"])
     for number in (0, 1):
         print(f"sleep_retention: sleep {number} kicked to {figures[f'kick{number}_mv']:.1f} mV, "
@@ -63,7 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, readout.ReadoutError) as error:
-        sys.exit(f"sleep_retention: {error}")
+    spice.bench_main("sleep_retention", main)

@@ -4,13 +4,11 @@
 import pathlib
 import sys
 
-# Find the kaoret package and the shared decks from the project's root
-HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE.parent), str(HERE)]
+# Find the kaoret package from the project's root
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import sleep_array
-from kaoret import readout, spice
-from macro_stimulus import Stimulus, macro_lines, stored_pattern
+from kaoret import readout, sleep_decks, spice
+from kaoret.stimulus import Stimulus, macro_lines, stored_pattern
 
 
 def entry_deck(settled_mv):
@@ -21,7 +19,7 @@ def entry_deck(settled_mv):
     for _ in range(2):
         stimulus.cycle(sleep=1)
     start = stimulus.edge_ns(edge)
-    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_array.checkerboard) + ["", ".control", "save v(xdut.xarray.vgnd)", f"tran 0.02n {stimulus.end_ns():g}n 0 0.2n",
+    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard) + ["", ".control", "save v(xdut.xarray.vgnd)", f"tran 0.02n {stimulus.end_ns():g}n 0 0.2n",
                                                        f"meas tran reach when v(xdut.xarray.vgnd)={0.9e-3 * settled_mv:g} rise=1 td={start:g}n",
                                                        f"meas tran peak max v(xdut.xarray.vgnd) from={start:g}n to={stimulus.end_ns():g}n",
                                                        f"let settle_us = 1e6 * (reach - {start * 1e-9:g})", "let peak_mv = 1000 * peak",
@@ -30,7 +28,7 @@ def entry_deck(settled_mv):
 
 
 def main():
-    settled = sleep_array.settled_mv(code=0)
+    settled = sleep_decks.settled_mv(code=0)
     figures = spice.run("entry", entry_deck(settled), ["settle_us", "peak_mv"])
     print(f"settle_us = {figures['settle_us']:.6g}")
     print(f"kick_peak_mv = {figures['peak_mv']:.2f}")
@@ -38,7 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, readout.ReadoutError) as error:
-        sys.exit(f"startup: {error}")
+    spice.bench_main("startup", main)

@@ -7,12 +7,10 @@ import sys
 
 import numpy as np
 
-# Find the kaoret package and the shared array decks from the project's root
-HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE.parent), str(HERE)]
+# Find the kaoret package from the project's root
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-import sleep_array
-from kaoret import readout, spice, trim
+from kaoret import readout, sleep_decks, spice, trim
 
 STEP_MS = 1.0
 STOP_MS = 801.0
@@ -20,7 +18,7 @@ STOP_MS = 801.0
 
 def step_body(vdd, first, last):
     """The sleeping array settled at one code, stepped to another, and followed for 800 ms."""
-    body = sleep_array.netlist(code=first, hold_high=True)
+    body = sleep_decks.netlist(code=first)
     for bit in range(3):
         low, high = (vdd if first >> bit & 1 else 0), (vdd if last >> bit & 1 else 0)
         body = [re.sub(rf"^vtrim{bit}_src trim{bit}_src 0 .*$", f"vtrim{bit}_src trim{bit}_src 0 pwl(0 {low} {STEP_MS}m {low} {STEP_MS + 1e-3}m {high})", line)
@@ -51,7 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, readout.ReadoutError, trim.TrimError) as error:
-        sys.exit(f"trim_settling: {error}")
+    spice.bench_main("trim_settling", main)

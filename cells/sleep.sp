@@ -2,38 +2,41 @@
 
 .subckt sleep vgnd vssa footer_g kick_line trim0 trim1 trim2 test_en test_en_b bus vdd vss
 * Footer
-xfooter vgnd footer_g vssa vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ W/L of 45 from the ground-shift equation with q = 1.05 over the 16 read paths of one row
+xfooter_0 vgnd footer_g vssa vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.4704 as=0.9576 pd=3.64 ps=7.29 $ 6.72 um in all, W/L of 45 from the ground-shift equation with q = 1.05 over the 16 read paths of one row
+xfooter_1 vgnd footer_g vssa vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.4704 as=0.9576 pd=3.64 ps=7.29 $ drawn as two fingers sharing the drain, written as they simulate once extracted
 
-* Bank base string, always on
-xbase_top vgnd vgnd base_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the code 0 rail, about 1/35 of the full bank
-xbase_bottom base_mid base_mid vssa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* Bank weight 1, selected by trim0
-xunit1_top vgnd vgnd unit1_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two diodes in series give about 70 mV per e-fold, so adjacent codes lie under 60 mV apart
-xunit1_bottom unit1_mid unit1_mid unit1_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit1_select unit1_low trim0 vssa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-current stays under 1% of a unit's
-
-* Bank weight 2, selected by trim1
-xunit2_top vgnd vgnd unit2_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit2_bottom unit2_mid unit2_mid unit2_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit2_select unit2_low trim1 vssa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit3_top vgnd vgnd unit3_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit3_bottom unit3_mid unit3_mid unit3_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit3_select unit3_low trim1 vssa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Bank weight 4, selected by trim2
-xunit4_top vgnd vgnd unit4_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit4_bottom unit4_mid unit4_mid unit4_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit4_select unit4_low trim2 vssa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit5_top vgnd vgnd unit5_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit5_bottom unit5_mid unit5_mid unit5_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit5_select unit5_low trim2 vssa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit6_top vgnd vgnd unit6_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit6_bottom unit6_mid unit6_mid unit6_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit6_select unit6_low trim2 vssa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xunit7_top vgnd vgnd unit7_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit7_bottom unit7_mid unit7_mid unit7_low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit7_select unit7_low trim2 vssa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Bank
+* 22 identical units, so that the code sets the bank's strength by count alone. Base of one unit,
+* weights of 3, 6 and 12 units. The weakest code holds the 1.62 V corners and the strongest the 1.98 V ones,
+* because the array's leakage grows twelvefold from 1.62 to 1.98 V through DIBL.
+xdummy_left vssa vssa vssa vss bank_unit $ dummy ends of each of the three drawn rows
+xbase vgnd vdd vssa vss bank_unit
+xweight1_0 vgnd trim0 vssa vss bank_unit
+xweight1_1 vgnd trim0 vssa vss bank_unit
+xweight1_2 vgnd trim0 vssa vss bank_unit
+xweight2_0 vgnd trim1 vssa vss bank_unit
+xweight2_1 vgnd trim1 vssa vss bank_unit
+xweight2_2 vgnd trim1 vssa vss bank_unit
+xweight2_3 vgnd trim1 vssa vss bank_unit
+xweight2_4 vgnd trim1 vssa vss bank_unit
+xweight2_5 vgnd trim1 vssa vss bank_unit
+xweight4_0 vgnd trim2 vssa vss bank_unit
+xweight4_1 vgnd trim2 vssa vss bank_unit
+xweight4_2 vgnd trim2 vssa vss bank_unit
+xweight4_3 vgnd trim2 vssa vss bank_unit
+xweight4_4 vgnd trim2 vssa vss bank_unit
+xweight4_5 vgnd trim2 vssa vss bank_unit
+xweight4_6 vgnd trim2 vssa vss bank_unit
+xweight4_7 vgnd trim2 vssa vss bank_unit
+xweight4_8 vgnd trim2 vssa vss bank_unit
+xweight4_9 vgnd trim2 vssa vss bank_unit
+xweight4_10 vgnd trim2 vssa vss bank_unit
+xweight4_11 vgnd trim2 vssa vss bank_unit
+xdummy_right vssa vssa vssa vss bank_unit
+xdummy_1_left vssa vssa vssa vss bank_unit
+xdummy_1_right vssa vssa vssa vss bank_unit
+xdummy_2_left vssa vssa vssa vss bank_unit
+xdummy_2_right vssa vssa vssa vss bank_unit
 
 * Kick capacitor
 xkick kick_line vgnd sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 0.6 pF against 1.2 pF of rail, so a kick at 1.62 V lands near 530 mV, above the code 0 rail at every corner
@@ -42,3 +45,11 @@ xkick kick_line vgnd sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 0.6 pF against
 xgate_n vgnd test_en bus vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size keeps the bus under 20 fF
 xgate_p vgnd test_en_b bus vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sleep
+
+* Bank unit
+
+.subckt bank_unit top select bottom vss
+xdiode_top top top mid vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 3.2 um puts the base near 300 mV at the leakiest 1.62 V corner; narrower devices spread thirtyfold over process
+xdiode_bottom mid mid low vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xselect low select bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, so the 21 unselected units add about 1% of one unit at code 0 at 25 C, where the trim is set
+.ends bank_unit

@@ -4,8 +4,10 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 from kaoret.readout import ReadoutError, check_op_fallback, parse_figures, require
+from kaoret.trim import TrimError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ["bitcell", "column", "array", "kaoret"]
@@ -24,10 +26,13 @@ def environment():
         raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
 
 
-def deck(title, body, levels=LEVELS):
-    """A deck around the signoff header and netlist, with the levels above the listed cells."""
+def deck(title, body, levels=LEVELS, netlist=True):
+    """A deck around the signoff header and netlist, with the levels above the listed cells.
+
+    Without the netlist the deck must include its own cells, as a schematic-only diagnostic does.
+    """
     env = environment()
-    lines = [title, f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines = [title, f'.include "{env["header"]}"'] + ([f'.include "{env["netlist"]}"'] if netlist else [])
     lines += [f'.include "{ROOT / "cells" / level}.sp"' for level in levels]
     return "\n".join(lines + body + [".end", ""])
 
@@ -60,3 +65,11 @@ def run(name, text, wanted, minutes=40):
         return require(parse_figures(printed), wanted)
     except ReadoutError as error:
         raise SimulationError(f"{name}: {error}") from None
+
+
+def bench_main(name, main):
+    """Run a command bench's main, and exit non-zero naming the bench on any failed simulation or readout."""
+    try:
+        main()
+    except (SimulationError, ReadoutError, TrimError) as error:
+        sys.exit(f"{name}: {error}")

@@ -8,9 +8,20 @@ CODES = range(8)
 # Distances closer than this count as a tie, so float rounding never picks the code
 TIE_MV = 1e-6
 
+# Window of a good part, and the settling rule's agreement, which also bounds a reading's rise
+WINDOW_MV = (250.0, 350.0)
+RISE_MV = 2.0
+
+# Readings all under this were taken in volts
+VOLTS_BELOW_MV = 5.0
+
 
 class TrimError(ValueError):
     pass
+
+
+class TrimReject(TrimError):
+    """The part trims to no code inside the window."""
 
 
 def _check_reading(value, what):
@@ -29,8 +40,10 @@ def _check_code(code, what):
     return int(code)
 
 
-def pick_code(sweep, target_mv=300.0):
+def pick_code(sweep, target_mv=300.0, supply_mv=1980.0):
+    """Code of a full sweep (code, reading_mv, retains) nearest target_mv among those that retain."""
     target_mv = _check_reading(target_mv, "target")
+    supply_mv = _check_reading(supply_mv, "supply")
     try:
         entries = list(sweep)
     except TypeError:
@@ -51,12 +64,27 @@ def pick_code(sweep, target_mv=300.0):
             raise TrimError(f"retains at code {code} is not True or False: {retains!r}")
         if code in readings:
             raise TrimError(f"code {code} appears twice in the sweep")
+        if reading < 0:
+            raise TrimError(f"reading at code {code} is negative: {reading} mV")
+        if reading > supply_mv:
+            raise TrimError(f"reading at code {code} is above the {supply_mv:g} mV supply: {reading} mV")
         readings[code] = reading
         if retains:
             retaining.append((code, reading))
+
+    # Check the sweep as a whole
+    missing = [code for code in CODES if code not in readings]
+    if missing:
+        raise TrimError(f"sweep has no reading at code {', '.join(map(str, missing))}; every code 0 to 7 must be read")
+    if max(readings.values()) < VOLTS_BELOW_MV:
+        raise TrimError(f"every reading is under {VOLTS_BELOW_MV:g} mV, so the sweep looks like volts, not millivolts")
+    for code in CODES[1:]:
+        if readings[code] > readings[code - 1] + RISE_MV:
+            raise TrimError(f"reading rises from {readings[code - 1]} mV at code {code - 1} to {readings[code]} mV "
+                            f"at code {code}, but a stronger bank must lower the rail")
     if not retaining:
         listed = ", ".join(f"{code}: {readings[code]:.1f} mV" for code in sorted(readings))
-        raise TrimError(f"no code retains the pattern ({listed})")
+        raise TrimReject(f"no code retains the pattern ({listed})")
 
     # Nearest retaining code
     nearest = min(abs(reading - target_mv) for _, reading in retaining)
@@ -64,6 +92,10 @@ def pick_code(sweep, target_mv=300.0):
             if abs(reading - target_mv) <= nearest + TIE_MV]
     # On a tie take the lower reading, the stronger bank with more retention margin
     reading, negative_code = min(tied)
+    low, high = WINDOW_MV
+    if not low <= reading <= high:
+        raise TrimReject(f"best retaining code {-negative_code} reads {reading} mV, outside {low:g} to {high:g} mV, "
+                         f"so the part is rejected")
     return -negative_code
 
 
@@ -113,6 +145,6 @@ def trim_sweep(read_settled, retains, codes=CODES):
     return sweep
 
 
-def production_trim(read_settled, retains, codes=CODES, target_mv=300.0):
+def production_trim(read_settled, retains, codes=CODES, target_mv=300.0, supply_mv=1980.0):
     """Return the trim code from read_settled(code) -> mV and retains(code) -> bool."""
-    return pick_code(trim_sweep(read_settled, retains, codes), target_mv)
+    return pick_code(trim_sweep(read_settled, retains, codes), target_mv, supply_mv)

@@ -2,10 +2,11 @@ import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "scripts")]
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 
 import write_benches
-from macro_stimulus import pwl, word
+from kaoret import sleep_decks
+from kaoret.stimulus import pwl, word
 
 
 def test_every_address_holds_its_own_word():
@@ -27,15 +28,13 @@ def test_pwl_holds_levels_between_changes():
 
 def test_checkerboard_alternates_by_row_and_column():
     print("stimulus: checkerboard rows 0xAAAA and 0x5555, inverse swaps them")
-    import sleep_array
-    assert [sleep_array.checkerboard(row) for row in range(3)] == [0xAAAA, 0x5555, 0xAAAA]
-    assert sleep_array.checkerboard(0, inverse=True) == 0x5555
+    assert [sleep_decks.checkerboard(row) for row in range(3)] == [0xAAAA, 0x5555, 0xAAAA]
+    assert sleep_decks.checkerboard(0, inverse=True) == 0x5555
 
 
 def test_every_stored_node_pair_is_listed_once():
     print("stimulus: 256 cells, each with its high node first")
-    import sleep_array
-    pairs = sleep_array.nodes()
+    pairs = sleep_decks.nodes()
     assert len(pairs) == 256 and len({high for high, _ in pairs}) == 256
     assert pairs[0] == ("v(xarray.xcolumn0.xcell0.qb)", "v(xarray.xcolumn0.xcell0.q)")
     assert pairs[1] == ("v(xarray.xcolumn1.xcell0.q)", "v(xarray.xcolumn1.xcell0.qb)")

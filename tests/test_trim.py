@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from kaoret.trim import TrimError, pick_code, production_trim, settled_reading, trim_sweep
+from kaoret.trim import TrimError, TrimReject, pick_code, production_trim, settled_reading, trim_sweep
 
 SWEEP = [
     (0, 452.0, True),
@@ -16,9 +16,14 @@ SWEEP = [
 ]
 
 
+def full_sweep(readings, retaining):
+    """Sweep of codes 0 to 7 with only the listed codes retaining."""
+    return [(code, reading, code in retaining) for code, reading in enumerate(readings)]
+
+
 def test_picks_nearest_code_that_retains():
     print("picker: nearest retaining code")
-    sweep = [(0, 412.0, True), (1, 331.0, True), (2, 288.0, False), (3, 251.0, True)]
+    sweep = full_sweep([412.0, 331.0, 288.0, 251.0, 230.0, 215.0, 204.0, 196.0], {0, 1, 3, 4, 5, 6, 7})
     assert pick_code(sweep, target_mv=300.0) == 1
 
 
@@ -30,29 +35,29 @@ def test_picks_inner_code_of_full_sweep():
 
 def test_unequal_distances_in_both_orders():
     print("picker: 296 mV beats 305 mV whichever comes first")
-    sweep = [(2, 305.0, True), (5, 296.0, True)]
+    sweep = full_sweep([450.0, 400.0, 305.0, 301.0, 299.0, 296.0, 260.0, 240.0], {2, 5})
     assert pick_code(sweep) == 5
     assert pick_code(list(reversed(sweep))) == 5
-    sweep = [(2, 304.0, True), (5, 295.0, True)]
+    sweep = full_sweep([450.0, 400.0, 304.0, 301.0, 299.0, 295.0, 260.0, 240.0], {2, 5})
     assert pick_code(sweep) == 2
     assert pick_code(list(reversed(sweep))) == 2
 
 
 def test_target_moves_the_pick():
-    print("picker: a 400 mV target picks code 1")
-    assert pick_code(SWEEP, target_mv=400.0) == 1
+    print("picker: a 340 mV target picks code 2")
+    assert pick_code(SWEEP, target_mv=340.0) == 2
 
 
 def test_tie_takes_lower_reading():
     print("picker: 280 and 320 mV tie, 280 mV wins in both orders")
-    sweep = [(1, 380.0, True), (3, 320.0, True), (4, 280.0, True), (6, 230.0, True)]
+    sweep = full_sweep([420.0, 380.0, 350.0, 320.0, 280.0, 250.0, 230.0, 210.0], {1, 3, 4, 6})
     assert pick_code(sweep) == 4
     assert pick_code(list(reversed(sweep))) == 4
 
 
 def test_tie_after_float_rounding():
     print("picker: 299.9 and 300.1 mV tie despite rounding")
-    sweep = [(3, 300.1, True), (4, 299.9, True)]
+    sweep = full_sweep([450.0, 400.0, 350.0, 300.1, 299.9, 260.0, 240.0, 220.0], {3, 4})
     assert pick_code(sweep) == 4
     assert pick_code(list(reversed(sweep))) == 4
 
@@ -65,6 +70,85 @@ def test_nearest_code_that_loses_data_is_skipped():
     assert pick_code(sweep) == 5
 
 
+def test_sweep_in_volts_fails():
+    print("picker: a sweep read in volts")
+    sweep = [(code, reading / 1000, retains) for code, reading, retains in SWEEP]
+    with pytest.raises(TrimError, match="volts"):
+        pick_code(sweep)
+
+
+def test_rising_readings_fail():
+    print("picker: readings that rise with the code, whole sweep and one step")
+    rising = [(code, SWEEP[7 - code][1], True) for code in range(8)]
+    with pytest.raises(TrimError, match="rises"):
+        pick_code(rising)
+    with pytest.raises(TrimError, match="rises from 309.0 mV at code 3"):
+        pick_code([(code, 315.0 if code == 4 else reading, True) for code, reading, _ in SWEEP])
+
+
+def test_small_rise_within_settling_is_kept():
+    print("picker: a 1 mV rise lies within the settling tolerance, code 3 kept")
+    sweep = [(code, 310.0 if code == 4 else reading, True) for code, reading, _ in SWEEP]
+    assert pick_code(sweep) == 3
+
+
+def test_negative_reading_fails():
+    print("picker: a negative reading")
+    with pytest.raises(TrimError, match="negative"):
+        pick_code([(code, -20.0 if code == 7 else reading, True) for code, reading, _ in SWEEP])
+
+
+def test_reading_above_supply_fails():
+    print("picker: a reading above the supply")
+    sweep = [(code, 1700.0 if code == 0 else reading, True) for code, reading, _ in SWEEP]
+    with pytest.raises(TrimError, match="above the 1620 mV supply"):
+        pick_code(sweep, supply_mv=1620.0)
+    assert pick_code(sweep, supply_mv=1980.0) == 3
+
+
+def test_one_code_fails():
+    print("picker: a sweep of one code")
+    with pytest.raises(TrimError, match="no reading at code 0, 1, 2, 4, 5, 6, 7"):
+        pick_code([(3, 309.0, True)])
+
+
+def test_missing_code_fails():
+    print("picker: code 5 never read")
+    with pytest.raises(TrimError, match="no reading at code 5;"):
+        pick_code([row for row in SWEEP if row[0] != 5])
+
+
+def test_high_part_is_rejected():
+    print("picker: best code reads 360 mV, in both orders")
+    sweep = full_sweep([560.0, 470.0, 430.0, 410.0, 390.0, 380.0, 370.0, 360.0], set(range(8)))
+    with pytest.raises(TrimReject, match="code 7 reads 360.0 mV"):
+        pick_code(sweep)
+    with pytest.raises(TrimReject, match="code 7 reads 360.0 mV"):
+        pick_code(list(reversed(sweep)))
+
+
+def test_low_part_is_rejected():
+    print("picker: best code reads 240 mV, in both orders")
+    sweep = full_sweep([240.0, 200.0, 180.0, 170.0, 160.0, 150.0, 145.0, 140.0], set(range(8)))
+    with pytest.raises(TrimReject, match="code 0 reads 240.0 mV"):
+        pick_code(sweep)
+    with pytest.raises(TrimReject, match="code 0 reads 240.0 mV"):
+        pick_code(list(reversed(sweep)))
+
+
+def test_retaining_code_outside_window_rejects_part():
+    print("picker: the only retaining codes lie outside the window")
+    sweep = full_sweep([452.0, 398.0, 341.0, 309.0, 284.0, 262.0, 243.0, 226.0], {0, 1, 6, 7})
+    with pytest.raises(TrimReject, match="code 6 reads 243.0 mV"):
+        pick_code(sweep)
+
+
+def test_edges_of_window_are_kept():
+    print("picker: 250 and 350 mV parts are kept")
+    assert pick_code(full_sweep([450.0, 400.0, 350.0, 300.0, 280.0, 260.0, 255.0, 250.0], {2})) == 2
+    assert pick_code(full_sweep([450.0, 400.0, 350.0, 300.0, 280.0, 260.0, 255.0, 250.0], {7})) == 7
+
+
 def test_empty_sweep_fails():
     print("picker: empty sweep")
     with pytest.raises(TrimError, match="empty"):
@@ -73,7 +157,7 @@ def test_empty_sweep_fails():
 
 def test_no_retaining_code_fails():
     print("picker: no code retains")
-    with pytest.raises(TrimError, match="no code retains"):
+    with pytest.raises(TrimReject, match="no code retains"):
         pick_code([(code, reading, False) for code, reading, _ in SWEEP])
 
 

@@ -1,11 +1,12 @@
 """Clock-cycle stimulus for the macro benches."""
 
+from kaoret.sleep_decks import NOMINAL_CODE
+
 PERIOD_NS = 20.0
 EDGE_NS = 0.1
 INPUTS = ["clk", "rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)] + ["trim0", "trim1", "trim2", "test_en"]
 PORTS = ("clk rst_n cs we sleep " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(16))
          + " trim0 trim1 trim2 test_en " + " ".join(f"dout{i}" for i in range(16)) + " ready vgnd_test vdd 0 vssa")
-from sleep_array import NOMINAL_CODE
 
 
 def word(address):

@@ -1,9 +1,10 @@
 """Sleeping array decks shared by the command benches."""
 
 from kaoret import spice
+from kaoret.trim import CODES
 
 ROWS = COLUMNS = 16
-NOMINAL_CODE = 2
+NOMINAL_CODE = 1
 TESTER = ["* Tester voltmeter, 1 Mohm and 10 pF of off-chip equipment", "rtester pin 0 1meg", "ctester pin 0 10p"]
 
 
@@ -21,22 +22,25 @@ def cell(row, column):
     return f"xarray.xcolumn{column}.xcell{row}"
 
 
-def nodes(inverse=False):
-    """(high node, low node) of every cell for the checkerboard or its inverse."""
+def nodes():
+    """(high node, low node) of every cell for the checkerboard."""
     pairs = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             q, qb = f"v({cell(row, column)}.q)", f"v({cell(row, column)}.qb)"
-            pairs.append((q, qb) if stored(row, column, inverse) else (qb, q))
+            pairs.append((q, qb) if stored(row, column) else (qb, q))
     return pairs
 
 
-def netlist(footer_on=False, code=NOMINAL_CODE, inverse=False, rail_guess=0.35, hold_high=False, test_en_open=False):
-    """Array and test buffer with every control line held through a kit buffer."""
+RAIL_GUESS = 0.35
+
+
+def netlist(code=NOMINAL_CODE, test_en_open=False):
+    """Sleeping array and test buffer with every control line held through a kit buffer, the checkerboard held by .ic."""
     wl = " ".join(f"wl{i}" for i in range(ROWS))
     din = " ".join(f"din{i}" for i in range(COLUMNS))
     dout = " ".join(f"dout{i}" for i in range(COLUMNS))
-    levels = {"low": "0", "footer_g": "{vdd}" if footer_on else "0"} | ({} if test_en_open else {"test_en": "0"})
+    levels = {"low": "0", "footer_g": "0"} | ({} if test_en_open else {"test_en": "0"})
     levels.update({f"trim{i}": "{vdd}" if code >> i & 1 else "0" for i in range(3)})
     lines = ["* Supplies", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0", "", "* Held control lines"]
     for name, level in levels.items():
@@ -47,10 +51,10 @@ def netlist(footer_on=False, code=NOMINAL_CODE, inverse=False, rail_guess=0.35, 
               "", "* Test input, buffer and tester" + (", test_en left open" if test_en_open else ""),
               "xtest_input test_en test_en_int test_en_b vdd 0 test_input", "xbuffer bus pin test_en_int test_en_b vdd 0 test_buffer", *TESTER, "", "* Stored checkerboard, low nodes guided"]
     # A transient holds each high node by .ic; an .ic on a low node would pin the rail to vssa
-    for high, low in nodes(inverse):
-        lines.append(f".ic {high}={{vdd}}" if hold_high else f".nodeset {high}={{vdd}}")
-        lines.append(f".nodeset {low}={rail_guess}")
-    lines.append(f".nodeset v(xarray.vgnd)={rail_guess}")
+    for high, low in nodes():
+        lines.append(f".ic {high}={{vdd}}")
+        lines.append(f".nodeset {low}={RAIL_GUESS}")
+    lines.append(f".nodeset v(xarray.vgnd)={RAIL_GUESS}")
     return lines
 
 
@@ -67,32 +71,30 @@ def set_code(code, vdd):
     return [f"alter vtrim{i}_src dc = {vdd if code >> i & 1 else 0}" for i in range(3)]
 
 
-CODES = range(8)
-
-
-def sweep_body(vdd, low_gmin=True):
-    """Every code at 25 C with the test buffer off, then again with gmin ten times lower.
+def sweep_body(vdd, codes=CODES, low_gmin=False):
+    """Rail and lost cells at each code at 25 C with the test buffer off.
 
     Each code starts from an operating point with the high nodes held by .ic,
     then runs 100 ns free, and the rail and the stored nodes are read at its end.
     The operating point of the whole array with the test buffer powered does not
     converge to the stored state, so the buffer's reading is taken in a deck of
     its own. The gate into the bus carries no DC current, so the pin reads the
-    buffer's output for the rail's settled value.
+    buffer's output for the rail's settled value. With low_gmin the codes are
+    rerun at gmin ten times lower, and only the rail is printed.
     """
-    storage = " ".join(node for pair in nodes() for node in pair)
-    body = netlist(hold_high=True) + [".temp 25", ".control", f"save v(vdd) v(xarray.vgnd) {storage}"]
-    for again in (False, True)[:1 + low_gmin]:
-        if again:
-            body.append("option gmin=1e-17")
-        suffix = "_low" if again else ""
-        for code in CODES:
-            body += set_code(code, vdd) + ["tran 1n 100n", f"meas tran rail_v{code}{suffix} find v(xarray.vgnd) at=100n",
-                                           f"let rail{code}{suffix} = 1000 * rail_v{code}{suffix}"]
-            if not again:
-                body += retention_count(f"lost{code}")
-            body.append(f"print rail{code}{suffix}" + ("" if again else f" lost{code}"))
-            body.append("destroy all")
+    suffix = "_low" if low_gmin else ""
+    storage = "" if low_gmin else " ".join(node for pair in nodes() for node in pair)
+    body = netlist() + [".temp 25", ".control", f"save v(vdd) v(xarray.vgnd) {storage}"]
+    if low_gmin:
+        body.append("option gmin=1e-17")
+    for code in codes:
+        body += set_code(code, vdd) + ["tran 1n 100n", f"meas tran rail_v{code}{suffix} find v(xarray.vgnd) at=100n",
+                                       f"let rail{code}{suffix} = 1000 * rail_v{code}{suffix}"]
+        if low_gmin:
+            body.append(f"print rail{code}{suffix}")
+        else:
+            body += retention_count(f"lost{code}") + [f"print rail{code} lost{code}"]
+        body.append("destroy all")
     return body + [".endc"]
 
 
@@ -109,21 +111,25 @@ def reading_body(rails_mv):
     return body + [".endc"]
 
 
-def sweep_names(low_gmin=True):
-    names = [f"{name}{code}" for code in CODES for name in ("rail", "lost")]
-    return names + ([f"rail{code}_low" for code in CODES] if low_gmin else [])
-
-
-def sweep(vdd, low_gmin=True):
+def sweep(vdd):
     """Rail, lost cells and pin reading of every code at 25 C."""
-    figures = spice.run("trim_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd, low_gmin)), sweep_names(low_gmin))
+    names = [f"{name}{code}" for code in CODES for name in ("rail", "lost")]
+    figures = spice.run("trim_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd)), names)
     rails = [figures[f"rail{code}"] for code in CODES]
     pins = spice.run("trim_reading", spice.deck("Kaoret test pin reading", reading_body(rails), levels=[]), [f"pin{code}" for code in CODES])
     return figures | pins
 
 
+def rails_at_low_gmin(vdd, codes):
+    """Rail at each of the codes again, with gmin ten times lower."""
+    codes = sorted(set(codes))
+    figures = spice.run("trim_low_gmin", spice.deck("Kaoret trim check at low gmin", sweep_body(vdd, codes, low_gmin=True)),
+                        [f"rail{code}_low" for code in codes])
+    return {code: figures[f"rail{code}_low"] for code in codes}
+
+
 def settled_mv(code=0):
     """Rail of the sleeping array at one code, 100 ns after an operating point with the high nodes held by .ic."""
-    body = netlist(code=code, hold_high=True) + [".control", "tran 1n 100n", "meas tran settled find v(xarray.vgnd) at=100n",
-                                                 "let settled_mv = 1000 * settled", "print settled_mv", ".endc"]
+    body = netlist(code=code) + [".control", "tran 1n 100n", "meas tran settled find v(xarray.vgnd) at=100n",
+                                 "let settled_mv = 1000 * settled", "print settled_mv", ".endc"]
     return spice.run("settled", spice.deck("Kaoret settled rail", body), ["settled_mv"])["settled_mv"]
