@@ -3,19 +3,20 @@
 PYTHON ?= python3
 CONFIG := signoff/kaoret.toml
 
-.PHONY: all views check test signoff records test-en-open trim-settling clean
+.PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset crossings mismatch clean
 
 all: views
 	signoff sim $(CONFIG) active --corner tt
 
 # Build every view from source
-views: build/rtl/kaoret_ctrl.sp build/benches/active.sp
+views: build/rtl/kaoret_ctrl.sp extracted
 
 build/rtl/kaoret_ctrl.sp: rtl/kaoret_ctrl.sv scripts/ctrl_to_spice.py
 	$(PYTHON) scripts/ctrl_to_spice.py
 
-build/benches/active.sp: scripts/write_benches.py benches/macro_stimulus.py benches/sleep_array.py
-	$(PYTHON) scripts/write_benches.py --out build/benches
+# Extract the drawn blocks as the sign-off simulates them, for the benches' node names
+extracted: layout
+	signoff extract $(CONFIG) column sleep
 
 # Unit tests, then the whole sign-off
 check: views test signoff
@@ -28,6 +29,7 @@ JOBS ?= 6
 
 signoff:
 	signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) signoff/core.toml
 
 # Records kept outside CI
 records: test-en-open trim-settling
@@ -38,5 +40,23 @@ test-en-open:
 trim-settling:
 	signoff sim records/trim_settling.toml trim_settling --corner ss --at temp=25
 
+# Sense amplifier offset over 50 mismatch samples at ss and fs, 70 C
+sense-offset:
+	signoff sim -j $(JOBS) records/sense_offset.toml sense_offset
+
+# Crossings of supply, temperature, process and passives, one run of each block's shortest bench
+crossings: views
+	signoff run -j 2 records/crossings.toml
+
+# Hold SNM over 50 mismatch samples at ss and fs, each run a small DC sweep
+mismatch:
+	signoff run -j 4 records/mismatch.toml
+
 clean:
 	rm -rf build
+
+# Drawn core, written under build/layout
+layout: build/layout/column.gds build/layout/sleep.gds
+
+build/layout/%.gds: layout/%.py layout/devices.py
+	$(PYTHON) layout/$*.py --out $@

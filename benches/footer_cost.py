@@ -7,16 +7,14 @@ import sys
 # Find the kaoret package from the project's root
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from kaoret import readout, spice
-from write_benches import read_access
+from kaoret import macro_decks, readout, spice
 
 # The reference run ties the rail to vssa with a 0 V source, a measurement aid only
 SHORT = ["* Footer shorted for the reference", "vfooter_short xdut.xarray.vgnd vssa 0"]
 
 
 def access_ns(name, extra):
-    lines = [line for line in read_access()[1:] if not line.startswith(".include") and line != ".end"]
-    return spice.run(name, spice.deck(f"Kaoret read access, {name}", extra + lines), ["access_ns", "bit_errors"])
+    return spice.run(name, spice.deck(f"Kaoret read access, {name}", extra + macro_decks.read_access()), ["access_ns", "bit_errors"])
 
 
 def main():

@@ -17,6 +17,9 @@ PROBES = {
 }
 FOOTER = ["@m.xsleep.xfooter_0.msky130_fd_pr__nfet_01v8[id]", "@m.xsleep.xfooter_1.msky130_fd_pr__nfet_01v8[id]"]
 
+# Source junctions of both pull-downs, which return part of the cell's leakage to the substrate, not to vssa
+JUNCTIONS = ["@m.xcell.xleft.xpd.msky130_fd_pr__nfet_01v8[ibs]", "@m.xcell.xright.xpd.msky130_fd_pr__nfet_01v8[ibs]"]
+
 
 def currents_body(vdd, code, test_en_open=False):
     """Idle and sleep currents in vssa, averaged over a settled window, then sleep again at gmin ten times lower."""
@@ -35,18 +38,28 @@ def currents_body(vdd, code, test_en_open=False):
 def classes_body(vdd, code, rail_mv):
     """One schematic bitcell and the schematic sleep block on a bench source at the sleeping rail, each off device probed.
 
-    The split is taken on the schematic, whose device names are known, at the rail that the array run settled at.
+    The split is taken on the schematic, whose device names are known, at the rail
+    that the array run settled at. The cell's high node is held by .ic, as in the
+    array runs, and the currents are read after 5 ns.
     """
     cells = pathlib.Path(spice.ROOT) / "cells"
+    rail = f"{rail_mv / 1000:.6f}"
+    probes = list(PROBES.values()) + FOOTER + JUNCTIONS
     body = [f'.include "{cells / name}.sp"' for name in ("halfcell", "bitcell", "sleep")]
-    body += ["* Supply, precharged bitlines and the rail held at its sleeping value", f"vdd vdd 0 {vdd}", f"vrail vgnd 0 {rail_mv / 1000:.6f}",
-             "vvssa vssa 0 0", "xcell vdd vdd 0 vdd vgnd 0 bitcell", f".nodeset v(xcell.q)={vdd} v(xcell.qb)={rail_mv / 1000:.6f}",
-             "xsleep vgnd vssa 0 0 " + " ".join(str(vdd if code >> bit & 1 else 0) for bit in range(3)) + f" 0 {vdd} bus vdd 0 sleep",
-             ".control", "op"]
-    for name, probe in PROBES.items():
-        body.append(f"let {name}_pa = 1e12 * abs({probe})")
-    body.append("let footer_pa = 1e12 * (" + " + ".join(f"abs({probe})" for probe in FOOTER) + ")")
-    body += ["let sleep_block_pa = 1e12 * abs(i(vvssa))", "print " + " ".join(f"{name}_pa" for name in PROBES) + " footer_pa sleep_block_pa", ".endc"]
+    body += ["* Supply, precharged bitlines and the rail held at its sleeping value", f"vdd vdd 0 {vdd}", f"vrail vgnd 0 {rail}",
+             "vvssa vssa 0 0", "xcell vdd vdd 0 vdd vgnd 0 bitcell", f".ic v(xcell.q)={vdd}", f".nodeset v(xcell.qb)={rail} v(bus)={rail}",
+             "xsleep vgnd vssa 0 0 " + " ".join("vdd" if code >> bit & 1 else "0" for bit in range(3)) + " 0 vdd bus vdd 0 sleep",
+             ".control", "save i(vvssa) " + " ".join(probes), "tran 0.1n 5n"]
+    for number, probe in enumerate(probes):
+        body.append(f"meas tran probe{number} find {probe} at=5n")
+    names = list(PROBES)
+    for number, name in enumerate(names):
+        body.append(f"let {name}_pa = 1e12 * abs(probe{number})")
+    body.append("let footer_pa = 1e12 * (" + " + ".join(f"abs(probe{len(names) + index})" for index in range(len(FOOTER))) + ")")
+    first = len(names) + len(FOOTER)
+    body.append("let junction_pa = 1e12 * (" + " + ".join(f"abs(probe{first + index})" for index in range(len(JUNCTIONS))) + ")")
+    body += ["meas tran block_a find i(vvssa) at=5n", "let sleep_block_pa = 1e12 * abs(block_a)",
+             "print " + " ".join(f"{name}_pa" for name in PROBES) + " footer_pa junction_pa sleep_block_pa", ".endc"]
     return body
 
 
@@ -71,9 +84,9 @@ def main():
 
     # Split the sleep current by device class
     split = spice.run("classes", spice.deck("Kaoret sleep current by device class", classes_body(vdd, code, figures["rail_mv"]), levels=[], netlist=False),
-                      [f"{name}_pa" for name in PROBES] + ["footer_pa", "sleep_block_pa"])
+                      [f"{name}_pa" for name in PROBES] + ["footer_pa", "junction_pa", "sleep_block_pa"])
     cells = 256
-    array_split = {name: cells * split[f"{name}_pa"] for name in ("pull_down", "access", "pull_up")}
+    array_split = {name: cells * split[f"{name}_pa"] for name in ("pull_down", "access", "pull_up", "junction")}
     bank = split["sleep_block_pa"] - split["footer_pa"]
     print(f"retention_current: schematic split at {figures['rail_mv']:.1f} mV, " + ", ".join(f"{name} {value:.3g} pA" for name, value in array_split.items())
           + f", footer {split['footer_pa']:.3g} pA, bank {bank:.3g} pA", file=sys.stderr)

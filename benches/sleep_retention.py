@@ -58,6 +58,7 @@ def main():
     print(f"bit_errors = {int(figures['bit_errors'])}")
     print(f"settled_mv = {settled:.2f}")
     print(f"kick_mv = {min(figures['kick0_mv'], figures['kick1_mv']):.2f}")
+    print(f"kick_margin_mv = {min(figures['kick0_mv'], figures['kick1_mv']) - settled:.2f}")
 
 
 if __name__ == "__main__":

@@ -12,27 +12,41 @@ from kaoret.stimulus import Stimulus, macro_lines, stored_pattern
 
 
 def entry_deck(settled_mv):
-    """Sleep entry at code 0, timed until the rail first reaches 90% of its settled value."""
+    """Sleep entry at code 0, timed until the rail first reaches 90% of its settled value, then the clock stopped.
+
+    The supply currents are averaged over the last 60 ns with the clock stopped,
+    when only leakage flows. The array's share is its current in vssa there, which
+    still carries the kick's charge, so it bounds the settled share from above.
+    """
     stimulus = Stimulus(trim_code=0)
     stimulus.cycle()
     edge = stimulus.cycle(sleep=1)
     for _ in range(2):
         stimulus.cycle(sleep=1)
-    start = stimulus.edge_ns(edge)
-    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard) + ["", ".control", "save v(xdut.xarray.vgnd)", f"tran 0.02n {stimulus.end_ns():g}n 0 0.2n",
-                                                       f"meas tran reach when v(xdut.xarray.vgnd)={0.9e-3 * settled_mv:g} rise=1 td={start:g}n",
-                                                       f"meas tran peak max v(xdut.xarray.vgnd) from={start:g}n to={stimulus.end_ns():g}n",
-                                                       f"let settle_us = 1e6 * (reach - {start * 1e-9:g})", "let peak_mv = 1000 * peak",
-                                                       "print settle_us peak_mv", ".endc"]
+    for _ in range(5):
+        stimulus.cycle(sleep=1, clock=False)
+    start, end = stimulus.edge_ns(edge), stimulus.end_ns()
+    window = f"from={end - 60:g}n to={end:g}n"
+    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard)
+    body += ["", ".control", "save v(xdut.xarray.vgnd) i(vdd) i(vvssa)", f"tran 0.02n {end:g}n 0 0.2n",
+             f"meas tran reach when v(xdut.xarray.vgnd)={0.9e-3 * settled_mv:g} rise=1 td={start:g}n",
+             f"meas tran peak max v(xdut.xarray.vgnd) from={start:g}n to={end:g}n",
+             f"meas tran supply_a avg i(vdd) {window}", f"meas tran array_a avg i(vvssa) {window}",
+             f"let settle_us = 1e6 * (reach - {start * 1e-9:g})", "let peak_mv = 1000 * peak",
+             "let macro_sleep_na = -1e9 * supply_a", "let array_share_na = 1e9 * array_a",
+             "print settle_us peak_mv macro_sleep_na array_share_na", ".endc"]
     return spice.deck("Kaoret sleep entry", body)
 
 
 def main():
     settled = sleep_decks.settled_mv(code=0)
-    figures = spice.run("entry", entry_deck(settled), ["settle_us", "peak_mv"])
+    figures = spice.run("entry", entry_deck(settled), ["settle_us", "peak_mv", "macro_sleep_na", "array_share_na"])
     print(f"settle_us = {figures['settle_us']:.6g}")
     print(f"kick_peak_mv = {figures['peak_mv']:.2f}")
     print(f"settled_mv = {settled:.2f}")
+    print(f"kick_margin_mv = {figures['peak_mv'] - settled:.2f}")
+    print(f"macro_sleep_na = {figures['macro_sleep_na']:.4g}")
+    print(f"array_share_na = {figures['array_share_na']:.4g}")
 
 
 if __name__ == "__main__":

@@ -11,8 +11,14 @@ from kaoret import readout, sleep_decks, spice, trim
 
 
 def main():
-    vdd = float(spice.environment()["vdd"])
-    figures = sleep_decks.sweep(vdd)
+    # A record of crossings trims at the corner's own temperature, as a stress case
+    environment = spice.environment()
+    vdd = float(environment["vdd"])
+    if sys.argv[1:] not in ([], ["--corner-temperature"]):
+        sys.exit(f"trim: unknown arguments {' '.join(sys.argv[1:])}")
+    temperature = float(environment["temp"]) if sys.argv[1:] else sleep_decks.TRIM_C
+    print(f"trim: trimming at {temperature:g} C", file=sys.stderr)
+    figures = sleep_decks.sweep(vdd, temperature)
     for code in trim.CODES:
         print(f"trim: code {code} rail {figures[f'rail{code}']:.1f} mV, pin {figures[f'pin{code}']:.1f} mV, "
               f"{int(figures[f'lost{code}'])} cells lost", file=sys.stderr)
@@ -21,7 +27,7 @@ def main():
 
     # Refuse the printed rails if they move with gmin
     # Code 0 alone, far from the target, moves about 2 mV at ss and 25 C, so the check holds the printed codes.
-    low = sleep_decks.rails_at_low_gmin(vdd, {chosen, sleep_decks.NOMINAL_CODE})
+    low = sleep_decks.rails_at_low_gmin(vdd, {chosen, sleep_decks.NOMINAL_CODE}, temperature)
     for code, rail in low.items():
         print(f"trim: code {code} rail {rail:.1f} mV at gmin 1e-17", file=sys.stderr)
         readout.check_rail_agreement(figures[f"rail{code}"], rail)

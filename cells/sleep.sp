@@ -39,7 +39,7 @@ xdummy_2_left vssa vssa vssa vss bank_unit
 xdummy_2_right vssa vssa vssa vss bank_unit
 
 * Kick capacitor
-xkick kick_line vgnd sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ about 0.6 pF against 1.2 pF of rail, so a kick at 1.62 V lands near 530 mV, above the code 0 rail at every corner
+xkick kick_line vgnd sky130_fd_pr__cap_mim_m3_1 w=17 l=24 $ about 0.95 pF against 2.1 pF of drawn rail, so a 1.62 V kick lands near 490 mV, and still 410 mV with the kit's low capacitance
 
 * Test gate onto the test bus
 xgate_n vgnd test_en bus vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size keeps the bus under 20 fF

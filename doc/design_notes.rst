@@ -12,15 +12,15 @@ Bitcell leakage and the pull-up channel
 A DC run of one bitcell (bitlines at vdd, wordline low, rail source at 0 and at
 300 mV) gave these currents into the rail with a 0.35 um pull-up:
 
-=====  ======  ==========  ===========  =====
+======  ======  ==========  ===========  =====
 Corner  Temp    Idle (pA)   Sleep (pA)   Ratio
-=====  ======  ==========  ===========  =====
+======  ======  ==========  ===========  =====
 tt      25 C    1.62        0.158        0.10
 tt      70 C    4.18        0.383        0.09
 fs      70 C    3.65        1.58         0.43
 sf      70 C    22.2        1.98         0.09
 ss      70 C    2.70        0.131        0.05
-=====  ======  ==========  ===========  =====
+======  ======  ==========  ===========  =====
 
 At fs and 70 C the pull-up's current dominates and the footer-side rail barely
 reduces it, so the ratio was 0.43 against the 0.25 limit. A 0.5 um pull-up cuts
@@ -53,8 +53,143 @@ the units are strings.
 
 Narrow devices have a much higher threshold in this kit. A 0.42 um string
 carries only 0.12 pA at 300 mV, 76 times less than the 4 um unit for 9.5 times
-less width. The base string (0.84 um) uses this to stay weaker than 1/30 of the
-full bank.
+less width. The first bank's base string (0.84 um) used this to stay weaker
+than 1/30 of the full bank, which made its strength depend on process and left
+the trim without range, so the bank below replaces it.
+
+Bank range at both supplies
+---------------------------
+
+The array's sleep leakage grows about twelvefold from 1.62 to 1.98 V at
+25 C through DIBL, while a bank unit's current does not depend on the
+supply, so the trim must cover both supplies at every process corner. DC
+sweeps of one bitcell, the footer and one bank unit against a forced rail
+(ngspice, sky130A models, 25 C) gave the bank strength that holds the
+rail at 300 mV, in units of the 4 um string of the first plan:
+
+=========  =======  =======
+Corner      1.62 V   1.98 V
+=========  =======  =======
+tt           0.50      6.1
+ss           0.67     15.8
+ff           0.78      2.9
+sf           1.12      3.5
+fs           0.68     16.9
+=========  =======  =======
+
+The bank must therefore span about 35 to 1 in strength, and the plan's
+bank (a base of one 4 um unit and weights of 4, 8 and 16 units) read
+263 mV at code 0 at tt and 1.62 V in the trim bench, 13 mV from the
+window's edge. Narrower units spread far more over process (a 1 um
+string carries 0.13 pA at ss and 4.1 pA at ff at 300 mV, against 3.1 and
+22 pA for 4 um), so the unit stays wide and the base becomes one unit of
+3.2 um diodes with weights of 3, 6 and 12 units, 22 units in all. Solving
+the array's leakage against the bank's current from the same sweeps
+predicted every point trimmed within 31 mV of the window's edges, with
+adjacent codes at most 70 mV apart.
+
+The trim bench on the schematic then gave, at 25 C:
+
+=========  =================  =================  ==========
+Corner      1.62 V (code)      1.98 V (code)      Step max
+=========  =================  =================  ==========
+tt          278.9 mV (0)       291.5 mV (3)       66.0 mV
+ss          304.7 mV (0)       319.9 mV (7)       62.9 mV
+ff          286.9 mV (0)       286.2 mV (1)       67.5 mV
+sf          310.0 mV (0)       304.3 mV (1)       67.5 mV
+fs          290.2 mV (0)       305.8 mV (7)       64.0 mV
+=========  =================  =================  ==========
+
+The nominal code, used before trim, is code 1, which put the untrimmed
+rail between 218 and 400 mV over the ten points. The 1.62 V points all
+trim to code 0, so code 0 is also the worst code for retention at the
+low supply.
+
+Drawn core
+----------
+
+The column and the sleep block are drawn by layout/column.py and
+layout/sleep.py with the kit's logic rules, and signoff/core.toml checks
+both (KLayout's and Magic's DRC, LVS, capacitance extraction and one row
+of each block alone at tt, ss and ff).
+
+=======  ================  =============  ==================
+Block    Size              Devices (LVS)  Wiring (extracted)
+=======  ================  =============  ==================
+column   8.00 x 73.57 um   134            146.5 fF
+sleep    33.35 x 24.60 um  88             208.2 fF
+=======  ================  =============  ==================
+
+The column stacks 16 bitcells at a 2.92 um pitch, mirrored in pairs that
+share their vgnd and vdd rails, with the precharge at the top and the
+write driver, sense amplifier, output latch and output inverter at the
+bottom. The wordlines and the control lines run in metal1 from edge to
+edge, so abutted columns form the array's lines, and bl and blb run in
+metal2. Each bitline carries about 10.8 fF of wiring and each column
+about 23 fF of vgnd rail, so the array's vgnd mesh is about 0.37 pF. The
+sense amplifier's pairs (xnla and xnlb, xpla and xplb, xpisa and xpisb)
+are mirrored about the column's centre line, and the extracted wiring on
+its two sense nodes is 2.62 and 2.59 fF. The data inverter of the write
+driver sits beside xpla with no mirror image beside xplb, which breaks
+the amplifier's surroundings but not its own devices or wiring.
+
+Twenty-two bank units and two spare positions do not fit one row within
+the block's 40 um, so the bank is three rows of identical units in one
+orientation, each row with a dummy unit at both ends and the base next to
+the first dummy. The 17 by 24 um kick capacitor lies over the bank and reaches
+past its rows above and below. The
+footer is two fingers of 3.36 um with every source and drain contacted.
+
+Footer fingers
+    Every single-finger width from 1.68 to 6.72 um simulates at all five
+    process corners, but the nf= form fails the model check (nf=4, 6 and 8
+    everywhere, nf=2 and 3 at ff), and Magic extracts each drawn finger as
+    a device of its own. At tt and 25 C the drawn footer and one 6.72 um
+    device compare as follows (sleep_block deck, extracted against
+    schematic):
+
+    =====================  ===================  ===================
+    Footer                  On-resistance        Off-current
+                            (vgnd 50 mV)         (vgnd 300 mV)
+    =====================  ===================  ===================
+    one 6.72 um device      116.4 ohm            0.088 pA
+    two 3.36 um fingers     117.6 ohm            0.638 pA
+    =====================  ===================  ===================
+
+    The 3.36 um fingers fall in another model bin and leak about seven
+    times more (31.8 pA against 1.4 pA at ff and 70 C, about 15% of the
+    code 0 bank current there). The schematic now writes the footer as the
+    same two devices, so that schematic and extracted runs agree.
+
+Footer resistance with wire resistance
+    With parasitics = "rc" the footer read 211 ohm at tt, because Magic
+    lumps each long contact column into one resistor of about 100 ohm, and
+    the ss operating point did not converge. The blocks are extracted with
+    capacitance only, as the project's conventions ask.
+
+Read timing from a replica bitline
+----------------------------------
+
+The sense enable is fired by a replica bitline in cells/timing.sp: 16
+halfcells with their wordline low and storing a 1 toward the replica, a
+bitline's precharge device, the write driver's junction and the wiring of a
+drawn bitline (about 10.7 fF), discharged by two halfcells storing 0 whose
+access devices open with the wordline enable. The replica's wordline is taken
+through the decoder's own NAND3 and driver from the buffered enable and
+carries a wordline's load, so that it tracks the rows' wordlines. A read's
+wordline ends as the sense enable rises, through the wordline enable's
+and3b gate, and a write's wordline still ends at the falling clock edge.
+
+On the extracted column at 70 C the bitline split at the sense enable is
+1304 mV at ss and 1021 mV at fs (read_access, one run each), and the access
+time 1.45 and 1.05 ns. The sense enable therefore waits far longer than the
+amplifier's offset needs, which is the price of a replica that tracks the
+drawn wordline at every corner (the supply current note below).
+
+Note that the latch's own nodes trail the bitlines through the isolation
+devices. At ss and 0 C they were about 100 mV apart when the latch
+committed, after a 27 mV wrong-way residue from the previous write's data
+edge, and that, not the bitline split, is the margin against the offset.
 
 Design failures
 ---------------
@@ -139,11 +274,116 @@ Memory of the long runs
     nodes that it measures, and the array sweeps discard each code's results
     once printed.
 
+Plain decks and the extracted column
+    With the column listed by its layout, signoff rewrote each .ic of the
+    plain macro decks from xdut.xarray.xcolumn0.xcell0_qb into
+    xdut.xarray_xcolumn0_xcell0_qb, a name that does not exist, because the
+    column sits two levels below the bench's instance. The wake run stopped
+    on an .ic syntax error. The active, wake and read_access benches now
+    write their own decks around the netlist that signoff hands them
+    (benches/macro.py), and every storage node goes through kaoret.nodes,
+    which checks the flat name against the netlist being simulated.
+
+Class split in the wrong units
+    The first deck that splits the sleep current by device class gave the
+    sleep block's trim and enable ports as numbers, which ngspice reads as
+    node names, so the trim inputs floated and the operating point fell
+    back to a transient one. The bench refused the figure, as it must. The
+    ports are now tied to vdd and 0 by name.
+
+Gmin stepping in every trim code
+    Each code of the trim sweep spent about 45 s in its operating point,
+    almost all of it in gmin stepping, and the sweep of ten points cost more
+    than an hour of CPU. The unpowered test buffer's floating inner nodes
+    caused it. With the buffer left off the bus, whose gate input draws
+    nothing, the operating point converges directly in about 26 s, and the
+    rail moved 0.5 uV at tt and 1.98 V. The buffer still gives the pin
+    reading, in its own deck.
+
+Replica fired late
+    The first replica (four discharge cells, its wordline from the buffered
+    enable, an inverter, and3 and buf_4 sense path, and the wordline ending a
+    delay cell after the sense enable) still let the bitlines split by 1362 mV
+    at ss and 70 C. The bitline falls at about 2.5 V/ns, and the replica
+    tripped within 0.1 ns but the sense path took 0.6 ns and the wordline
+    stayed on another 0.6 ns. The replica's wordline now comes from the
+    unbuffered enable, the sense path is a nor2 into a buf_8, and the
+    wordline ends from the nor2's output.
+
+Latch resolved backwards at a small split
+    With four discharge cells every read of the active bench at ss and 0 C
+    came out inverted (528 bits wrong), while the same deck with a 0.05 ns
+    step limit read correctly. The latch nodes were only about 40 mV apart
+    when it fired, and at the bench's 0.5 ns step limit the integrator
+    resolved it the wrong way, as in the earlier note. Two discharge cells
+    fire the sense enable later, the latch nodes split by about 100 mV, and
+    the five corners read correctly at the bench's own step.
+
+Offset bisection lost its vectors
+    The first sense_offset deck failed with "RHS invalid", because vectors
+    made after a tran belong to that run's plot and vanish at reset. Every
+    vector that the bisection keeps is now made before the first run.
+
+Replica lighter than a drawn bitline
+    The replica was first loaded with the schematic's estimate of a bitline's
+    wiring (a 1.5 um MIM, about 4.5 fF). The extracted column gives each
+    bitline about 10.7 fF, so the real bitline fell slower than the replica,
+    and the split at the sense enable shrank to 298 mV at ss and 210 mV at fs.
+    The replica now carries 10.7 fF.
+
+Replica ahead of the wordline at ss and 0 C
+    On the extracted column the active bench read 386 bits wrong at ss and
+    0 C. The replica's wordline came from the unbuffered enable and drove
+    only two cells, so the replica fell 0.6 ns before the real bitline began
+    to move, and the latch fired on a split of about 17 mV left by the
+    previous write. With a 0.05 ns step limit the same deck read correctly,
+    but a 17 mV split is inside the amplifier's 24 mV worst offset, so the
+    fault is in the circuit, not only in the integrator. The replica's
+    wordline now goes through the decoder's own NAND3 and driver from the
+    buffered enable and carries a wordline's 46 fF.
+
+Kick too small for the drawn rail
+    The crossing of ss devices with the kit's low capacitance (1.62 V, 0 C)
+    gave no start-up figure: the 17 by 17 um kick capacitor (518 fF there)
+    lifted the drawn rail, about 2.1 pF, only to 318 mV against a settled
+    code 0 rail of 372 mV, and leakage then took about 66 ms to reach 90%
+    of it. At the locked ss corner the kick cleared the settled rail by only
+    11 mV. The capacitor is now 17 by 24 um over and beyond the bank, which
+    lands a 1.62 V kick near 490 mV at nominal capacitance and 410 mV at low
+    capacitance, still under the 0.6 V at which hold SNM is judged.
+
+Supply current on the extracted column
+    The drawn column adds about 11 fF of wiring to each bitline and 2 fF to
+    each wordline segment, and the average supply current at tt, 1.8 V and
+    25 C (active bench, alternating write and read at 50 MHz) rose above
+    the specification's 150 uA. Three attempts were run, each with the
+    extracted column and sleep block:
+
+    ====  ==========================================  ==========  ==============
+    Try   Replica wordline                            tt supply   ss, 0 C reads
+    ====  ==========================================  ==========  ==============
+    1     unbuffered enable, two cells' load only     149.2 uA    386 bits wrong
+    2     buffered enable through a NAND3 and         158.7 uA    correct
+          driver, a wordline's 46 fF
+    3     unbuffered enable through a NAND3 and       156.6 uA    correct
+          driver, a wordline's 46 fF
+    ====  ==========================================  ==========  ==============
+
+    The fixed sense-enable chain of the first build read 159.7 uA on the same
+    column. The third design is kept, because the first misreads at ss and
+    0 C, and the row stays open at 156.6 uA. The read still swings a bitline
+    by about 1.3 V at ss and 70 C before the wordline falls, through the
+    and3b, the wordline buffer, the decoder's NAND3 and its driver, so the
+    next step is a kill path that does not pass through the decoder.
+
 Records outside CI
 ------------------
 
-These runs are kept outside CI and were run once on the schematic with
-`make records` on 2026-12-25.
+These runs are kept outside CI. The test_en and trim-step records were run
+once on the schematic with `make records`, with the first bank (a 0.84 um base
+string and units of 4 um) and the schematic column, and have not been run
+again with the bank of 22 units or the drawn blocks. The sense amplifier's
+offset was run with `make sense-offset` on the schematic sense amplifier.
 
 test_en left open (records/test_en_open.toml, retention_current at tt, 70 C)
     With test_en undriven, held only by the macro's pull-down, the array drew
@@ -165,3 +405,18 @@ gmin check at code 0
     and is never picked there. The rerun now holds the rails that the bench
     prints, at the trimmed and the nominal code, to the 2 mV limit, and the log
     lists the move at every code.
+
+Sense amplifier offset (make sense-offset, records/sense_offset.toml)
+    The input split at which the latch flips, found by a 14-step bisection
+    over +/-200 mV on floating 20 fF bitlines, over 50 fixed-seed mismatch
+    samples on the schematic sense amplifier at 70 C:
+
+    ======  ========  ========  =====================  =================
+    Corner  Mean      Sigma     Worst sample           Range
+    ======  ========  ========  =====================  =================
+    ss      0.56 mV   9.86 mV   +24.2 mV (sample 41)   -20.8 to +24.2 mV
+    fs      0.56 mV   9.73 mV   +23.7 mV (sample 41)   -20.4 to +23.7 mV
+    ======  ========  ========  =====================  =================
+
+    The split at the sense enable (1021 mV at fs and 1304 mV at ss on the
+    extracted column) exceeds the worst sample more than fortyfold.

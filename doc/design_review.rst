@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work by reading and arithmetic, with no
-simulation. A second review worked three further cases through the plan. This
-table keeps every finding, the fix that the design carries, and the test or run
+simulation. A second review worked three further cases through the plan. A
+third review read the first build against its netlists and its runs at the
+supply ends that the first limits left out, and read the plan for corners,
+trim and the drawn core (findings 15 to 27). This table keeps every finding, the fix that the design carries, and the test or run
 that covers it. Severity is serious where a row of the specification would be
 missed or mismeasured, and minor otherwise.
 
@@ -124,3 +126,111 @@ missed or mismeasured, and minor otherwise.
        when two taken 100 ms apart agree within 2 mV.
      - kaoret/trim.py settled_reading and its tests; one transient code step
        at ss and 25 C, recorded outside CI (make trim-settling)
+
+   * - 15
+     - The first lock ran each process corner at one supply. At ss, 1.98 V and
+       25 C the strongest code of the first bank read 350.7 mV at the pin, over
+       the 350 mV limit.
+     - serious
+     - Every process corner runs at 1.62 and 1.98 V in the trim and retention
+       rows, with the bank rebuilt (next row).
+     - rows vgnd_trimmed, vgnd_untrimmed and retention_ratio at ten points
+   * - 16
+     - One e-fold of bank strength moves the rail by about 46 mV, not 78 mV,
+       because the array's leakage falls as the rail rises. With the first base
+       string about 15 times too weak, no unit width met both the range and the
+       100 mV step.
+     - serious
+     - 22 identical units of two 3.2 um diodes, a base of one unit and weights
+       of 3, 6 and 12, sized from DC sweeps of the array and one unit at all
+       ten points (design notes).
+     - trim at ten points, which prints the largest adjacent step
+   * - 17
+     - Centring the trim at the high supply lowers the rail there, and a bank
+       three times stronger carries about 1.6 times the sleep current, so the
+       ratio at ss and tt, 1.98 V and 70 C approaches 0.25.
+     - serious
+     - retention_current prints the sleep current by device class from the
+       schematic at the settled rail, so that the pull-ups' share is visible.
+     - row retention_ratio at ten points; the class split printed by
+       retention_current
+   * - 18
+     - A layout key alone changes nothing while the benches include
+       cells/column.sp by path, and the extracted column renames x1/n to x1_n,
+       so every .ic names nothing and the array starts metastable.
+     - serious
+     - Column and sleep block are listed with their layout keys. Every storage
+       node goes through kaoret.nodes, which checks the name against the
+       simulated netlist. The macro benches write their own decks, because
+       signoff rewrote the flat names of a plain deck into names that do not
+       exist.
+     - tests/test_nodes.py; every command bench checks its names at run time
+   * - 19
+     - A read holds its wordline for the whole high phase, so every read swings
+       one bitline fully, at 1.44 uA per fF of bitline.
+     - serious
+     - The wordline of a read ends a fixed delay after the sense enable.
+     - row supply_current on the extracted column
+   * - 20
+     - CI took 51 minutes before the second supply, the analog configuration
+       and the extracted column were added.
+     - serious
+     - The trim sweep leaves the unpowered test buffer off the bus, which
+       keeps each operating point out of gmin stepping. The low-gmin check
+       reruns only the printed codes, and the parallel runs follow the cores
+       and memory present.
+     - CI wall and CPU time in the README
+   * - 21
+     - The trim picker returned a code for readings in volts, rising readings,
+       negative readings, a sweep of one code, and a part whose best code lies
+       outside the window.
+     - serious
+     - kaoret.trim refuses each with an error naming the cause, and rejects a
+       part whose best retaining code reads outside 250 to 350 mV.
+     - tests/test_trim.py
+   * - 22
+     - A folded footer extracts as fingers, and a finger width can fall in
+       another model bin. LVS merges parallel devices, so a netlist that cannot
+       simulate would pass the layout checks.
+     - minor
+     - The footer is drawn as two 3.36 um fingers, which simulate at every
+       corner, and the schematic writes the same two devices.
+     - wake and retention_current on the extracted sleep block; the footer
+       comparison in the design notes
+   * - 23
+     - The test bus carries about 130 fF of buffer input gate, so closing the
+       gate moves the rail by about 20 mV.
+     - minor
+     - The production rule's 100 ms settling absorbs the step.
+     - the trim-settling record (make trim-settling)
+   * - 24
+     - The drawn vgnd mesh adds capacitance to the rail, so a kick that cleared
+       the schematic's rail could land below the settled value.
+     - minor
+     - startup and sleep_retention print the kick's margin over the settled
+       code 0 rail.
+     - startup and sleep_retention on the extracted blocks
+   * - 25
+     - The sleeping macro draws about 160 nA from vdd at tt and 70 C, against
+       picoamperes in the array, so the periphery sets the macro's sleep
+       current.
+     - minor
+     - startup prints the macro's vdd current with the clock stopped and the
+       array's share of it, at tt 25 and 70 C and ff 70 C.
+     - stretch rows sleep_supply, sleep_supply_hot and
+       sleep_supply_array_share
+   * - 26
+     - benches/ and scripts/ imported each other, so a change to a deck builder
+       had no single home.
+     - minor
+     - The deck builders live in the kaoret package, and the command benches
+       share one entry wrapper.
+     - the tree
+   * - 27
+     - At ss and fs, 70 C the bitlines had split by 1.64 V when the sense
+       enable rose, so the access time was the sense-enable chain's.
+     - serious
+     - A replica bitline, loaded as a drawn bitline, fires the sense enable,
+       and a read's wordline ends with it.
+     - read_access printing the split at the sense enable; rows read_access,
+       function and supply_current

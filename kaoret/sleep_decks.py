@@ -1,10 +1,11 @@
 """Sleeping array decks shared by the command benches."""
 
-from kaoret import spice
+from kaoret import nodes, spice
 from kaoret.trim import CODES
 
 ROWS = COLUMNS = 16
 NOMINAL_CODE = 1
+TRIM_C = 25
 TESTER = ["* Tester voltmeter, 1 Mohm and 10 pF of off-chip equipment", "rtester pin 0 1meg", "ctester pin 0 10p"]
 
 
@@ -18,16 +19,13 @@ def checkerboard(row, inverse=False):
     return sum(stored(row, column, inverse) << column for column in range(COLUMNS))
 
 
-def cell(row, column):
-    return f"xarray.xcolumn{column}.xcell{row}"
-
-
-def nodes():
+def cell_nodes():
     """(high node, low node) of every cell for the checkerboard."""
+    netlist = nodes.simulated()
     pairs = []
     for row in range(ROWS):
         for column in range(COLUMNS):
-            q, qb = f"v({cell(row, column)}.q)", f"v({cell(row, column)}.qb)"
+            q, qb = (f"v(xarray.xcolumn{column}.{netlist.inner('column', f'xcell{row}.{node}')})" for node in ("q", "qb"))
             pairs.append((q, qb) if stored(row, column) else (qb, q))
     return pairs
 
@@ -36,7 +34,13 @@ RAIL_GUESS = 0.35
 
 
 def netlist(code=NOMINAL_CODE, test_en_open=False):
-    """Sleeping array and test buffer with every control line held through a kit buffer, the checkerboard held by .ic."""
+    """Sleeping array with every control line held through a kit buffer, the checkerboard held by .ic.
+
+    The unpowered test buffer is left off the bus, because its input is a gate
+    and draws nothing, while its floating inner nodes sent every operating point
+    into gmin stepping (45 s against 26 s a code, with the rail 0.5 uV apart at
+    tt and 1.98 V). The pin reading runs the buffer in a deck of its own.
+    """
     wl = " ".join(f"wl{i}" for i in range(ROWS))
     din = " ".join(f"din{i}" for i in range(COLUMNS))
     dout = " ".join(f"dout{i}" for i in range(COLUMNS))
@@ -48,10 +52,10 @@ def netlist(code=NOMINAL_CODE, test_en_open=False):
         lines.append(f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
     lines += ["* Wordlines and enables low, bitlines precharged, kick line low",
               f"xarray {' '.join(['low'] * ROWS)} low low low {' '.join(['low'] * COLUMNS)} {dout} footer_g low trim0 trim1 trim2 test_en_int test_en_b bus vdd vssa 0 array",
-              "", "* Test input, buffer and tester" + (", test_en left open" if test_en_open else ""),
-              "xtest_input test_en test_en_int test_en_b vdd 0 test_input", "xbuffer bus pin test_en_int test_en_b vdd 0 test_buffer", *TESTER, "", "* Stored checkerboard, low nodes guided"]
+              "", "* Test input" + (", test_en left open" if test_en_open else ""),
+              "xtest_input test_en test_en_int test_en_b vdd 0 test_input", "", "* Stored checkerboard, low nodes guided"]
     # A transient holds each high node by .ic; an .ic on a low node would pin the rail to vssa
-    for high, low in nodes():
+    for high, low in cell_nodes():
         lines.append(f".ic {high}={{vdd}}")
         lines.append(f".nodeset {low}={RAIL_GUESS}")
     lines.append(f".nodeset v(xarray.vgnd)={RAIL_GUESS}")
@@ -61,7 +65,7 @@ def netlist(code=NOMINAL_CODE, test_en_open=False):
 def retention_count(name="lost"):
     """Control lines that count the cells whose high node no longer clears the low one by half the cell's supply, at the run's last point."""
     lines = [f"let {name} = 0", "let last = length(time) - 1", "let margin = 0.5 * (v(vdd)[$&last] - v(xarray.vgnd)[$&last])"]
-    terms = [f"({high}[$&last] - {low}[$&last] lt margin)" for high, low in nodes()]
+    terms = [f"({high}[$&last] - {low}[$&last] lt margin)" for high, low in cell_nodes()]
     for start in range(0, len(terms), 16):
         lines.append(f"let {name} = {name} + " + " + ".join(terms[start:start + 16]))
     return lines
@@ -71,7 +75,7 @@ def set_code(code, vdd):
     return [f"alter vtrim{i}_src dc = {vdd if code >> i & 1 else 0}" for i in range(3)]
 
 
-def sweep_body(vdd, codes=CODES, low_gmin=False):
+def sweep_body(vdd, codes=CODES, low_gmin=False, temperature=TRIM_C):
     """Rail and lost cells at each code at 25 C with the test buffer off.
 
     Each code starts from an operating point with the high nodes held by .ic,
@@ -83,8 +87,8 @@ def sweep_body(vdd, codes=CODES, low_gmin=False):
     rerun at gmin ten times lower, and only the rail is printed.
     """
     suffix = "_low" if low_gmin else ""
-    storage = "" if low_gmin else " ".join(node for pair in nodes() for node in pair)
-    body = netlist() + [".temp 25", ".control", f"save v(vdd) v(xarray.vgnd) {storage}"]
+    storage = "" if low_gmin else " ".join(node for pair in cell_nodes() for node in pair)
+    body = netlist() + [f".temp {temperature:g}", ".control", f"save v(vdd) v(xarray.vgnd) {storage}"]
     if low_gmin:
         body.append("option gmin=1e-17")
     for code in codes:
@@ -98,32 +102,33 @@ def sweep_body(vdd, codes=CODES, low_gmin=False):
     return body + [".endc"]
 
 
-def reading_body(rails_mv):
+def reading_body(rails_mv, temperature=TRIM_C):
     """The test buffer alone, enabled and loaded by the tester, with its input at each settled rail."""
     body = ["* Supplies and enables", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
     body += ["vtest_en_src test_en_src 0 {vdd}", "xtest_en_drive test_en_src 0 0 vdrv vdrv test_en sky130_fd_sc_hd__buf_2",
              "xtest_input test_en test_en_int test_en_b vdd 0 test_input"]
     body += ["* Rail held at its settled value, read through the sleep block's test gate", "vrail rail 0 0.3", "vvssa vssa 0 0",
              "xsleep rail vssa 0 0 0 0 0 test_en_int test_en_b bus vdd 0 sleep",
-             "xbuffer bus pin test_en_int test_en_b vdd 0 test_buffer", *TESTER, ".temp 25", ".control"]
+             "xbuffer bus pin test_en_int test_en_b vdd 0 test_buffer", *TESTER, f".temp {temperature:g}", ".control"]
     for code, rail in enumerate(rails_mv):
         body += [f"alter vrail dc = {rail / 1000:.6f}", "op", f"let pin{code} = 1000 * v(pin)", f"print pin{code}"]
     return body + [".endc"]
 
 
-def sweep(vdd):
-    """Rail, lost cells and pin reading of every code at 25 C."""
+def sweep(vdd, temperature=TRIM_C):
+    """Rail, lost cells and pin reading of every code, at 25 C as in production unless told otherwise."""
     names = [f"{name}{code}" for code in CODES for name in ("rail", "lost")]
-    figures = spice.run("trim_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd)), names)
+    figures = spice.run("trim_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd, temperature=temperature)), names)
     rails = [figures[f"rail{code}"] for code in CODES]
-    pins = spice.run("trim_reading", spice.deck("Kaoret test pin reading", reading_body(rails), levels=[]), [f"pin{code}" for code in CODES])
+    pins = spice.run("trim_reading", spice.deck("Kaoret test pin reading", reading_body(rails, temperature), levels=[]),
+                     [f"pin{code}" for code in CODES])
     return figures | pins
 
 
-def rails_at_low_gmin(vdd, codes):
+def rails_at_low_gmin(vdd, codes, temperature=TRIM_C):
     """Rail at each of the codes again, with gmin ten times lower."""
     codes = sorted(set(codes))
-    figures = spice.run("trim_low_gmin", spice.deck("Kaoret trim check at low gmin", sweep_body(vdd, codes, low_gmin=True)),
+    figures = spice.run("trim_low_gmin", spice.deck("Kaoret trim check at low gmin", sweep_body(vdd, codes, low_gmin=True, temperature=temperature)),
                         [f"rail{code}_low" for code in codes])
     return {code: figures[f"rail{code}_low"] for code in codes}
 

@@ -1,5 +1,6 @@
 """Clock-cycle stimulus for the macro benches."""
 
+from kaoret import nodes
 from kaoret.sleep_decks import NOMINAL_CODE
 
 PERIOD_NS = 20.0
@@ -107,16 +108,17 @@ def stored_pattern(word_of_row):
     A guided start lets the operating point converge, which it does not reliably
     do from 256 cells and 16 latches left at their metastable points.
     """
+    netlist = nodes.simulated()
     lines = ["* Starting state"]
     for row in range(16):
         word = word_of_row(row)
         for column in range(16):
-            cell = f"xdut.xarray.xcolumn{column}.xcell{row}"
-            high, low = (f"{cell}.q", f"{cell}.qb") if word >> column & 1 else (f"{cell}.qb", f"{cell}.q")
+            q, qb = (f"xdut.xarray.xcolumn{column}." + netlist.inner("column", f"xcell{row}.{node}") for node in ("q", "qb"))
+            high, low = (q, qb) if word >> column & 1 else (qb, q)
             lines += [f".ic v({high})={{vdd}}", f".nodeset v({low})=0"]
     for column in range(16):
-        latch = f"xdut.xarray.xcolumn{column}.xsense"
-        lines += [f".ic v({latch}.qb)={{vdd}}", f".nodeset v({latch}.q)=0"]
+        q, qb = (f"xdut.xarray.xcolumn{column}." + netlist.inner("column", f"xsense.{node}") for node in ("q", "qb"))
+        lines += [f".ic v({qb})={{vdd}}", f".nodeset v({q})=0"]
     return lines
 
 

@@ -45,6 +45,7 @@ FOOTER_FINGERS = 2
 EDGE_X = RIGHT_X + 4.6
 CAP_X = BANK_X + UNITS_PER_ROW * UNIT_PITCH / 2 - 0.155
 CAP_HALF = 8.5
+CAP_HALF_HEIGHT = 12.0
 
 # Unit metal, relative to the unit origin
 TOP_COLUMN = (0.0, 0.29)
@@ -279,13 +280,14 @@ def draw_test_gate(top, y0):
 
 def draw_kick(top, rows_y):
     # Spread the bottom plate over the vgnd rails and centre the MIM on the bank
-    x, y, half = CAP_X, (rows_y[0] + rows_y[-1] + DIODE) / 2, CAP_HALF
+    # The MIM reaches past the bank rows above and below, because the drawn rail carries about 2.1 pF.
+    x, y, half, half_height = CAP_X, (rows_y[0] + rows_y[-1] + DIODE) / 2, CAP_HALF, CAP_HALF_HEIGHT
     low, high = rows_y[0] + RAILS["vgnd"] - 0.3, rows_y[-1] + RAILS["vgnd"] + 0.3
     rect(top, "met3", BANK_X - 0.1, low, BANK_RIGHT - 0.145, high)
-    rect(top, "met3", x - half - 0.3, y - half - 0.3, x + half + 0.3, y + half + 0.3)
-    rect(top, "capm", x - half, y - half, x + half, y + half)
-    rect(top, "met4", x - half, y - half, x + half, y + half)
-    cuts(top, "via3", x - half + 0.2, y - half + 0.2, x + half - 0.2, y + half - 0.2, 0.2, 0.6)
+    rect(top, "met3", x - half - 0.3, y - half_height - 0.3, x + half + 0.3, y + half_height + 0.3)
+    rect(top, "capm", x - half, y - half_height, x + half, y + half_height)
+    rect(top, "met4", x - half, y - half_height, x + half, y + half_height)
+    cuts(top, "via3", x - half + 0.2, y - half_height + 0.2, x + half - 0.2, y + half_height - 0.2, 0.2, 0.6)
     label(top, "met4", x, y, "kick_line")
 
 

@@ -2,10 +2,9 @@ import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
+sys.path.insert(0, str(ROOT))
 
-import write_benches
-from kaoret import sleep_decks
+from kaoret import macro_decks, nodes, sleep_decks
 from kaoret.stimulus import pwl, word
 
 
@@ -16,7 +15,7 @@ def test_every_address_holds_its_own_word():
 
 def test_active_rereads_every_address_after_the_alternating_cycles():
     print("stimulus: all 16 words read again after the 32 alternating cycles")
-    deck = "\n".join(write_benches.active())
+    deck = "\n".join(macro_decks.active())
     assert deck.count("let reread_errors = reread_errors +") == 16
     assert "from=40n to=680n" in deck
 
@@ -34,7 +33,8 @@ def test_checkerboard_alternates_by_row_and_column():
 
 def test_every_stored_node_pair_is_listed_once():
     print("stimulus: 256 cells, each with its high node first")
-    pairs = sleep_decks.nodes()
+    pairs = sleep_decks.cell_nodes()
     assert len(pairs) == 256 and len({high for high, _ in pairs}) == 256
-    assert pairs[0] == ("v(xarray.xcolumn0.xcell0.qb)", "v(xarray.xcolumn0.xcell0.q)")
-    assert pairs[1] == ("v(xarray.xcolumn1.xcell0.q)", "v(xarray.xcolumn1.xcell0.qb)")
+    inner = nodes.simulated().inner
+    assert pairs[0] == (f"v(xarray.xcolumn0.{inner('column', 'xcell0.qb')})", f"v(xarray.xcolumn0.{inner('column', 'xcell0.q')})")
+    assert pairs[1] == (f"v(xarray.xcolumn1.{inner('column', 'xcell0.q')})", f"v(xarray.xcolumn1.{inner('column', 'xcell0.qb')})")

@@ -1,0 +1,96 @@
+"""Node names in the netlist that is simulated."""
+
+import os
+import pathlib
+import re
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "kaoret.toml"
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
+_ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+
+class NodeError(ValueError):
+    pass
+
+
+def subcircuits(text):
+    """{name: (ports, body lines)} of every subcircuit in a netlist, with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        if match := _SUBCKT.match(line):
+            current = match.group(1).lower()
+            ports = [word for word in match.group(2).split() if "=" not in word]
+            found[current] = (ports, [])
+        elif _ENDS.match(line):
+            current = None
+        elif current and line.strip() and not line.lstrip().startswith("*"):
+            found[current][1].append(line)
+    return found
+
+
+def is_flat(body):
+    """True for a body that instantiates kit devices alone, as an extracted netlist does."""
+    instances = [line.split() for line in body if line.lstrip()[:1].lower() == "x"]
+    models = [next((word for word in words[1:] if word.lower().startswith("sky130_")), None) for words in instances]
+    return bool(instances) and all(models)
+
+
+def nets(body):
+    """Every net named on the device lines of a flat body."""
+    found = set()
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][:1].lower() in "xcrm":
+            found.update(word.lower() for word in words[1:])
+    return found
+
+
+class Netlist:
+    """The listed cells that signoff hands a bench, and the names of their inner nodes."""
+
+    def __init__(self, text):
+        self.cells = subcircuits(text)
+
+    def flat(self, cell):
+        return cell in self.cells and is_flat(self.cells[cell][1])
+
+    def inner(self, cell, path):
+        """Name of a schematic node path (xcell3.q) inside one instance of cell, checked against a flat cell's nets."""
+        if not self.flat(cell):
+            return path
+        name = path.replace(".", "_")
+        if name.lower() not in nets(self.cells[cell][1]):
+            raise NodeError(f"node {path} of {cell} is {name} once extracted, but the simulated netlist has no such net")
+        return name
+
+
+def simulated():
+    """The netlist of the running command bench, or the drawn cells that signoff/kaoret.toml will simulate."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Netlist(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    return Netlist(drawn_stand_in())
+
+
+def drawn_stand_in():
+    """A netlist that declares each drawn cell of signoff/kaoret.toml flat, from signoff's own extraction of it.
+
+    Plain decks are written before signoff runs, so they read the extraction that
+    `signoff extract` leaves in build/extracted, and fail when it is missing.
+    """
+    config = tomllib.loads(CONFIG.read_text())
+    text = []
+    for cell in config.get("cell", []):
+        if cell.get("layout"):
+            path = ROOT / "build" / "extracted" / f"{cell['name']}.spice"
+            if not path.exists():
+                raise NodeError(f"{cell['name']} is drawn but {path.relative_to(ROOT)} is missing; run make extracted")
+            text.append(path.read_text())
+    return "\n".join(text)

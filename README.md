@@ -81,7 +81,7 @@ model and of the controller's flow have no bench yet and stand in signoff/pendin
 | dout[15:0] | output | read data, held until the next read |
 | sleep | input | sleep request, sampled at the rising edge |
 | ready | output | high while accesses are accepted |
-| trim[2:0] | input | bank code. Code 0 is the weakest bank and the highest virtual ground. |
+| trim[2:0] | input | bank code: a base unit plus 3, 6 and 12 units. Code 0 is the weakest bank and the highest virtual ground, and code 1 is the nominal code before trim. |
 | test_en | input | enables the test buffer and closes the test gate. An internal pull-down holds it low when it is left open. |
 | vgnd_test | analog output | the virtual ground through the test buffer. Leave it open in use. |
 
@@ -89,7 +89,10 @@ model and of the controller's flow have no bench yet and stand in signoff/pendin
 
 An access takes one clock cycle of 20 ns. The controller registers cs, we,
 addr and din at the rising edge while ready is high. An access accepted while
-ready is high always completes, even when sleep is high at the same edge.
+ready is high always completes, even when sleep is high at the same edge. A
+read fires the sense amplifiers when a replica bitline, loaded as a drawn
+bitline and discharged by two cells, has fallen, and the read's wordline ends
+with the sense enable. dout holds until the next read.
 
 Sleep starts at the first rising edge with sleep high and cs low. The
 controller drops ready and turns the footer off, and about 1 ns later the kick
@@ -102,8 +105,28 @@ Production trim runs at 25 C with the macro asleep. Raise test_en, step the
 code from 0 to 7, and read vgnd_test with a voltmeter of 1 Mohm and 10 pF. The
 rail settles with a time constant of tens of milliseconds at a slow part, so
 accept a reading only when two taken 100 ms apart agree within 2 mV. Keep the
-code nearest 300 mV among those that retain the pattern. `kaoret.trim`
-implements this procedure.
+code nearest 300 mV among those that retain the pattern. A part whose best
+retaining code reads outside 250 to 350 mV is a reject. `kaoret.trim`
+implements this procedure, and refuses a sweep that is not eight codes read in
+millivolts, with readings between 0 and the supply that fall as the code rises.
+
+## Drawn core
+
+The column and the sleep block are drawn by short klayout.db scripts in
+layout/, with the kit's logic rules, and every bench that uses them simulates
+their extracted netlists (capacitance only). The rest of the macro is
+simulated from its schematics, with the controller mapped to kit cells.
+
+| Block | Size | Picture |
+|---|---|---|
+| column: 16 bitcells, precharge, sense amplifier and write driver | 8.00 x 73.57 um | doc/column_layout.png |
+| sleep block: footer, 22-unit diode bank in three rows with dummies, 0.95 pF kick capacitor, test gate | 33.35 x 24.60 um | doc/sleep_layout.png |
+
+signoff/core.toml checks both blocks: DRC in the kit's KLayout deck and in
+Magic, LVS, extraction, and one row of each block alone at tt, ss and ff
+(the column's bitline split and reads, the footer's on-resistance and the
+bank's span). A planted layout fault, tests/faults/column_tap_on_vgnd.patch,
+must fail its LVS.
 
 ## Building and sign-off
 
@@ -112,21 +135,29 @@ build machine and judges every figure against the specification. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, signoff/pending, which CI prints.
 
-You need ngspice 45, Yosys with read_slang, Icarus Verilog and the sky130A PDK
-under PDK_ROOT. Two commands do all the set-up:
+You need ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen,
+the klayout Python module and the sky130A PDK under PDK_ROOT.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view (the controller's gate-level SPICE and the generated bench decks) and runs the main job, the active bench at tt |
-| `make check` | builds the views, runs the unit tests with `python3 -m pytest -q tests`, and runs `signoff run -j 6 signoff/kaoret.toml` whole |
+| `make` | builds every view (the controller's gate-level SPICE, the drawn blocks' GDS and their extraction) and runs the active bench at tt |
+| `make check` | builds the views, runs the unit tests with `python3 -m pytest -q tests`, and runs `signoff run` whole on signoff/kaoret.toml and signoff/core.toml |
+| `make layout` | draws the column and the sleep block into build/layout |
+| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (a record) |
+| `make mismatch` | hold SNM over 50 mismatch samples at ss and fs, 1.62 V, 0 and 70 C (a record) |
+| `make sense-offset` | the sense amplifier's offset over 50 mismatch samples at ss and fs, 70 C (a record) |
+| `make records` | the open test_en and trim-step records |
 
-`.ci/run` installs what it uses, runs `make check` and prints signoff/pending.
-Each simulation of the whole macro holds about 3 GB, so the sign-off runs six
-at a time (`make check JOBS=N` changes that).
+`.ci/run` installs what it uses, runs `make check` and prints
+signoff/pending. Each simulation of the whole macro holds about 3 GB, so CI
+runs as many at once as both the cores and the memory allow (six on the
+24 GB, 8-core build machine), and `make check JOBS=N` sets it by hand.
 
-That CI run took 51 minutes of wall time and 247 CPU minutes on 8 cores, against the
-30-minute aim and the 120-minute limit. The whole-macro transients set the time: the active bench
-takes about 10 minutes a corner and data retention about 20.
+The records kept outside CI, and what they found, are in
+doc/design_notes.rst. doc/design_review.rst keeps the review findings and
+what covers each.
+
+CI_TIME_PLACEHOLDER
 
 ## Files
 
@@ -134,13 +165,14 @@ takes about 10 minutes a corner and data retention about 20.
 |---|---|
 | cells/ | one block a SPICE file; cells/kaoret_ctrl.sp is generated from rtl/ |
 | rtl/ | the controller in SystemVerilog |
-| benches/ | one ngspice deck or command a bench; active, wake and read_access are generated by scripts/write_benches.py |
-| records/ | configurations for runs kept outside CI (`make records`) |
-| kaoret/ | Python package: trim procedure, readout, SNM square, ngspice runs |
-| scripts/ | the controller's synthesis to SPICE and the bench writer |
-| signoff/ | the locked limits, the configuration and the pending list |
+| layout/ | the klayout.db scripts that draw the column and the sleep block |
+| benches/ | one ngspice deck or command a bench; benches/macro.py runs the active, wake and read_access decks |
+| records/ | configurations for runs kept outside CI |
+| kaoret/ | Python package: trim procedure, readout, SNM square, node names, deck builders and ngspice runs |
+| scripts/ | the controller's synthesis to SPICE and the layout pictures |
+| signoff/ | the locked limits, the two configurations and the pending list |
 | tests/ | unit tests, with cases/, fixtures/ and faults/ |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and layout pictures |
 
-The yield model, the layout of the column and the sleep block, and the
-controller's OpenROAD flow are not built yet. signoff/pending lists them.
+The yield model, the controller's OpenROAD flow and the datasheet are not
+built yet. signoff/pending lists them.
