@@ -191,6 +191,35 @@ devices. At ss and 0 C they were about 100 mV apart when the latch
 committed, after a 27 mV wrong-way residue from the previous write's data
 edge, and that, not the bitline split, is the margin against the offset.
 
+Sleep current by device class
+-----------------------------
+
+retention_current splits the sleep current at 70 C by device class, from one
+schematic bitcell and the schematic sleep block held at the rail that the
+array settled at, with each off device probed. At 1.98 V, where the ratio is
+highest, the CI run of commit f4e888e (retention_current on the extracted
+column and sleep block, 70 C, after the trim at 25 C) printed:
+
+======  ====  ======  =========  =======  =======  ========  =======  ========  =====
+Corner  Code  Rail    Pull-down  Access   Pull-up  Junction  Footer   Measured  Ratio
+======  ====  ======  =========  =======  =======  ========  =======  ========  =====
+ss      7     175 mV  66.1 pA    0.01 pA  2.27 pA  38.1 pA   2.93 pA  129.0 pA  0.196
+tt      2     201 mV  158 pA     0.36 pA  2.94 pA  38.3 pA   8.68 pA  160.3 pA  0.151
+fs      7     151 mV  31.7 pA    0.11 pA  22.8 pA  37.8 pA   2.87 pA  97.6 pA   0.216
+======  ====  ======  =========  =======  =======  ========  =======  ========  =====
+
+The pull-down, access and pull-up columns are 256 times one cell's off
+device. The junction column is the pull-downs' source junctions, which
+return part of the leakage to the substrate rather than to vssa. At ss and
+tt the pull-ups carry about 2% of the cell's leakage, so the footer-side
+rail acts on almost all of it. At fs, where the pfet is fast, the pull-ups
+carry 42% of it at 1.98 V (22.8 against 31.7 pA) and 36% at 1.62 V, and fs
+at 1.98 V has the highest ratio of the ten points, 0.216 against 0.25. A
+virtual-supply header for the bitcells would cut that share, and the
+pull-ups are the first place to look if the ratio must fall further. The
+schematic cell's sum differs from the measured current because the drawn
+cells share their source diffusion.
+
 Design failures
 ---------------
 
@@ -420,3 +449,54 @@ Sense amplifier offset (make sense-offset, records/sense_offset.toml)
 
     The split at the sense enable (1021 mV at fs and 1304 mV at ss on the
     extracted column) exceeds the worst sample more than fortyfold.
+
+Crossings (make crossings, records/crossings.toml)
+    Each block's shortest bench was run once at four crossings, with the
+    drawn column and sleep block extracted: slow and cold (ss, 1.62 V, 0 C,
+    high R and C), fast and hot at low supply (ff, 1.62 V, 70 C, low R and
+    C), ss devices with low R and C (1.62 V, 0 C) and ff devices with high R
+    and C (1.98 V, 70 C). The run used the replica taken from the unbuffered
+    enable without a wordline's load, and the 17 by 17 um kick capacitor,
+    both replaced since. trim ran at each crossing's own temperature, a
+    stress case against the 25 C window.
+
+    ============================  =========  =========  =========  =========
+    Bench and figure              Slow and   Fast, hot  ss, low R  ff, high
+                                  cold       at 1.62 V  and C      R and C
+    ============================  =========  =========  =========  =========
+    test_buffer, PM (deg)         76.43      72.93      73.36      77.16
+    sleep_snm (mV)                457.45     431.48     457.45     570.64
+    sleep_block, footer (ohm)     135.49     131.06     135.49     110.22
+    sleep_block, bank ratio       24.01      18.29      24.01      18.31
+    column_read, split (mV)       1639.2     1616.9     1639.2     1982.9
+    startup, settle (us)          0.00323    0.00221    no figure  0.00157
+    trim, pin (mV) and code       301.5, 2   293.5, 0   301.5, 2   330.9, 0
+    wake, settle (ns)             2.746      2.352      2.580      1.954
+    read_access (ns)              0.933      0.541      0.894      0.382
+    ============================  =========  =========  =========  =========
+
+    Every figure met its limit but start-up at ss with low R and C, where the
+    kick capacitor (518 fF at the low capacitance corner) lifted the rail to
+    318 mV against a settled 372 mV, and leakage took about 66 ms to reach
+    90% of it (a transient outside signoff). The kick capacitor is now 17 by
+    24 um (the design failure above), and startup at the locked ss corner
+    then landed the kick 122 mV above the settled rail. The crossings have
+    not been run again with the new kick or the final replica, so
+    signoff/pending keeps them open. read_access alone was run again at the
+    four crossings with a replica carrying a drawn bitline's wiring, and read
+    0 bits wrong in 0.43 to 1.00 ns.
+
+Hold SNM over 50 samples (make mismatch, records/mismatch.toml)
+    The sleep_snm bench (schematic halfcells on a 0.6 V rail) over 50
+    fixed-seed samples at 1.62 V, seed N for sample N:
+
+    ================  ========  ========  ====================
+    Point             Mean      Sigma     Worst (sample)
+    ================  ========  ========  ====================
+    ss, 0 C           443.6 mV  12.0 mV   411.6 mV (25)
+    ss, 70 C          438.3 mV  10.2 mV   413.2 mV (25)
+    fs, 0 C           431.8 mV  13.1 mV   386.8 mV (15)
+    fs, 70 C          416.6 mV  13.7 mV   369.1 mV (15)
+    ================  ========  ========  ====================
+
+    Every sample clears the 80 mV limit by more than 280 mV.

@@ -36,36 +36,57 @@ array then draws a fraction of its idle leakage.
 
 ## Results
 
-The table below is copied from the CI run of commit 14a68cd on 2026-12-25: `.ci/run` in a fresh
-clone with an empty HOME, whose sign-off ended SIGNOFF OPEN (not signed off: the rows below without a
-figure are open). The clone had no ../shared beside it, so that run left the lock comparison out. Every figure comes from the schematic, since
-nothing is drawn or extracted yet and the yield model is not built. Where gives the corner of the
-worst figure; each row runs at the corners that the specification names for it. The rows of the
-model and of the controller's flow have no bench yet and stand in signoff/pending.
+The tables below are copied from the CI run of commit f4e888e on 2026-12-25:
+`.ci/run` in a fresh clone placed beside ../shared, with an empty HOME, so the
+lock comparison ran (LOCK PASS). signoff/kaoret.toml ended SIGNOFF OPEN, with
+every failing item on the pending list, and signoff/core.toml ended SIGNOFF
+PASS. The unit tests passed (144). Where gives the corner of the worst figure,
+and each row runs at the corners that the specification names for it.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Bits lost over a checkerboard and its inverse, each written, slept 2 us from the settled virtual ground, woken and read | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Bits read wrong over 16 alternating writes and reads at 50 MHz | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Bits read wrong over 16 alternating writes and reads at 50 MHz, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Array retention current in sleep over idle current with the footer on, at 70 C, after trim at 25 C | at most 0.25 | 0.1091 |  | ff temp=70 | 0.02427 | 0.1091 | met on the schematic |
-| Stretch retention ratio at typical and 70 C | at most 0.1 | 0.0993 |  | tt temp=70 | 0.0993 | 0.0993 | met on the schematic (stretch) |
-| Hold SNM of a bitcell at the highest virtual ground of sleep at code 0, every mismatch sample, at 1.62 V, 0 C and 70 C | at least 80 | 334.6 | mV | sf temp=0 vdd=1.62 sample 1 | 334.6 | 457 | met on the schematic |
-| Virtual ground read at the test pin after the production trim at 25 C | at least 250, at most 350 | 281.59 | mV | fs temp=25 | 281.59 | 296.65 | met on the schematic |
-| Virtual ground at the nominal code before trim at 25 C, reported for its spread, with no limit | no limit | 289.58 | mV | tt temp=25 | 253.68 | 310.82 | measured on the schematic (stretch) |
-| Virtual ground within 50 mV of ground after the wake clock edge | at most 20 | 2.5274 | ns | ss | 2.5274 | 2.5274 | met on the schematic |
-| Read access from wordline rise to valid output | at most 6 | 3.1334 | ns | ss temp=70 | 3.1334 | 3.1334 | met on the schematic |
-| Read access over a fixed-seed mismatch run at 70 C | at most 6 | 3.2778 | ns | ss temp=70 sample 4 | 2.456 | 3.2778 | met on the schematic |
-| Read access with the footer against the same column with its footer shorted | at most 10 | 0.011 | % | ss temp=70 | 0.011 | 0.011 | met on the schematic (stretch) |
-| Whole macro's average supply current at 50 MHz, alternating write and read | at most 150 | 128.32 | uA | tt | 128.32 | 128.32 | met on the schematic |
-| Virtual ground from sleep entry at code 0 to 90% of its settled value, within half an ECG sample period | at most 2000 | 0.002709 | us | sf | 0.0014358 | 0.002709 | met on the schematic |
-| Phase margin of the virtual-ground test buffer driving the test pin and the tester's load | at least 60 | 74.072 | deg | ff | 74.072 | 76.426 | met on the schematic |
-| Retention current of the yield model against the transistor-level array at the trimmed code | at most 25 |  | % |  |  |  | not measured |
-| Failed checks of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Router violations of the placed and routed controller | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed controller at 50 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+Source says where each figure comes from. Every bench that simulates the
+array or the macro uses the extracted netlists of the drawn column and sleep
+block, with the rest of the macro (decoder, timing, test buffer, test input
+and the controller as kit cells) simulated from its schematic, which is why
+signoff's status reads "schematic" for them. No figure comes from the yield
+model, which is not built. The supply current at tt misses its limit on the
+extracted column and stands in signoff/pending after three recorded attempts
+(doc/design_notes.rst).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Bits lost over a checkerboard and its inverse, each written, slept 2 us from the settled virtual ground, woken and read | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column and sleep block, rest schematic |
+| Bits read wrong over 16 alternating writes and reads at 50 MHz | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column and sleep block, rest schematic |
+| Bits read wrong over 16 alternating writes and reads at 50 MHz, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column and sleep block, rest schematic |
+| Array retention current in sleep over idle current with the footer on, at 70 C and both supply ends, after trim at 25 C | at most 0.25 | 0.2156 |  | fs temp=70 vdd=1.98 | 0.02202 | 0.2156 | met on the schematic | extracted column and sleep block, rest schematic |
+| Stretch retention ratio at typical and 70 C | at most 0.1 | 0.1086 |  | tt temp=70 | 0.1086 | 0.1086 | missed on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Hold SNM of a bitcell at the highest virtual ground of sleep at code 0, every mismatch sample, at 1.62 V, 0 C and 70 C | at least 80 | 334.6 | mV | sf temp=0 vdd=1.62 sample 1 | 334.6 | 457 | met on the schematic | schematic halfcell |
+| Virtual ground read at the test pin after the production trim at 25 C, at both supply ends | at least 250, at most 350 | 272.97 | mV | tt temp=25 vdd=1.62 | 272.97 | 319.86 | met on the schematic | extracted column and sleep block, rest schematic |
+| Virtual ground at the nominal code before trim at 25 C, at both supply ends, reported for its spread, with no limit | no limit | 215.23 | mV | tt temp=25 vdd=1.62 | 215.23 | 400.07 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Virtual ground within 50 mV of ground after the wake clock edge | at most 20 | 2.9872 | ns | ss | 2.9872 | 2.9872 | met on the schematic | extracted column and sleep block, rest schematic |
+| Read access from wordline rise to valid output | at most 6 | 1.4451 | ns | ss temp=70 | 1.4451 | 1.4451 | met on the schematic | extracted column and sleep block, rest schematic |
+| Read access over a fixed-seed mismatch run at 70 C | at most 6 | 1.535 | ns | ss temp=70 sample 1 | 1.0105 | 1.535 | met on the schematic | extracted column and sleep block, rest schematic |
+| Read access with the footer against the same column with its footer shorted | at most 10 | 0.138 | % | ss temp=70 | 0.138 | 0.138 | met on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Whole macro's average supply current at 50 MHz, alternating write and read | at most 150 | 156.64 | uA | tt | 156.64 | 156.64 | missed on the schematic | extracted column and sleep block, rest schematic |
+| Virtual ground from sleep entry at code 0 to 90% of its settled value, within half an ECG sample period | at most 2000 | 0.0030577 | us | ss | 0.0015527 | 0.0030577 | met on the schematic | extracted column and sleep block, rest schematic |
+| Phase margin of the virtual-ground test buffer driving the test pin and the tester's load | at least 60 | 74.072 | deg | ff | 74.072 | 76.426 | met on the schematic | schematic test buffer |
+| Retention current of the yield model against the transistor-level array at the trimmed code | at most 25 |  | % |  |  |  | not measured | not built |
+| Failed checks of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
+| Router violations of the placed and routed controller | at most 0 |  |  |  |  |  | not measured | not built |
+| Worst setup slack of the routed controller at 50 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Whole macro's vdd current asleep with the clock stopped, periphery included | no limit | 27.15 | nA | tt | 27.15 | 1492 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Whole macro's vdd current asleep with the clock stopped, periphery included, typical at 70 C | no limit | 173.4 | nA | tt temp=70 | 173.4 | 173.4 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Array's current in vssa in the same window, still draining the kick, so an upper bound on its settled share | no limit | 0.2498 | nA | tt | 0.2498 | 2.281 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
+
+The drawn blocks alone (signoff/core.toml, at tt, ss and ff):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Bitline split 1.5 ns after the far wordline rises, on the extracted column alone | at least 100 | 1641.9 | mV | ss | 1641.9 | 1985 | met | extracted block alone |
+| Reads wrong in a write and read of each value on the far row, extracted column alone | at most 0 | 0 | bits | tt | 0 | 0 | met | extracted block alone |
+| Footer on-resistance at 50 mV on vgnd, extracted sleep block alone, so that the rail's time constant with 1.4 pF stays under 0.2 ns | at most 140 | 135.49 | ohm | ss | 110.22 | 135.49 | met | extracted block alone |
+| Bank current at code 7 over code 0 at 300 mV on vgnd with the footer off, extracted sleep block alone | at least 15, at most 30 | 18.306 |  | ff | 18.306 | 24.045 | met | extracted block alone |
 
 ## Pins
 
@@ -157,7 +178,13 @@ The records kept outside CI, and what they found, are in
 doc/design_notes.rst. doc/design_review.rst keeps the review findings and
 what covers each.
 
-CI_TIME_PLACEHOLDER
+That CI run took 65 minutes of wall time and 319 CPU minutes on 8 cores (six
+simulations at a time), against the 45-minute and 200 CPU-minute budget and
+the 120-minute limit, so signoff/pending keeps the CI time open. The
+whole-macro transients set the time: data retention takes about 20 CPU
+minutes a corner, the active bench about 10, and the trim and retention
+sweeps 3 to 5 a point at ten points each. On 2 cores the same run would take
+about 160 minutes.
 
 ## Files
 
