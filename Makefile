@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kaoret.toml
 
-.PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset crossings mismatch clean
+.PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset crossings mismatch sweeps datasheet clean
 
 all: views
 	signoff sim $(CONFIG) active --corner tt
@@ -46,11 +46,22 @@ sense-offset:
 
 # Crossings of supply, temperature, process and passives, one run of each block's shortest bench
 crossings: views
-	signoff run -j 2 records/crossings.toml
+	signoff run -j $(JOBS) records/crossings.toml
 
 # Hold SNM over 50 mismatch samples at ss and fs, each run a small DC sweep
 mismatch:
 	signoff run -j 4 records/mismatch.toml
+
+# Retention-yield model over temperature, every code and 10,000 mismatch samples, at both supply ends
+sweeps:
+	signoff run -j 4 records/sweeps.toml
+
+# Datasheet values, plots and electrical table from the last sign-off and sweeps runs
+RUN ?= the last local run
+datasheet:
+	$(PYTHON) scripts/collect_values.py --run "$(RUN)"
+	$(PYTHON) scripts/plot_datasheet.py
+	$(PYTHON) scripts/datasheet_table.py build/signoff/kaoret --run "$(RUN)"
 
 clean:
 	rm -rf build

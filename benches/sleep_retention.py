@@ -12,7 +12,9 @@ from kaoret.stimulus import Stimulus, macro_lines, read_checks, saved, stored_pa
 
 SLEEP_NS = 2000.0
 
-
+# Take the clock-stopped sleeps in long steps. Under a 0.5 ns limit they held three
+# quarters of the run's time points, while the accesses step under 0.5 ns on their own.
+STEP_LIMIT_NS = 5.0
 
 
 def retention_deck():
@@ -32,7 +34,7 @@ def retention_deck():
             stimulus.cycle(cs=1, address=row, expect=sleep_decks.checkerboard(row, inverse))
     stimulus.cycle()
 
-    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard) + ["", ".control", saved("v(xdut.xarray.vgnd)"), f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n",
+    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard) + ["", ".control", saved("v(xdut.xarray.vgnd)"), f"tran 0.1n {stimulus.end_ns():g}n 0 {STEP_LIMIT_NS:g}n",
                                                        "let vdd_half = 0.5 * v(vdd)[0]"]
     for number, edge in enumerate(sleep_edges):
         start = stimulus.edge_ns(edge)

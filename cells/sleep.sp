@@ -2,8 +2,7 @@
 
 .subckt sleep vgnd vssa footer_g kick_line trim0 trim1 trim2 test_en test_en_b bus vdd vss
 * Footer
-xfooter_0 vgnd footer_g vssa vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.4704 as=0.9576 pd=3.64 ps=7.29 $ 6.72 um in all, W/L of 45 from the ground-shift equation with q = 1.05 over the 16 read paths of one row
-xfooter_1 vgnd footer_g vssa vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.4704 as=0.9576 pd=3.64 ps=7.29 $ drawn as two fingers sharing the drain, written as they simulate once extracted
+xfooter vgnd footer_g vssa vss footer
 
 * Bank
 * 22 identical units, so that the code sets the bank's strength by count alone. Base of one unit,
@@ -45,6 +44,13 @@ xkick kick_line vgnd sky130_fd_pr__cap_mim_m3_1 w=17 l=24 $ about 0.95 pF agains
 xgate_n vgnd test_en bus vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size keeps the bus under 20 fF
 xgate_p vgnd test_en_b bus vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sleep
+
+* Footer
+
+.subckt footer top gate bottom vss
+xfinger_0 top gate bottom vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.4704 as=0.9576 pd=3.64 ps=7.29 $ 6.72 um in all, W/L of 45 from the ground-shift equation with q = 1.05 over the 16 read paths of one row
+xfinger_1 top gate bottom vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.4704 as=0.9576 pd=3.64 ps=7.29 $ drawn as two fingers sharing the drain, written as they simulate once extracted
+.ends footer
 
 * Bank unit
 

@@ -194,11 +194,15 @@ edge, and that, not the bitline split, is the margin against the offset.
 Sleep current by device class
 -----------------------------
 
-retention_current splits the sleep current at 70 C by device class, from one
-schematic bitcell and the schematic sleep block held at the rail that the
-array settled at, with each off device probed. At 1.98 V, where the ratio is
-highest, the CI run of commit f4e888e (retention_current on the extracted
-column and sleep block, 70 C, after the trim at 25 C) printed:
+retention_current splits the sleep current at 70 C by device class, from the
+yield model's block runs at the rail that the array settled at: one
+schematic cell in each state with each half on its own supply source and
+the bitlines on their own sources, and one bank unit on and off and the off
+footer between a rail source and a vssa source. The CI run of commit
+f4e888e took the split from device probes instead, which the bench no
+longer uses. At 1.98 V, where the ratio is highest, that run
+(retention_current on the extracted column and sleep block, 70 C, after the
+trim at 25 C) printed:
 
 ======  ====  ======  =========  =======  =======  ========  =======  ========  =====
 Corner  Code  Rail    Pull-down  Access   Pull-up  Junction  Footer   Measured  Ratio
@@ -219,6 +223,86 @@ virtual-supply header for the bitcells would cut that share, and the
 pull-ups are the first place to look if the ratio must fall further. The
 schematic cell's sum differs from the measured current because the drawn
 cells share their source diffusion.
+
+Retention-yield model
+---------------------
+
+kaoret/model.py predicts the sleeping array from block runs at one corner:
+the net current that one cell in each state sends into the rail, split into
+its pull-down, access and pull-up paths by bench sources, the current of a
+selected and an unselected bank unit and of the off footer against the rail,
+and the hold SNM of the open-loop butterfly against the rail. The rail of
+each code is where the bank's current equals 128 cells in each state, solved
+by bisection of the log ratio, and the sleep current is the share of the
+bank's current that reaches vssa. The model bench compares it with the
+extracted array at the code that the model's own trim picks at 25 C.
+
+Junction current at the hot corners
+    The first model took the whole current that leaves the rail through the
+    bank and the footer as the sleep current. At fs, 1.62 V and 70 C it
+    predicted 28 pA at a 76 mV rail against 3.45 pA in vssa at 67 mV in the
+    array, an error of 712%. At 70 C the drain junctions of the bank and the
+    footer and the cells' source junctions return more current from the rail
+    to the substrate than the channels carry to vssa, and above about 0.14 V
+    a cell's net current into the rail changes sign, so the junctions alone
+    hold the rail near 70 mV at fs. The block runs now give every bank device
+    its own vssa source, the rail is solved with the whole current and the
+    sleep current is read from the vssa share.
+
+Currents at the solver's floor
+    At ss and 0 C a cell's net current into the rail falls below 1 fA above
+    0.5 V and then changes sign, at the level of abstol. The first model took
+    the log of every point and refused the corner. Each curve is now used up
+    to its first point that is not positive, and the rail is solved inside the
+    span where every curve is known.
+
+The model bench (signoff sim of the working tree before the CI run, one run
+a corner, model from the schematic cell, bank unit and footer, array on the
+extracted column and sleep block) read:
+
+======  ====  ===========  ===========  ===========  ===========  =======
+Corner  Code  Model rail   Array rail   Model sleep  Array sleep  Error
+======  ====  ===========  ===========  ===========  ===========  =======
+tt      1     270.6 mV     270.9 mV     16.75 pA     16.84 pA     -0.49%
+ss      0     372.2 mV     373.4 mV     0.883 pA     0.898 pA     -1.63%
+ff      1     260.2 mV     259.4 mV     491.1 pA     487.7 pA     +0.69%
+sf      0     307.4 mV     307.6 mV     4.831 pA     4.841 pA     -0.22%
+fs      0     76.1 mV      67.5 mV      3.628 pA     3.450 pA     +5.17%
+======  ====  ===========  ===========  ===========  ===========  =======
+
+The planted fault tests/faults/footer_lvt.patch draws both footer fingers on
+nfet_01v8_lvt in the schematic. The trim partly compensates, so at tt the
+model moved by only 18.4%, but it missed the 25% limit at ff (38.9%), sf
+(27.9%) and fs (241%), so the row fails at three corners.
+
+Simulation cost
+---------------
+
+Profiling single runs (ngspice 45, rusage, one run at a time on the build
+machine) found where the CI time goes:
+
+- An operating point of the sleeping array costs about 11 s at any code, 56
+  Newton iterations of about 200 ms each, against 5 ms an iteration in the
+  transient that follows, so the trim sweep and the retention bench spend
+  most of their time in their eleven operating points. A DC sweep through
+  the codes by continuation gave the same rails within 0.05 mV but needed as
+  many iterations a point (43 s for four codes), and was not adopted.
+- The direct Newton solution of the whole macro fails after 100 iterations
+  at every corner before dynamic gmin stepping converges. Going straight to
+  gmin stepping (.option noopiter) cut the operating point from 81 to 33 s
+  with the same result, which every macro deck now does. Starting from the
+  initial conditions alone (uic) saved 35 s more at tt with the same figures,
+  but it would give up the guided operating point that the latch states rely
+  on, and was not adopted.
+- In sleep_retention the two 2 us clock-stopped sleeps under a 0.5 ns step
+  limit held about 8,000 time points. A 20 ns limit ran the tt deck in 658
+  against 1018 CPU seconds, with 0 bits wrong in both, the same rail after
+  2 us (511.88 mV) and a kick peak 2.4 mV higher. The accesses step under
+  0.5 ns on the solver's error control alone, so the deck now runs with a
+  5 ns limit.
+- read_access at ss and 70 C read 1.4452 ns with a 0.05 ns step limit,
+  1.4116 ns at 0.2 ns and 1.4135 ns at 0.5 ns, in 148, 98 and 89 s. The
+  bench now runs at 0.1 ns.
 
 Design failures
 ---------------
@@ -455,10 +539,10 @@ Crossings (make crossings, records/crossings.toml)
     drawn column and sleep block extracted: slow and cold (ss, 1.62 V, 0 C,
     high R and C), fast and hot at low supply (ff, 1.62 V, 70 C, low R and
     C), ss devices with low R and C (1.62 V, 0 C) and ff devices with high R
-    and C (1.98 V, 70 C). The run used the replica taken from the unbuffered
-    enable without a wordline's load, and the 17 by 17 um kick capacitor,
-    both replaced since. trim ran at each crossing's own temperature, a
-    stress case against the 25 C window.
+    and C (1.98 V, 70 C). This run used the final design (the replica with a
+    wordline's load and the 17 by 24 um kick capacitor) on the working tree
+    before the CI run of this commit. trim ran at each crossing's own
+    temperature, a stress case against the 25 C window.
 
     ============================  =========  =========  =========  =========
     Bench and figure              Slow and   Fast, hot  ss, low R  ff, high
@@ -469,22 +553,21 @@ Crossings (make crossings, records/crossings.toml)
     sleep_block, footer (ohm)     135.49     131.06     135.49     110.22
     sleep_block, bank ratio       24.01      18.29      24.01      18.31
     column_read, split (mV)       1639.2     1616.9     1639.2     1982.9
-    startup, settle (us)          0.00323    0.00221    no figure  0.00157
-    trim, pin (mV) and code       301.5, 2   293.5, 0   301.5, 2   330.9, 0
-    wake, settle (ns)             2.746      2.352      2.580      1.954
-    read_access (ns)              0.933      0.541      0.894      0.382
+    startup, settle (us)          0.00306    0.00214    0.00316    0.00154
+    startup, kick margin (mV)     121.7      142.3      44.6       296.1
+    trim, pin (mV) and code       300.9, 2   293.5, 0   300.9, 2   330.9, 0
+    trim, largest step (mV)       51.1       65.0       51.1       71.0
+    wake, settle (ns)             2.987      2.577      2.824      2.159
+    read_access (ns)              1.536      0.834      1.340      0.651
+    read_access, split (mV)       1455.8     1198.9     1242.6     1603.9
+    read_access, bits wrong       0          0          0          0
     ============================  =========  =========  =========  =========
 
-    Every figure met its limit but start-up at ss with low R and C, where the
-    kick capacitor (518 fF at the low capacitance corner) lifted the rail to
-    318 mV against a settled 372 mV, and leakage took about 66 ms to reach
-    90% of it (a transient outside signoff). The kick capacitor is now 17 by
-    24 um (the design failure above), and startup at the locked ss corner
-    then landed the kick 122 mV above the settled rail. The crossings have
-    not been run again with the new kick or the final replica, so
-    signoff/pending keeps them open. read_access alone was run again at the
-    four crossings with a replica carrying a drawn bitline's wiring, and read
-    0 bits wrong in 0.43 to 1.00 ns.
+    Every figure met its limit. The earlier run, with the 17 by 17 um kick
+    and the replica without a wordline's load, gave no start-up figure with
+    ss devices and low R and C, where the kick landed 54 mV below the settled
+    rail. The wider kick now lands 44.6 mV above it there, the smallest margin
+    of the four.
 
 Hold SNM over 50 samples (make mismatch, records/mismatch.toml)
     The sleep_snm bench (schematic halfcells on a 0.6 V rail) over 50
@@ -500,3 +583,45 @@ Hold SNM over 50 samples (make mismatch, records/mismatch.toml)
     ================  ========  ========  ====================
 
     Every sample clears the 80 mV limit by more than 280 mV.
+
+Retention-yield sweeps (make sweeps, records/sweeps.toml)
+    benches/model_sweeps.py ran the model at every code from 0 to 70 C in
+    5 C steps from schematic block runs at each temperature, trimmed at
+    25 C, then drew 10,000 cells (seed 130) of the six threshold shifts of
+    one cell from the kit's matching constants (sigma 32.8 mV for the
+    pull-down, 12.8 mV for the pull-up and 55.4 mV for the access device).
+    Each cell's hold SNM follows from the sensitivities of both butterfly
+    lobes to a 10 mV shift of each device, and its leakage from the
+    sensitivity of its rail current. The run was made on the working tree
+    before the CI run of this commit, at each process and both supply ends,
+    at the locked corner's temperature:
+
+    ========  ====  ===========  =================  ===========  ===========  ===========
+    Point     Code  Worst ratio  SNM at the rail    Worst SNM    SNM at 0.6   Ratio with
+              25 C  0 to 70 C    mean, sigma        of 10,000    V, worst     mismatch
+    ========  ====  ===========  =================  ===========  ===========  ===========
+    tt 1.62   0     0.088 (35)   534.1, 16.1 mV     468.5 mV     380.5 mV     0.076
+    tt 1.98   2     0.171 (55)   655.1, 17.1 mV     585.6 mV     506.0 mV     0.130
+    ss 1.62   0     0.052 (35)   518.2, 16.2 mV     452.5 mV     396.4 mV     0.023
+    ss 1.98   7     0.207 (60)   642.4, 16.0 mV     577.2 mV     517.8 mV     0.066
+    ff 1.62   0     0.081 (35)   517.3, 15.6 mV     454.1 mV     364.9 mV     0.059
+    ff 1.98   1     0.123 (35)   634.0, 18.2 mV     561.7 mV     497.9 mV     0.103
+    sf 1.62   0     0.068 (40)   443.9, 16.7 mV     375.6 mV     298.5 mV     0.052
+    sf 1.98   1     0.106 (40)   564.7, 16.6 mV     497.0 mV     422.6 mV     0.085
+    fs 1.62   0     0.065 (35)   651.4, 13.7 mV     594.8 mV     362.1 mV     0.018
+    fs 1.98   7     0.236 (60)   732.0, 16.3 mV     669.2 mV     561.6 mV     0.219
+    ========  ====  ===========  =================  ===========  ===========  ===========
+
+    No sample of the 100,000 failed, so the yield of the 256-bit array is 1
+    at every point, at least 0.926 by the rule of three on 10,000 samples,
+    and 1 to double precision from the mean and sigma of each point. The
+    linear sensitivities agree with the kit's own Monte Carlo at 0.6 V: the
+    50-sample record above gives 443.6 and 12.0 mV at ss, 0 C and 416.6 and
+    13.7 mV at fs, 70 C, against 446.3 and 10.2 mV and 417.0 and 13.5 mV
+    here. The worst ratio over temperature lies between 35 and 60 C, not at
+    70 C, because the junctions return a growing share of the rail's current
+    to the substrate as the temperature rises. At fs, 1.98 V the model
+    reads 0.236 at 60 C against the 0.25 limit, which the transistor-level
+    rows judge only at 70 C (0.216 in the CI run of f4e888e). The mismatched
+    array's mean leakage is up to 1.74 times the nominal (fs, 1.62 V), which
+    raises the rail by up to 29 mV and lowers the ratio.

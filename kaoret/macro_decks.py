@@ -72,21 +72,31 @@ def wake():
     return deck
 
 
-def read_access():
-    """Far row read after a row of the opposite data, so that every output bit moves."""
+WAVE = ["v(xdut.wl15)", "v(xdut.se)", "v(xdut.xarray.bl15)", "v(xdut.xarray.blb15)", "v(dout15)"]
+WAVE_NAMES = ["wl15", "se", "bl15", "blb15", "dout15"]
+
+
+def read_stimulus():
+    """Cycles of the read access bench, and the edge of the far row's read."""
     far_word = 0x5555
     stimulus = Stimulus()
     stimulus.cycle()
     stimulus.cycle(cs=1, address=14, expect=far_word ^ 0xFFFF)
     far_edge = stimulus.cycle(cs=1, address=15, expect=far_word)
     stimulus.cycle()
+    return stimulus, far_edge, far_word
+
+
+def read_access():
+    """Far row read after a row of the opposite data, so that every output bit moves."""
+    stimulus, far_edge, far_word = read_stimulus()
     deck = []
     # Worst pattern in every column: the far row against the complement in every other row
     deck += macro_lines() + [""] + stimulus.sources() + [""]
     deck += stored_pattern(lambda row: far_word if row == 15 else far_word ^ 0xFFFF)
     start = stimulus.edge_ns(far_edge)
     deck += ["", ".control", saved("v(xdut.wl15)", "v(xdut.se)", "v(xdut.xarray.bl15)", "v(xdut.xarray.blb15)"),
-             f"tran 0.01n {stimulus.end_ns():g}n 0 0.05n", "let vdd_half = 0.5 * v(vdd)[0]",
+             f"tran 0.01n {stimulus.end_ns():g}n 0 0.1n", "let vdd_half = 0.5 * v(vdd)[0]",
              f"meas tran wordline when v(xdut.wl15)=vdd_half rise=1 td={start:g}n", "let outputs = vector(16)"]
     for bit in range(16):
         edge = "rise" if far_word >> bit & 1 else "fall"
@@ -97,5 +107,6 @@ def read_access():
     deck += [f"meas tran sense when v(xdut.se)=vdd_half rise=1 td={start:g}n",
              "meas tran far_bl find v(xdut.xarray.bl15) at=$&sense", "meas tran far_blb find v(xdut.xarray.blb15) at=$&sense",
              "let split_mv = 1000 * abs(far_bl - far_blb)"]
-    deck += ["let access_ns = 1e9 * (vecmax(outputs) - wordline)", "print access_ns split_mv bit_errors", ".endc"]
+    deck += ["let access_ns = 1e9 * (vecmax(outputs) - wordline)", "print access_ns split_mv bit_errors",
+             f"wrdata read_wave.txt {' '.join(WAVE)}", ".endc"]
     return deck

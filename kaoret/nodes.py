@@ -1,5 +1,6 @@
 """Node names in the netlist that is simulated."""
 
+import functools
 import os
 import pathlib
 import re
@@ -58,6 +59,7 @@ class Netlist:
 
     def __init__(self, text):
         self.cells = subcircuits(text)
+        self._nets = {}
 
     def flat(self, cell):
         return cell in self.cells and is_flat(self.cells[cell][1])
@@ -66,16 +68,33 @@ class Netlist:
         """Name of a schematic node path (xcell3.q) inside one instance of cell, checked against a flat cell's nets."""
         if not self.flat(cell):
             return path
+        if cell not in self._nets:
+            self._nets[cell] = nets(self.cells[cell][1])
         name = path.replace(".", "_")
-        if name.lower() not in nets(self.cells[cell][1]):
+        if name.lower() not in self._nets[cell]:
             raise NodeError(f"node {path} of {cell} is {name} once extracted, but the simulated netlist has no such net")
         return name
+
+    def storage(self, prefix, word_of_row, rows=16, columns=16):
+        """(high, low) node of every cell under the array instance prefix, row by row, for the word stored in each row."""
+        pairs = []
+        for row in range(rows):
+            word = word_of_row(row)
+            for column in range(columns):
+                q, qb = (f"{prefix}xcolumn{column}." + self.inner("column", f"xcell{row}.{node}") for node in ("q", "qb"))
+                pairs.append((q, qb) if word >> column & 1 else (qb, q))
+        return pairs
+
+
+@functools.cache
+def _read(path):
+    return Netlist(pathlib.Path(path).read_text())
 
 
 def simulated():
     """The netlist of the running command bench, or the drawn cells that signoff/kaoret.toml will simulate."""
     if "SIGNOFF_NETLIST" in os.environ:
-        return Netlist(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        return _read(os.environ["SIGNOFF_NETLIST"])
     return Netlist(drawn_stand_in())
 
 

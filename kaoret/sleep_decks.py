@@ -21,13 +21,7 @@ def checkerboard(row, inverse=False):
 
 def cell_nodes():
     """(high node, low node) of every cell for the checkerboard."""
-    netlist = nodes.simulated()
-    pairs = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            q, qb = (f"v(xarray.xcolumn{column}.{netlist.inner('column', f'xcell{row}.{node}')})" for node in ("q", "qb"))
-            pairs.append((q, qb) if stored(row, column) else (qb, q))
-    return pairs
+    return [(f"v({high})", f"v({low})") for high, low in nodes.simulated().storage("xarray.", checkerboard, ROWS, COLUMNS)]
 
 
 RAIL_GUESS = 0.35
@@ -41,8 +35,6 @@ def netlist(code=NOMINAL_CODE, test_en_open=False):
     into gmin stepping (45 s against 26 s a code, with the rail 0.5 uV apart at
     tt and 1.98 V). The pin reading runs the buffer in a deck of its own.
     """
-    wl = " ".join(f"wl{i}" for i in range(ROWS))
-    din = " ".join(f"din{i}" for i in range(COLUMNS))
     dout = " ".join(f"dout{i}" for i in range(COLUMNS))
     levels = {"low": "0", "footer_g": "0"} | ({} if test_en_open else {"test_en": "0"})
     levels.update({f"trim{i}": "{vdd}" if code >> i & 1 else "0" for i in range(3)})

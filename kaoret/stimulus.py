@@ -74,16 +74,14 @@ def pwl(points):
 
 def macro_lines():
     """Supplies, the macro and its output loads."""
-    lines = ["* Supplies", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0", "",
+    # Go straight to gmin stepping, because the direct Newton solution of the whole macro
+    # fails after 100 iterations at every corner and costs about 50 s a run.
+    lines = [".option noopiter", "", "* Supplies", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0", "",
              "* Macro", f"xdut {PORTS} kaoret", "", "* Output loads, an inverter input and 5 fF each"]
     for name in [f"dout{i}" for i in range(16)] + ["ready"]:
         lines.append(f"x{name}_load {name} 0 0 vdrv vdrv {name}_sink sky130_fd_sc_hd__inv_1")
         lines.append(f"x{name}_cap {name} 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5")
     return lines
-
-
-def includes():
-    return [".include ../cells/bitcell.sp", ".include ../cells/column.sp", ".include ../cells/array.sp", ".include ../cells/kaoret.sp"]
 
 
 def read_checks(stimulus, sample_ns_after_edge=18.0, name="bit_errors", first=0, last=None):
@@ -110,12 +108,8 @@ def stored_pattern(word_of_row):
     """
     netlist = nodes.simulated()
     lines = ["* Starting state"]
-    for row in range(16):
-        word = word_of_row(row)
-        for column in range(16):
-            q, qb = (f"xdut.xarray.xcolumn{column}." + netlist.inner("column", f"xcell{row}.{node}") for node in ("q", "qb"))
-            high, low = (q, qb) if word >> column & 1 else (qb, q)
-            lines += [f".ic v({high})={{vdd}}", f".nodeset v({low})=0"]
+    for high, low in netlist.storage("xdut.xarray.", word_of_row):
+        lines += [f".ic v({high})={{vdd}}", f".nodeset v({low})=0"]
     for column in range(16):
         q, qb = (f"xdut.xarray.xcolumn{column}." + netlist.inner("column", f"xsense.{node}") for node in ("q", "qb"))
         lines += [f".ic v({qb})={{vdd}}", f".nodeset v({q})=0"]

@@ -157,7 +157,10 @@ whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list, signoff/pending, which CI prints.
 
 You need ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen,
-the klayout Python module and the sky130A PDK under PDK_ROOT.
+the klayout Python module, the sky130A PDK under PDK_ROOT, and
+OpenROAD-flow-scripts with its sky130hd platform under FLOW_HOME, which the
+flow bench runs on the controller (flow/README.md). The Python packages are
+listed in requirements.txt.
 
 | Command | What it does |
 |---|---|
@@ -168,6 +171,8 @@ the klayout Python module and the sky130A PDK under PDK_ROOT.
 | `make mismatch` | hold SNM over 50 mismatch samples at ss and fs, 1.62 V, 0 and 70 C (a record) |
 | `make sense-offset` | the sense amplifier's offset over 50 mismatch samples at ss and fs, 70 C (a record) |
 | `make records` | the open test_en and trim-step records |
+| `make sweeps` | the yield model over 0 to 70 C, every code and 10,000 mismatch samples at every process corner and both supplies (a record) |
+| `make datasheet RUN=...` | copies the datasheet's values from the last sign-off and sweeps runs into doc/values, draws doc/plots and writes doc/electrical_table.rst, each naming the run |
 
 `.ci/run` installs what it uses, runs `make check` and prints
 signoff/pending. Each simulation of the whole macro holds about 3 GB, so CI
@@ -195,11 +200,9 @@ about 160 minutes.
 | layout/ | the klayout.db scripts that draw the column and the sleep block |
 | benches/ | one ngspice deck or command a bench; benches/macro.py runs the active, wake and read_access decks |
 | records/ | configurations for runs kept outside CI |
-| kaoret/ | Python package: trim procedure, readout, SNM square, node names, deck builders and ngspice runs |
-| scripts/ | the controller's synthesis to SPICE and the layout pictures |
+| kaoret/ | Python package: trim procedure, yield model, kit mismatch figures, readout, SNM square, node names, deck builders and ngspice runs |
+| flow/ | the controller's OpenROAD configuration and the script that runs it |
+| scripts/ | the controller's synthesis to SPICE, the layout pictures, and the datasheet's values, plots and table |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | tests/ | unit tests, with cases/, fixtures/ and faults/ |
-| doc/ | design review, design notes and layout pictures |
-
-The yield model, the controller's OpenROAD flow and the datasheet are not
-built yet. signoff/pending lists them.
+| doc/ | datasheet, design review, design notes, plots and the values behind them |
