@@ -9,6 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from kaoret import model, model_decks, readout, sleep_decks, spice, trim
 
+BENCH = "benches/retention_current.py"
+
 
 def currents_body(vdd, code, test_en_open=False):
     """Idle and sleep currents in vssa, averaged over a settled window, then sleep again at gmin ten times lower."""
@@ -24,16 +26,39 @@ def currents_body(vdd, code, test_en_open=False):
     return body
 
 
+def trimmed_code(vdd, folder):
+    """The production trim's code at 25 C, read on the array at the model's pick and its two neighbours.
+
+    The trim bench reads all eight codes at the same points. Here the model's rails
+    choose the codes to read, and every code is read only when those do not bracket
+    the target.
+    """
+    try:
+        guess = model.trimmed_code(model_decks.block_records(vdd, folder / "blocks_trim", sleep_decks.TRIM_C, BENCH))
+    except model.ModelError as error:
+        raise spice.SimulationError(f"trim guess: {error}") from None
+    codes = [each for each in (guess - 1, guess, guess + 1) if each in trim.CODES]
+    sweep = sleep_decks.sweep(vdd, codes=codes)
+    code = trim.pick_bracketed({each: (sweep[f"pin{each}"], sweep[f"lost{each}"] == 0) for each in codes}, supply_mv=1000 * vdd)
+    print(f"retention_current: the model picks code {guess}, and codes {codes} read "
+          + ", ".join(f"{sweep[f'pin{each}']:.1f}" for each in codes) + " mV", file=sys.stderr)
+    if code is None:
+        print("retention_current: those codes do not bracket 300 mV, so every code is read", file=sys.stderr)
+        sweep = sleep_decks.sweep(vdd)
+        code = trim.production_trim(lambda each: sweep[f"pin{each}"], lambda each: sweep[f"lost{each}"] == 0, supply_mv=1000 * vdd)
+    return code
+
+
 def main():
     # The open test_en case is a record kept outside CI
     test_en_open = sys.argv[1:] == ["--test-en-open"]
     if sys.argv[1:] and not test_en_open:
         sys.exit(f"retention_current: unknown arguments {' '.join(sys.argv[1:])}")
     vdd = float(spice.environment()["vdd"])
+    folder = pathlib.Path(spice.environment()["dir"])
 
     # Trim at 25 C, as in production
-    sweep = sleep_decks.sweep(vdd)
-    code = trim.production_trim(lambda c: sweep[f"pin{c}"], lambda c: sweep[f"lost{c}"] == 0, supply_mv=1000 * vdd)
+    code = trimmed_code(vdd, folder)
     print(f"retention_current: trimmed to code {code} at 25 C", file=sys.stderr)
 
     # Idle and sleep at the corner's temperature
@@ -45,7 +70,7 @@ def main():
 
     # Split the sleep current by device class, from each class's bench sources in block runs at the settled rail
     try:
-        corner = model_decks.block_records(vdd, pathlib.Path(spice.environment()["dir"]) / "blocks", bench="benches/retention_current.py")
+        corner = model_decks.block_records(vdd, folder / "blocks", bench=BENCH)
         rail = figures["rail_mv"] / 1000
         array_split = {name: model.CELLS / 2 * sum(corner.cell_current(state, name, rail) for state in model.STATES) for name in model.CLASSES}
         array_split["junction"] = sum(array_split.values()) - corner.array_current(rail)

@@ -18,13 +18,14 @@ STEP_LIMIT_NS = 5.0
 
 
 def retention_deck():
-    """Checkerboard written, 2 us asleep at code 0 with the clock stopped, woken and read, then the inverse."""
+    """Checkerboard written, the last word with the sleep request, 2 us asleep at code 0 with the clock stopped, woken and read, then the inverse."""
     stimulus = Stimulus(trim_code=0)
     stimulus.cycle()
     sleep_edges = []
     for inverse in (False, True):
+        # The last write comes with the sleep request, which must wait for it
         for row in range(16):
-            stimulus.cycle(cs=1, we=1, address=row, data=sleep_decks.checkerboard(row, inverse))
+            stimulus.cycle(cs=1, we=1, sleep=int(row == 15), address=row, data=sleep_decks.checkerboard(row, inverse))
         sleep_edges.append(stimulus.cycle(sleep=1))
         for _ in range(int(SLEEP_NS / 20)):
             stimulus.cycle(sleep=1, clock=False)

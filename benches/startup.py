@@ -28,7 +28,8 @@ def entry_deck(settled_mv):
     start, end = stimulus.edge_ns(edge), stimulus.end_ns()
     window = f"from={end - 60:g}n to={end:g}n"
     body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard)
-    body += ["", ".control", "save v(xdut.xarray.vgnd) i(vdd) i(vvssa)", f"tran 0.02n {end:g}n 0 0.2n",
+    # No latch resolves here, so the step is held to 1 ns only to follow the kick
+    body += ["", ".control", "save v(xdut.xarray.vgnd) i(vdd) i(vvssa)", f"tran 0.02n {end:g}n 0 1n",
              f"meas tran reach when v(xdut.xarray.vgnd)={0.9e-3 * settled_mv:g} rise=1 td={start:g}n",
              f"meas tran peak max v(xdut.xarray.vgnd) from={start:g}n to={end:g}n",
              f"meas tran supply_a avg i(vdd) {window}", f"meas tran array_a avg i(vvssa) {window}",

@@ -300,6 +300,13 @@ machine) found where the CI time goes:
   2 us (511.88 mV) and a kick peak 2.4 mV higher. The accesses step under
   0.5 ns on the solver's error control alone, so the deck now runs with a
   5 ns limit.
+- retention_current repeated the trim bench's eight-code sweep at each of
+  its eleven points. It now reads the array at the code that the model's
+  rails pick at 25 C and at its two neighbours, and kaoret.trim accepts the
+  pick only when those readings bracket 300 mV with the nearest code
+  retaining, which proves the same code that the full sweep would give
+  because a stronger code never raises the rail. Otherwise it reads every
+  code. That saves five of the bench's eleven operating points.
 - read_access at ss and 70 C read 1.4452 ns with a 0.05 ns step limit,
   1.4116 ns at 0.2 ns and 1.4135 ns at 0.5 ns, in 148, 98 and 89 s. The
   bench now runs at 0.1 ns.

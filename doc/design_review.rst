@@ -107,8 +107,9 @@ missed or mismeasured, and minor otherwise.
      - serious
      - An access accepted while ready is high always completes. Sleep starts at
        the first later edge with cs low.
-     - logic bench (case and planted fault ctrl_sleep_drops_write); the active
-       bench writes with sleep at one edge, sleeps, wakes and reads the word
+     - logic bench (case and planted fault ctrl_sleep_drops_write); the data
+       retention bench writes each pattern's last word with sleep at the same
+       edge, sleeps, wakes and reads every word
    * - 13
      - A predecoder that aliases addresses passes benches that write a word and
        read it straight back, or that store a pattern depending only on addr[0].

@@ -8,14 +8,14 @@ TITLES = {
     "read_access": "Kaoret read access from the far row",
 }
 FIGURES = {
-    "active": ["bit_errors", "supply_current_ua", "pass_errors", "reread_errors", "sleep_write_errors"],
+    "active": ["bit_errors", "supply_current_ua", "pass_errors", "reread_errors"],
     "wake": ["settle_ns", "asleep_mv"],
     "read_access": ["access_ns", "split_mv", "bit_errors"],
 }
 
 
 def active():
-    """Alternating writes and reads, a second pass over every word, and a write with sleep at one edge."""
+    """Alternating writes and reads, then a second pass that reads every word again."""
     stimulus = Stimulus()
     stimulus.cycle()
     for address in range(16):
@@ -26,16 +26,6 @@ def active():
     start_ns, stop_ns = stimulus.edge_ns(2), stimulus.edge_ns(34)
     for address in reversed(range(16)):
         stimulus.cycle(cs=1, address=address, expect=word(address))
-    second_pass = len(stimulus.reads)
-
-    # Write and sleep at one edge, then sleep, wake, count two edges and read back
-    last_sample = word(5) ^ 0xFFFF
-    stimulus.cycle(cs=1, we=1, sleep=1, address=5, data=last_sample)
-    for _ in range(3):
-        stimulus.cycle(sleep=1)
-    for _ in range(3):
-        stimulus.cycle()
-    stimulus.cycle(cs=1, address=5, expect=last_sample)
     stimulus.cycle()
 
     deck = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(lambda row: 0)
@@ -45,10 +35,8 @@ def active():
              "let supply_current_ua = -1e6 * supply_avg"]
     deck += ["", "* Reads against the written words"]
     deck += read_checks(stimulus, name="pass_errors", last=first_pass)
-    deck += read_checks(stimulus, name="reread_errors", first=first_pass, last=second_pass)
-    deck += read_checks(stimulus, name="sleep_write_errors", first=second_pass)
-    deck += ["let bit_errors = pass_errors + reread_errors + sleep_write_errors",
-             "print bit_errors supply_current_ua pass_errors reread_errors sleep_write_errors", ".endc"]
+    deck += read_checks(stimulus, name="reread_errors", first=first_pass)
+    deck += ["let bit_errors = pass_errors + reread_errors", "print bit_errors supply_current_ua pass_errors reread_errors", ".endc"]
     return deck
 
 

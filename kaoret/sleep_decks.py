@@ -95,25 +95,26 @@ def sweep_body(vdd, codes=CODES, low_gmin=False, temperature=TRIM_C):
 
 
 def reading_body(rails_mv, temperature=TRIM_C):
-    """The test buffer alone, enabled and loaded by the tester, with its input at each settled rail."""
+    """The test buffer alone, enabled and loaded by the tester, with its input at each settled rail of {code: mV}."""
     body = ["* Supplies and enables", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}"]
     body += ["vtest_en_src test_en_src 0 {vdd}", "xtest_en_drive test_en_src 0 0 vdrv vdrv test_en sky130_fd_sc_hd__buf_2",
              "xtest_input test_en test_en_int test_en_b vdd 0 test_input"]
     body += ["* Rail held at its settled value, read through the sleep block's test gate", "vrail rail 0 0.3", "vvssa vssa 0 0",
              "xsleep rail vssa 0 0 0 0 0 test_en_int test_en_b bus vdd 0 sleep",
              "xbuffer bus pin test_en_int test_en_b vdd 0 test_buffer", *TESTER, f".temp {temperature:g}", ".control"]
-    for code, rail in enumerate(rails_mv):
+    for code, rail in rails_mv.items():
         body += [f"alter vrail dc = {rail / 1000:.6f}", "op", f"let pin{code} = 1000 * v(pin)", f"print pin{code}"]
     return body + [".endc"]
 
 
-def sweep(vdd, temperature=TRIM_C):
-    """Rail, lost cells and pin reading of every code, at 25 C as in production unless told otherwise."""
-    names = [f"{name}{code}" for code in CODES for name in ("rail", "lost")]
-    figures = spice.run("trim_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd, temperature=temperature)), names)
-    rails = [figures[f"rail{code}"] for code in CODES]
+def sweep(vdd, temperature=TRIM_C, codes=CODES):
+    """Rail, lost cells and pin reading of each code, at 25 C as in production unless told otherwise."""
+    codes = sorted(codes)
+    names = [f"{name}{code}" for code in codes for name in ("rail", "lost")]
+    figures = spice.run("trim_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd, codes, temperature=temperature)), names)
+    rails = {code: figures[f"rail{code}"] for code in codes}
     pins = spice.run("trim_reading", spice.deck("Kaoret test pin reading", reading_body(rails, temperature), levels=[]),
-                     [f"pin{code}" for code in CODES])
+                     [f"pin{code}" for code in codes])
     return figures | pins
 
 

@@ -86,7 +86,11 @@ def pick_code(sweep, target_mv=300.0, supply_mv=1980.0):
         listed = ", ".join(f"{code}: {readings[code]:.1f} mV" for code in sorted(readings))
         raise TrimReject(f"no code retains the pattern ({listed})")
 
-    # Nearest retaining code
+    return _nearest_in_window(retaining, target_mv)
+
+
+def _nearest_in_window(retaining, target_mv):
+    """Retaining code nearest the target, or a reject when its reading lies outside the window."""
     nearest = min(abs(reading - target_mv) for _, reading in retaining)
     tied = [(reading, -code) for code, reading in retaining
             if abs(reading - target_mv) <= nearest + TIE_MV]
@@ -97,6 +101,48 @@ def pick_code(sweep, target_mv=300.0, supply_mv=1980.0):
         raise TrimReject(f"best retaining code {-negative_code} reads {reading} mV, outside {low:g} to {high:g} mV, "
                          f"so the part is rejected")
     return -negative_code
+
+
+def pick_bracketed(readings, target_mv=300.0, supply_mv=1980.0):
+    """The code that a full sweep would pick, proved from consecutive codes around the target, or None.
+
+    readings maps each read code to (reading_mv, retains). Because a stronger code
+    never raises the rail, the full sweep's pick lies among the read codes when the
+    first reads at or above the target (or is code 0) and the last at or below it
+    (or is code 7). None means the read codes cannot prove the pick, because the
+    target lies outside them or the nearest of them does not retain.
+    """
+    target_mv = _check_reading(target_mv, "target")
+    supply_mv = _check_reading(supply_mv, "supply")
+    if not isinstance(readings, dict) or not readings:
+        raise TrimError(f"readings must map codes to (reading_mv, retains): {readings!r}")
+    codes = sorted(_check_code(code, "code") for code in readings)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise TrimError(f"read codes {codes} are not consecutive")
+    values = {}
+    for code in codes:
+        entry = readings[code]
+        if not isinstance(entry, tuple) or len(entry) != 2 or not isinstance(entry[1], bool):
+            raise TrimError(f"entry at code {code} is not a (reading_mv, retains) pair: {entry!r}")
+        reading = _check_reading(entry[0], f"reading at code {code}")
+        if reading < 0 or reading > supply_mv:
+            raise TrimError(f"reading at code {code} is outside 0 to {supply_mv:g} mV: {reading} mV")
+        values[code] = (reading, entry[1])
+    for code in codes[1:]:
+        if values[code][0] > values[code - 1][0] + RISE_MV:
+            raise TrimError(f"reading rises from {values[code - 1][0]} mV at code {code - 1} to {values[code][0]} mV "
+                            f"at code {code}, but a stronger bank must lower the rail")
+
+    # The target must lie between the read codes
+    first, last = codes[0], codes[-1]
+    if not (first == CODES.start or values[first][0] >= target_mv) or not (last == CODES.stop - 1 or values[last][0] <= target_mv):
+        return None
+
+    # The nearest read code must retain, or a farther code might win
+    nearest = min(codes, key=lambda code: (abs(values[code][0] - target_mv), values[code][0]))
+    if not values[nearest][1]:
+        return None
+    return _nearest_in_window([(code, values[code][0]) for code in codes if values[code][1]], target_mv)
 
 
 def settled_reading(read, code, interval_s=0.1, tolerance_mv=2.0, max_reads=50):

@@ -69,8 +69,11 @@ def main():
             copy(spec / "trim" / f"{process}_temp_25_vdd_{supply}" / "values.csv", out / f"trim_{process}_{supply}.csv", arguments.run)
 
     # Butterfly of the worst hold SNM sample, and the read at ss and 70 C
-    _, table = read_csv(spec / "values.csv")
-    header, rows = table[0], [dict(zip(table[0], row)) for row in table[1:]]
+    # The sign-off's own table of values carries no generated-by line
+    if not (spec / "values.csv").is_file():
+        raise CollectError(f"{spec / 'values.csv'} is missing")
+    with open(spec / "values.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
     snm = [row for row in rows if row["row"] == "hold_snm_sleep"]
     if not snm:
         raise CollectError(f"{spec / 'values.csv'} has no hold_snm_sleep row")

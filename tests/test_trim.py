@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from kaoret.trim import TrimError, TrimReject, pick_code, production_trim, settled_reading, trim_sweep
+from kaoret.trim import TrimError, TrimReject, pick_bracketed, pick_code, production_trim, settled_reading, trim_sweep
 
 SWEEP = [
     (0, 452.0, True),
@@ -308,3 +308,67 @@ def test_production_trim_passes_garbled_readings_on():
     print("production: a NaN reading stops the trim")
     with pytest.raises(TrimError, match="finite"):
         production_trim(lambda code: math.nan if code == 4 else 300.0, lambda code: True)
+
+
+# Partial sweeps around the model's pick
+
+def partial(readings, retaining, guess):
+    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 7]
+    return {code: (readings[code], code in retaining) for code in codes}
+
+
+def test_bracketed_pick_agrees_with_the_full_sweep():
+    print("bracket: every proved pick equals the full sweep's pick")
+    cases = [
+        ([452.0, 398.0, 341.0, 309.0, 284.0, 262.0, 243.0, 226.0], set(range(8))),
+        ([412.0, 331.0, 288.0, 251.0, 230.0, 215.0, 204.0, 196.0], {0, 1, 3, 4, 5, 6, 7}),
+        ([450.0, 400.0, 305.0, 301.0, 299.0, 296.0, 260.0, 240.0], {2, 5}),
+        ([299.0, 280.0, 270.0, 260.0, 255.0, 250.0, 245.0, 240.0], set(range(8))),
+        ([560.0, 470.0, 430.0, 410.0, 390.0, 380.0, 370.0, 340.0], set(range(8))),
+        ([450.0, 400.0, 350.0, 300.1, 299.9, 260.0, 240.0, 220.0], {3, 4}),
+    ]
+    proved = 0
+    for readings, retaining in cases:
+        try:
+            expected = pick_code(full_sweep(readings, retaining))
+        except TrimReject:
+            expected = TrimReject
+        for guess in range(8):
+            try:
+                got = pick_bracketed(partial(readings, retaining, guess))
+            except TrimReject:
+                got = TrimReject
+            if got is not None:
+                proved += 1
+                assert got == expected, (readings, retaining, guess)
+    assert proved >= 6
+
+
+def test_bracket_needs_the_target_between_the_read_codes():
+    print("bracket: codes all above or all below 300 mV prove nothing")
+    readings = [452.0, 398.0, 341.0, 309.0, 284.0, 262.0, 243.0, 226.0]
+    assert pick_bracketed(partial(readings, set(range(8)), 1)) is None
+    assert pick_bracketed(partial(readings, set(range(8)), 6)) is None
+    assert pick_bracketed(partial(readings, set(range(8)), 3)) == 3
+
+
+def test_bracket_edges_stand_in_for_missing_codes():
+    print("bracket: code 0 and code 7 need no code beyond them")
+    assert pick_bracketed(partial([290.0, 280.0, 270.0, 260.0, 250.0, 245.0, 240.0, 235.0], set(range(8)), 0)) == 0
+    assert pick_bracketed(partial([560.0, 470.0, 430.0, 410.0, 390.0, 380.0, 345.0, 330.0], set(range(8)), 7)) == 7
+
+
+def test_bracket_with_a_nearest_code_that_loses_data_proves_nothing():
+    assert pick_bracketed(partial([452.0, 398.0, 341.0, 309.0, 284.0, 262.0, 243.0, 226.0], {2, 4}, 3)) is None
+
+
+def test_bracket_refuses_bad_readings():
+    print("bracket: gaps, rises and garbled entries are refused")
+    with pytest.raises(TrimError, match="consecutive"):
+        pick_bracketed({1: (350.0, True), 3: (280.0, True)})
+    with pytest.raises(TrimError, match="rises"):
+        pick_bracketed({1: (280.0, True), 2: (350.0, True)})
+    with pytest.raises(TrimError, match="pair"):
+        pick_bracketed({1: (350.0, "yes"), 2: (280.0, True)})
+    with pytest.raises(TrimError):
+        pick_bracketed({})
