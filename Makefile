@@ -58,10 +58,12 @@ sweeps:
 
 # Datasheet values, plots and electrical table from the last sign-off and sweeps runs
 RUN ?= the last local run
+SWEEPS_RUN ?= $(RUN)
+SIGNOFF_DIR ?= build/signoff/kaoret
 datasheet:
-	$(PYTHON) scripts/collect_values.py --run "$(RUN)"
+	$(PYTHON) scripts/collect_values.py --run "$(RUN)" --sweeps-run "$(SWEEPS_RUN)" --signoff $(SIGNOFF_DIR)
 	$(PYTHON) scripts/plot_datasheet.py
-	$(PYTHON) scripts/datasheet_table.py build/signoff/kaoret --run "$(RUN)"
+	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_DIR) --run "$(RUN)"
 
 clean:
 	rm -rf build

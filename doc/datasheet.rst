@@ -85,7 +85,7 @@ wordline's rise to the last output bit at ss, 1.62 V and 70 C.
 
    A read of the far row at ss, 1.62 V and 70 C: wordline, both bitlines of
    the far column, sense enable and one output, from the read_access bench on
-   the extracted column.
+   the extracted column in the CI run of commit 33bcc6a.
 
 Sleep and wake
 --------------
@@ -135,7 +135,8 @@ never returned as a code.
 
    Reading at the test pin against the trim code at 25 C at every process
    corner and both supply ends, from the trim bench on the extracted column
-   and sleep block, with the 250 to 350 mV window.
+   and sleep block in the CI run of commit 33bcc6a, with the 250 to 350 mV
+   window.
 
 Electrical characteristics
 --------------------------
@@ -162,24 +163,50 @@ Sleep current of the whole macro
 The retention ratio judges the array's current in vssa. The macro's whole
 current from vdd in sleep, with the clock stopped, is larger, because the
 periphery (decoder, timing, sense amplifiers, write drivers, controller and
-test buffer) stays powered. The startup bench prints both, in the rows
-sleep_supply, sleep_supply_hot and sleep_supply_array_share of the table
-above, at tt 25 C, tt 70 C and ff 70 C. The array's share there is an upper
-bound, because it is averaged while the rail still drains the kick's charge.
-A power gate on the periphery is later work.
+test buffer) stays powered. The startup bench prints both, averaged over the
+last 60 ns of a clock-stopped sleep at code 0, in the CI run of commit
+33bcc6a:
+
+=================  ==================  ====================
+Corner             Macro from vdd      Array's share, vssa
+=================  ==================  ====================
+tt, 1.8 V, 25 C    27.1 nA             0.25 nA
+tt, 1.8 V, 70 C    173.3 nA            0.67 nA
+ff, 1.98 V, 70 C   1492 nA             2.28 nA
+=================  ==================  ====================
+
+The array's share is an upper bound, because it is averaged while the rail
+still drains the kick's charge. The periphery sets the macro's sleep current,
+and a power gate on it is later work.
 
 Retention yield
 ---------------
 
 The yield model (kaoret/model.py) predicts the rail of each code, the sleep
 and idle currents, the retention ratio and the hold SNM from block runs of one
-cell, one bank unit, the off footer and the butterfly against the rail. The
-model row of the table holds its agreement with the transistor-level array at
-each locked corner.
+cell, one bank unit, the off footer and the butterfly against the rail. In the
+CI run of commit 33bcc6a the model bench compared it with the array on the
+extracted column and sleep block, at the code that the model's own trim picks
+at 25 C:
+
+======  ====  ===========  ===========  ===========  ===========  =======
+Corner  Code  Model rail   Array rail   Model sleep  Array sleep  Error
+======  ====  ===========  ===========  ===========  ===========  =======
+tt      1     270.6 mV     270.9 mV     16.75 pA     16.84 pA     -0.49%
+ss      0     372.2 mV     373.4 mV     0.883 pA     0.898 pA     -1.63%
+ff      1     260.2 mV     259.4 mV     491.1 pA     487.7 pA     +0.69%
+sf      0     307.4 mV     307.6 mV     4.831 pA     4.841 pA     -0.22%
+fs      0     76.1 mV      67.5 mV      3.628 pA     3.450 pA     +5.17%
+======  ====  ===========  ===========  ===========  ===========  =======
+
+At fs and 70 C the junctions return most of the rail's current to the
+substrate, which holds the rail near 70 mV, and only the share that reaches
+vssa counts as sleep current.
 
 `make sweeps` runs the model over temperature, every code and 10,000
 fixed-seed mismatch samples drawn from the kit's matching constants, at every
-process corner and both supply ends. No sample failed at any point, so the
+process corner and both supply ends. In its run on the working tree before
+commit ba18b56 no sample failed at any point, so the
 yield of the 256-bit array at the trimmed code is 1, at least 0.926 by the
 rule of three on 10,000 samples, and the worst sample's hold SNM at the
 trimmed rail is 375.6 mV (sf, 1.62 V, 0 C). The worst retention ratio over 0
@@ -189,14 +216,17 @@ holds the whole record of that run.
 .. figure:: plots/retention_temperature.png
 
    Retention ratio at the trimmed code against temperature from the yield
-   model (lines, schematic block runs of make sweeps), with the
-   transistor-level figures of the retention_current bench (markers,
-   extracted column and sleep block).
+   model (lines, schematic block runs of make sweeps on the working tree
+   before commit ba18b56), with the transistor-level figures of the
+   retention_current bench (markers, extracted column and sleep block, CI run
+   of commit 33bcc6a).
 
 .. figure:: plots/hold_butterfly.png
 
-   Hold butterfly of the bitcell on a 0.6 V rail at the corner and sample of
-   the worst hold SNM, from the sleep_snm bench on the schematic halfcells.
+   Hold butterfly of the bitcell on a 0.6 V rail at the point of the worst
+   hold SNM (sf, 1.62 V, 0 C, mismatch sample 1, 334.6 mV), from the
+   sleep_snm bench on the schematic halfcells in the CI run of commit
+   33bcc6a.
 
 Drawn blocks
 ------------

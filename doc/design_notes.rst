@@ -198,31 +198,37 @@ retention_current splits the sleep current at 70 C by device class, from the
 yield model's block runs at the rail that the array settled at: one
 schematic cell in each state with each half on its own supply source and
 the bitlines on their own sources, and one bank unit on and off and the off
-footer between a rail source and a vssa source. The CI run of commit
-f4e888e took the split from device probes instead, which the bench no
-longer uses. At 1.98 V, where the ratio is highest, that run
+footer between a rail source and a vssa source. Each class therefore counts
+everything that its sources deliver, so the pull-up class holds the off
+pull-up's channel and the junction between its drain and the n-well, which
+the device probes of earlier runs left out. The junction class is what the
+cells' channels send toward the rail beyond the cells' net current into it,
+returned to the substrate through the pull-downs' source junctions. At
+1.98 V, where the ratio is highest, the CI run of commit 33bcc6a
 (retention_current on the extracted column and sleep block, 70 C, after the
 trim at 25 C) printed:
 
-======  ====  ======  =========  =======  =======  ========  =======  ========  =====
-Corner  Code  Rail    Pull-down  Access   Pull-up  Junction  Footer   Measured  Ratio
-======  ====  ======  =========  =======  =======  ========  =======  ========  =====
-ss      7     175 mV  66.1 pA    0.01 pA  2.27 pA  38.1 pA   2.93 pA  129.0 pA  0.196
-tt      2     201 mV  158 pA     0.36 pA  2.94 pA  38.3 pA   8.68 pA  160.3 pA  0.151
-fs      7     151 mV  31.7 pA    0.11 pA  22.8 pA  37.8 pA   2.87 pA  97.6 pA   0.216
-======  ====  ======  =========  =======  =======  ========  =======  ========  =====
+======  ====  ======  =========  =======  ========  ========  =======  =======  ========  =====
+Corner  Code  Rail    Pull-down  Access   Pull-up   Junction  Footer   Bank     Measured  Ratio
+======  ====  ======  =========  =======  ========  ========  =======  =======  ========  =====
+ss      7     175 mV  100.5 pA   30.0 pA  162.6 pA  136.4 pA  2.93 pA  121.8 pA  129.0 pA  0.196
+tt      2     202 mV  192.6 pA   30.4 pA  110.2 pA  136.8 pA  8.68 pA  150.1 pA  160.3 pA  0.151
+fs      7     151 mV  66.0 pA    30.1 pA  165.4 pA  135.7 pA  2.87 pA  90.7 pA   97.6 pA   0.216
+======  ====  ======  =========  =======  ========  ========  =======  =======  ========  =====
 
-The pull-down, access and pull-up columns are 256 times one cell's off
-device. The junction column is the pull-downs' source junctions, which
-return part of the leakage to the substrate rather than to vssa. At ss and
-tt the pull-ups carry about 2% of the cell's leakage, so the footer-side
-rail acts on almost all of it. At fs, where the pfet is fast, the pull-ups
-carry 42% of it at 1.98 V (22.8 against 31.7 pA) and 36% at 1.62 V, and fs
-at 1.98 V has the highest ratio of the ten points, 0.216 against 0.25. A
-virtual-supply header for the bitcells would cut that share, and the
-pull-ups are the first place to look if the ratio must fall further. The
-schematic cell's sum differs from the measured current because the drawn
-cells share their source diffusion.
+The cell classes are 128 cells in each state, the footer and bank columns
+are their shares in vssa, and the measured column is the array's current in
+vssa, which the footer and bank columns match within 6%. With the n-well
+junction counted, the pull-ups carry the largest share of the cells'
+leakage at ss and fs at 1.98 V (162.6 and 165.4 pA against 100.5 and
+66.0 pA of pull-down), and fs at 1.98 V has the highest ratio of the ten
+points, 0.216 against 0.25. The footer-side rail does not reduce either the
+pull-up's channel current or its junction current, since both flow from
+vdd into the low node. A virtual-supply header for the bitcells, with the
+n-well on the virtual supply, would act on both, and it is the first place
+to look if the ratio must fall further. The CI run of f4e888e, which
+probed the pull-up's channel alone, had put its share at 2% at ss and 42% at
+fs.
 
 Retention-yield model
 ---------------------
@@ -278,8 +284,11 @@ model moved by only 18.4%, but it missed the 25% limit at ff (38.9%), sf
 Simulation cost
 ---------------
 
-Profiling single runs (ngspice 45, rusage, one run at a time on the build
-machine) found where the CI time goes:
+The CI run of ba18b56 took 43.0 minutes of wall time and 212 CPU minutes on
+8 cores, and the CI run of 33bcc6a, which added the bracketed trim in
+retention_current and the shorter active and startup runs, 39.8 minutes and
+200.5 CPU minutes. Profiling single runs (ngspice 45, rusage, one run at a
+time on the build machine) found where the time goes:
 
 - An operating point of the sleeping array costs about 11 s at any code, 56
   Newton iterations of about 200 ms each, against 5 ms an iteration in the

@@ -55,7 +55,8 @@ def printed(command_log, name):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", required=True, help="the run that made the values, named in every file")
+    parser.add_argument("--run", required=True, help="the sign-off run that made the values, named in every file")
+    parser.add_argument("--sweeps-run", help="the sweeps run, when it is not the sign-off run")
     parser.add_argument("--signoff", type=pathlib.Path, default=ROOT / "build" / "signoff" / "kaoret")
     parser.add_argument("--sweeps", type=pathlib.Path, default=ROOT / "build" / "signoff" / "sweeps")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "values")
@@ -101,7 +102,8 @@ def main():
             target = out / f"model_temperature_{process}_{supply}.csv"
             with open(target, "w", newline="") as handle:
                 handle.writelines(line + "\n" for line in comments)
-                handle.write(f"# collected by scripts/collect_values.py from the trimmed code {code} of {shown(folder)} of {arguments.run}\n")
+                handle.write(f"# collected by scripts/collect_values.py from the trimmed code {code} of {shown(folder)} of "
+                             f"{arguments.sweeps_run or arguments.run}\n")
                 writer = csv.writer(handle)
                 writer.writerow(table[0])
                 writer.writerows(row for row in table[1:] if row[1] == code)

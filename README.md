@@ -36,21 +36,23 @@ array then draws a fraction of its idle leakage.
 
 ## Results
 
-The tables below are copied from the CI run of commit f4e888e on 2026-12-25:
+The tables below are copied from the CI run of commit 33bcc6a on 2026-12-25:
 `.ci/run` in a fresh clone placed beside ../shared, with an empty HOME, so the
 lock comparison ran (LOCK PASS). signoff/kaoret.toml ended SIGNOFF OPEN, with
 every failing item on the pending list, and signoff/core.toml ended SIGNOFF
-PASS. The unit tests passed (144). Where gives the corner of the worst figure,
+PASS. The unit tests passed (209). Where gives the corner of the worst figure,
 and each row runs at the corners that the specification names for it.
 
 Source says where each figure comes from. Every bench that simulates the
 array or the macro uses the extracted netlists of the drawn column and sleep
 block, with the rest of the macro (decoder, timing, test buffer, test input
 and the controller as kit cells) simulated from its schematic, which is why
-signoff's status reads "schematic" for them. No figure comes from the yield
-model, which is not built. The supply current at tt misses its limit on the
-extracted column and stands in signoff/pending after three recorded attempts
-(doc/design_notes.rst).
+signoff's status reads "schematic" for them. The model row compares the yield
+model, fitted on schematic block runs, with the array on the extracted column
+and sleep block. The supply current at tt misses its limit on the extracted
+column and stands in signoff/pending after three recorded attempts
+(doc/design_notes.rst). doc/datasheet.rst gives the same table with the
+datasheet's plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -59,25 +61,25 @@ extracted column and stands in signoff/pending after three recorded attempts
 | Bits read wrong over 16 alternating writes and reads at 50 MHz, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column and sleep block, rest schematic |
 | Array retention current in sleep over idle current with the footer on, at 70 C and both supply ends, after trim at 25 C | at most 0.25 | 0.2156 |  | fs temp=70 vdd=1.98 | 0.02202 | 0.2156 | met on the schematic | extracted column and sleep block, rest schematic |
 | Stretch retention ratio at typical and 70 C | at most 0.1 | 0.1086 |  | tt temp=70 | 0.1086 | 0.1086 | missed on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Hold SNM of a bitcell at the highest virtual ground of sleep at code 0, every mismatch sample, at 1.62 V, 0 C and 70 C | at least 80 | 334.6 | mV | sf temp=0 vdd=1.62 sample 1 | 334.6 | 457 | met on the schematic | schematic halfcell |
+| Hold SNM of a bitcell at the highest virtual ground of sleep at code 0, every mismatch sample, at 1.62 V, 0 C and 70 C | at least 80 | 334.6 | mV | sf temp=0 vdd=1.62 sample 1 | 334.6 | 457 | met on the schematic | schematic halfcells |
 | Virtual ground read at the test pin after the production trim at 25 C, at both supply ends | at least 250, at most 350 | 272.97 | mV | tt temp=25 vdd=1.62 | 272.97 | 319.86 | met on the schematic | extracted column and sleep block, rest schematic |
 | Virtual ground at the nominal code before trim at 25 C, at both supply ends, reported for its spread, with no limit | no limit | 215.23 | mV | tt temp=25 vdd=1.62 | 215.23 | 400.07 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
 | Virtual ground within 50 mV of ground after the wake clock edge | at most 20 | 2.9872 | ns | ss | 2.9872 | 2.9872 | met on the schematic | extracted column and sleep block, rest schematic |
-| Read access from wordline rise to valid output | at most 6 | 1.4451 | ns | ss temp=70 | 1.4451 | 1.4451 | met on the schematic | extracted column and sleep block, rest schematic |
-| Read access over a fixed-seed mismatch run at 70 C | at most 6 | 1.535 | ns | ss temp=70 sample 1 | 1.0105 | 1.535 | met on the schematic | extracted column and sleep block, rest schematic |
-| Read access with the footer against the same column with its footer shorted | at most 10 | 0.138 | % | ss temp=70 | 0.138 | 0.138 | met on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Read access from wordline rise to valid output | at most 6 | 1.4132 | ns | ss temp=70 | 1.4132 | 1.4132 | met on the schematic | extracted column and sleep block, rest schematic |
+| Read access over a fixed-seed mismatch run at 70 C | at most 6 | 1.5254 | ns | ss temp=70 sample 1 | 0.99074 | 1.5254 | met on the schematic | extracted column and sleep block, rest schematic |
+| Read access with the footer against the same column with its footer shorted | at most 10 | 0.106 | % | ss temp=70 | 0.106 | 0.106 | met on the schematic (stretch) | extracted column and sleep block, rest schematic |
 | Whole macro's average supply current at 50 MHz, alternating write and read | at most 150 | 156.64 | uA | tt | 156.64 | 156.64 | missed on the schematic | extracted column and sleep block, rest schematic |
-| Virtual ground from sleep entry at code 0 to 90% of its settled value, within half an ECG sample period | at most 2000 | 0.0030577 | us | ss | 0.0015527 | 0.0030577 | met on the schematic | extracted column and sleep block, rest schematic |
+| Virtual ground from sleep entry at code 0 to 90% of its settled value, within half an ECG sample period | at most 2000 | 0.003149 | us | ss | 0.0015598 | 0.003149 | met on the schematic | extracted column and sleep block, rest schematic |
 | Phase margin of the virtual-ground test buffer driving the test pin and the tester's load | at least 60 | 74.072 | deg | ff | 74.072 | 76.426 | met on the schematic | schematic test buffer |
-| Retention current of the yield model against the transistor-level array at the trimmed code | at most 25 |  | % |  |  |  | not measured | not built |
-| Failed checks of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL |
-| Router violations of the placed and routed controller | at most 0 |  |  |  |  |  | not measured | not built |
-| Worst setup slack of the routed controller at 50 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Whole macro's vdd current asleep with the clock stopped, periphery included | no limit | 27.15 | nA | tt | 27.15 | 1492 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Whole macro's vdd current asleep with the clock stopped, periphery included, typical at 70 C | no limit | 173.4 | nA | tt temp=70 | 173.4 | 173.4 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Array's current in vssa in the same window, still draining the kick, so an upper bound on its settled share | no limit | 0.2498 | nA | tt | 0.2498 | 2.281 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Retention current of the yield model against the transistor-level array at the trimmed code | at most 25 | 5.168 | % | fs | 0.216 | 5.168 | met on the schematic | model from schematic blocks, against the extracted array |
+| Failed checks of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Router violations of the placed and routed controller | at most 0 | 0 |  | tt | 0 | 0 | met | routed controller |
+| Worst setup slack of the routed controller at 50 MHz, slow and fast corners, 5% derate | at least 0 | 11.057 | ns | tt | 11.057 | 11.057 | met | routed controller |
+| Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 0.1575 | ns | tt | 0.1575 | 0.1575 | met | routed controller |
+| Whole macro's vdd current asleep with the clock stopped, periphery included | no limit | 27.09 | nA | tt | 27.09 | 1492 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Whole macro's vdd current asleep with the clock stopped, periphery included, typical at 70 C | no limit | 173.3 | nA | tt temp=70 | 173.3 | 173.3 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Array's current in vssa in the same window, still draining the kick, so an upper bound on its settled share | no limit | 0.2494 | nA | tt | 0.2494 | 2.282 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
 
 The drawn blocks alone (signoff/core.toml, at tt, ss and ff):
 
@@ -149,6 +151,19 @@ Magic, LVS, extraction, and one row of each block alone at tt, ss and ff
 bank's span). A planted layout fault, tests/faults/column_tap_on_vgnd.patch,
 must fail its LVS.
 
+## Yield model and controller flow
+
+kaoret/model.py predicts the sleeping array from block runs of one cell in
+each state, one bank unit on and off, the off footer and the hold butterfly,
+all against the rail. The model bench runs those blocks at each locked corner
+and compares the model's sleep current with the array on the extracted
+column and sleep block, and `make sweeps` runs the model over temperature,
+every code and 10,000 mismatch samples (doc/design_notes.rst). A footer
+drawn on the low-threshold flavour, tests/faults/footer_lvt.patch, must fail
+the model row. The controller is placed, routed and timed by the stock
+OpenROAD flow on sky130hd (flow/README.md), whose own `make lvs` fails as
+installed and is not counted.
+
 ## Building and sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
@@ -183,13 +198,33 @@ The records kept outside CI, and what they found, are in
 doc/design_notes.rst. doc/design_review.rst keeps the review findings and
 what covers each.
 
-That CI run took 65 minutes of wall time and 319 CPU minutes on 8 cores (six
-simulations at a time), against the 45-minute and 200 CPU-minute budget and
-the 120-minute limit, so signoff/pending keeps the CI time open. The
-whole-macro transients set the time: data retention takes about 20 CPU
-minutes a corner, the active bench about 10, and the trim and retention
-sweeps 3 to 5 a point at ten points each. On 2 cores the same run would take
-about 160 minutes.
+The CI run of 33bcc6a took 39.8 minutes of wall time and 200.5 CPU minutes
+(196.6 user and 3.9 system) on 8 cores with six simulations at a time,
+within the 45-minute budget and half a CPU minute over the 200-minute one,
+so signoff/pending keeps the CI time open. On 2 cores the same work would
+take an estimated 100 minutes, under the 120-minute limit. Each bench's time in that
+run, summed over its runs (each run is one ngspice process at a time, so its
+wall time is its CPU time, six runs sharing the machine):
+
+| Bench | Runs | Minutes | Longest run (s) |
+|---|---|---|---|
+| sleep_retention | 5 | 63.1 | 845 |
+| active | 5 | 45.0 | 603 |
+| read_access | 13 | 24.2 | 132 |
+| trim | 10 | 22.3 | 159 |
+| retention_current | 11 | 17.2 | 121 |
+| startup | 6 | 8.4 | 92 |
+| footer_cost | 1 | 3.6 | 215 |
+| model | 5 | 2.2 | 31 |
+| wake | 1 | 2.0 | 119 |
+| sleep_snm | 80 | 1.1 | 2 |
+| flow | 1 | 1.0 | 58 |
+| planted faults, after the rows | 3 | 7.3 of wall time | |
+
+The whole-macro transients set the time, and an operating point of the
+sleeping array costs about 11 s in this kit, so the trim and retention
+sweeps spend most of their time in operating points (doc/design_notes.rst,
+Simulation cost).
 
 ## Files
 
