@@ -318,7 +318,12 @@ time on the build machine) found where the time goes:
   code. That saves five of the bench's eleven operating points.
 - read_access at ss and 70 C read 1.4452 ns with a 0.05 ns step limit,
   1.4116 ns at 0.2 ns and 1.4135 ns at 0.5 ns, in 148, 98 and 89 s. The
-  bench now runs at 0.1 ns.
+  bench now runs at 0.1 ns, and ends with the far row's read rather than a
+  cycle after it.
+- The 100 ns free run after each operating point of the sleeping array took
+  100 time points at a 1 ns limit. At a 10 ns limit it took 21, with every
+  rail and lost-cell count of the tt, 1.98 V sweep unchanged (399.95 to
+  251.75 mV), which saves about 1.4 s a code.
 
 Design failures
 ---------------

@@ -71,7 +71,6 @@ def read_stimulus():
     stimulus.cycle()
     stimulus.cycle(cs=1, address=14, expect=far_word ^ 0xFFFF)
     far_edge = stimulus.cycle(cs=1, address=15, expect=far_word)
-    stimulus.cycle()
     return stimulus, far_edge, far_word
 
 

@@ -26,6 +26,10 @@ def cell_nodes():
 
 RAIL_GUESS = 0.35
 
+# Run 100 ns free of the .ic holds in steps of up to 10 ns. No latch resolves in a
+# sleeping array, and the rail and every stored node read the same as at 1 ns steps.
+FREE_RUN = "tran 10n 100n 0 10n"
+
 
 def netlist(code=NOMINAL_CODE, test_en_open=False):
     """Sleeping array with every control line held through a kit buffer, the checkerboard held by .ic.
@@ -84,7 +88,7 @@ def sweep_body(vdd, codes=CODES, low_gmin=False, temperature=TRIM_C):
     if low_gmin:
         body.append("option gmin=1e-17")
     for code in codes:
-        body += set_code(code, vdd) + ["tran 1n 100n", f"meas tran rail_v{code}{suffix} find v(xarray.vgnd) at=100n",
+        body += set_code(code, vdd) + [FREE_RUN, f"meas tran rail_v{code}{suffix} find v(xarray.vgnd) at=100n",
                                        f"let rail{code}{suffix} = 1000 * rail_v{code}{suffix}"]
         if low_gmin:
             body.append(f"print rail{code}{suffix}")
@@ -128,6 +132,6 @@ def rails_at_low_gmin(vdd, codes, temperature=TRIM_C):
 
 def settled_mv(code=0):
     """Rail of the sleeping array at one code, 100 ns after an operating point with the high nodes held by .ic."""
-    body = netlist(code=code) + [".control", "tran 1n 100n", "meas tran settled find v(xarray.vgnd) at=100n",
+    body = netlist(code=code) + [".control", FREE_RUN, "meas tran settled find v(xarray.vgnd) at=100n",
                                  "let settled_mv = 1000 * settled", "print settled_mv", ".endc"]
     return spice.run("settled", spice.deck("Kaoret settled rail", body), ["settled_mv"])["settled_mv"]
