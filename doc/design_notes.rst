@@ -204,7 +204,7 @@ pull-up's channel and the junction between its drain and the n-well, which
 the device probes of earlier runs left out. The junction class is what the
 cells' channels send toward the rail beyond the cells' net current into it,
 returned to the substrate through the pull-downs' source junctions. At
-1.98 V, where the ratio is highest, the CI run of commit 33bcc6a
+1.98 V, where the ratio is highest, the CI run of commit e856ad0
 (retention_current on the extracted column and sleep block, 70 C, after the
 trim at 25 C) printed:
 
@@ -285,9 +285,11 @@ Simulation cost
 ---------------
 
 The CI run of ba18b56 took 43.0 minutes of wall time and 212 CPU minutes on
-8 cores, and the CI run of 33bcc6a, which added the bracketed trim in
+8 cores, the CI run of 33bcc6a, which added the bracketed trim in
 retention_current and the shorter active and startup runs, 39.8 minutes and
-200.5 CPU minutes. Profiling single runs (ngspice 45, rusage, one run at a
+200.5 CPU minutes, and the CI run of e856ad0, with the array's free runs in
+10 ns steps and the read access run ending with its read, 39.3 minutes and
+195.1 CPU minutes. Profiling single runs (ngspice 45, rusage, one run at a
 time on the build machine) found where the time goes:
 
 - An operating point of the sleeping array costs about 11 s at any code, 56

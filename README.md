@@ -36,7 +36,7 @@ array then draws a fraction of its idle leakage.
 
 ## Results
 
-The tables below are copied from the CI run of commit 33bcc6a on 2026-12-25:
+The tables below are copied from the CI run of commit e856ad0 on 2026-12-25:
 `.ci/run` in a fresh clone placed beside ../shared, with an empty HOME, so the
 lock comparison ran (LOCK PASS). signoff/kaoret.toml ended SIGNOFF OPEN, with
 every failing item on the pending list, and signoff/core.toml ended SIGNOFF
@@ -198,28 +198,28 @@ The records kept outside CI, and what they found, are in
 doc/design_notes.rst. doc/design_review.rst keeps the review findings and
 what covers each.
 
-The CI run of 33bcc6a took 39.8 minutes of wall time and 200.5 CPU minutes
-(196.6 user and 3.9 system) on 8 cores with six simulations at a time,
-within the 45-minute budget and half a CPU minute over the 200-minute one,
-so signoff/pending keeps the CI time open. On 2 cores the same work would
-take an estimated 100 minutes, under the 120-minute limit. Each bench's time in that
-run, summed over its runs (each run is one ngspice process at a time, so its
-wall time is its CPU time, six runs sharing the machine):
+The CI run of e856ad0 took 39.3 minutes of wall time and 195.1 CPU minutes
+(191.1 user and 4.0 system) on 8 cores with six simulations at a time,
+within the 45-minute and 200 CPU-minute budgets. On 2 cores the same work
+would take an estimated 100 minutes, under the 120-minute limit. Each
+bench's time in that run, summed over its runs (each run is one ngspice
+process at a time, so its wall time is its CPU time, six runs sharing the
+machine):
 
 | Bench | Runs | Minutes | Longest run (s) |
 |---|---|---|---|
-| sleep_retention | 5 | 63.1 | 845 |
-| active | 5 | 45.0 | 603 |
-| read_access | 13 | 24.2 | 132 |
-| trim | 10 | 22.3 | 159 |
-| retention_current | 11 | 17.2 | 121 |
-| startup | 6 | 8.4 | 92 |
-| footer_cost | 1 | 3.6 | 215 |
-| model | 5 | 2.2 | 31 |
-| wake | 1 | 2.0 | 119 |
-| sleep_snm | 80 | 1.1 | 2 |
-| flow | 1 | 1.0 | 58 |
-| planted faults, after the rows | 3 | 7.3 of wall time | |
+| sleep_retention | 5 | 61.1 | 813 |
+| active | 5 | 46.9 | 609 |
+| read_access | 13 | 21.3 | 110 |
+| trim | 10 | 18.5 | 134 |
+| retention_current | 11 | 17.0 | 112 |
+| startup | 6 | 9.3 | 107 |
+| footer_cost | 1 | 3.7 | 222 |
+| model | 5 | 2.3 | 32 |
+| wake | 1 | 2.0 | 117 |
+| sleep_snm | 80 | 1.0 | 1 |
+| flow | 1 | 1.0 | 61 |
+| planted faults, after the rows | 3 | 7.8 of wall time | |
 
 The whole-macro transients set the time, and an operating point of the
 sleeping array costs about 11 s in this kit, so the trim and retention
