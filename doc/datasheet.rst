@@ -262,9 +262,9 @@ Records outside CI
 These runs are kept outside CI, and doc/design_notes.rst gives each one in
 full. `make crossings` runs each block's shortest bench where process, supply,
 temperature and the passives cross (slow and cold, fast and hot at 1.62 V, ss
-devices with low R and C, ff devices with high R and C), and in its last run
-every figure met its limit, the smallest kick margin being 44.6 mV with ss
-devices and low R and C. `make mismatch` runs
+devices with low R and C, ff devices with high R and C), and in its run on
+the working tree before commit ba18b56 every figure met its limit, the
+smallest kick margin being 44.6 mV with ss devices and low R and C. `make mismatch` runs
 the hold SNM over 50 fixed-seed samples at ss and fs, 1.62 V, 0 and 70 C, and
 every sample cleared the 80 mV limit by more than 280 mV (worst 369.1 mV at
 fs, 70 C). `make sense-offset` measures the sense amplifier's offset over 50
