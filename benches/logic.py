@@ -9,6 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "kaoret_ctrl.sv"
+KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+KIT_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
 BENCHES = {
     "kaoret_ctrl_tb": ["failures"],
     "kaoret_ctrl_reset_tb": ["failures", "unknown_outputs"],
@@ -48,7 +50,19 @@ def read_figures(text, names, bench):
     return figures
 
 
+def kit_models():
+    """Find the kit's Verilog models, which simulate the clock gate cell."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    paths = [Path(os.environ["PDK_ROOT"]) / KIT_VERILOG / name for name in KIT_FILES]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"missing kit file {path}")
+    return paths
+
+
 def main():
+    kit = kit_models()
     build = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
     build.mkdir(parents=True, exist_ok=True)
 
@@ -61,10 +75,12 @@ def main():
                 raise BenchError(f"missing {path.relative_to(ROOT)}")
 
         # Compile with the bench first, so the design takes its timescale
-        progress(f"compiling {bench}")
+        # The kit's functional models need UNIT_DELAY defined, and the bench is named as the root because
+        # every kit cell would otherwise be elaborated as a top module.
+        progress(f"compiling {bench} with the kit's functional cell models")
         image.unlink(missing_ok=True)
-        run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), str(source), str(DESIGN)],
-            f"iverilog of {bench}")
+        run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", bench,
+             "-o", str(image), str(source), str(DESIGN), *map(str, kit)], f"iverilog of {bench}")
 
         # Run and keep the log
         progress(f"running {bench}")

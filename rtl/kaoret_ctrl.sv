@@ -26,9 +26,12 @@ module kaoret_ctrl (
 
     state_t state;
     logic   accept;
+    logic   write_accept;
+    logic   data_clk;
 
     // An access accepted with sleep high still completes, and sleep waits for an edge with cs low.
     assign accept = ready & cs;
+    assign write_accept = accept & we;
 
     // Register the access
     always_ff @(posedge clk or negedge rst_n) begin
@@ -36,15 +39,27 @@ module kaoret_ctrl (
             access <= 1'b0;
             we_q   <= 1'b0;
             addr_q <= 4'd0;
-            din_q  <= 16'd0;
         end else begin
             access <= accept;
             if (accept) begin
                 we_q   <= we;
                 addr_q <= addr;
-                din_q  <= din;
             end
         end
+    end
+
+    // Gate the data clock to writes
+    // The latch opens while clk is low, so ready, cs and we must settle before the rising edge.
+    sky130_fd_sc_hd__dlclkp_1 data_gate (
+        .CLK (clk),
+        .GATE(write_accept),
+        .GCLK(data_clk)
+    );
+
+    // Register the write data
+    always_ff @(posedge data_clk or negedge rst_n) begin
+        if (!rst_n) din_q <= 16'd0;
+        else        din_q <= din;
     end
 
     // Sequence sleep and wake

@@ -164,3 +164,17 @@ def test_committed_copy_has_macro_ports():
     joined = re.sub(r"\n\+", " ", text)
     subckt = next(line for line in joined.splitlines() if line.startswith(".subckt"))
     assert subckt.split()[2:] == ctrl_to_spice.EXPECTED_PORTS
+
+
+def test_committed_copy_gates_the_data_clock():
+    print("committed copy: din_q flops on the clock gate's output, the rest on clk")
+    text = (ROOT / "cells" / "kaoret_ctrl.sp").read_text()
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    gates = [words for words in instances if words[-1].startswith("sky130_fd_sc_hd__dlclkp_")]
+    assert len(gates) == 1
+    assert gates[0][1] == "clk"
+    gated_clock = gates[0][-2]
+    flops = {words[-2]: words[1] for words in instances if words[-1].startswith("sky130_fd_sc_hd__df")}
+    for bit in range(16):
+        assert flops[f"din_q{bit}"] == gated_clock
+    assert flops["addr_q0"] == flops["we_q"] == flops["access"] == "clk"

@@ -26,7 +26,7 @@ module kaoret_ctrl_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // Reference model
-    logic        model_ready, model_access, model_we, model_footer, model_kick;
+    logic        model_ready, model_access, model_we, model_footer, model_kick, model_load;
     logic [3:0]  model_addr;
     logic [15:0] model_din;
     int          wake_left;
@@ -38,6 +38,11 @@ module kaoret_ctrl_tb;
     // Coverage counters
     int reads = 0, writes = 0, sleep_entries = 0, wakes = 0;
     int ignored_asleep = 0, ignored_waking = 0, write_with_sleep = 0, sleep_in_wake = 0, idle_holds = 0;
+    int data_holds = 0;
+
+    // Count the data registers' clock edges
+    int data_edges = 0;
+    always @(posedge dut.data_clk) data_edges++;
 
     task automatic model_reset();
         model_ready = 1'b1;
@@ -45,6 +50,7 @@ module kaoret_ctrl_tb;
         model_we = 1'b0;
         model_addr = 4'd0;
         model_din = 16'd0;
+        model_load = 1'b0;
         model_footer = 1'b1;
         model_kick = 1'b0;
         wake_left = 0;
@@ -54,10 +60,12 @@ module kaoret_ctrl_tb;
         logic taken;
         taken = model_ready && cs;
         model_access = taken;
+        model_load = taken && we;
+        if (!model_load && din !== model_din) data_holds++;
         if (taken) begin
             model_we = we;
             model_addr = addr;
-            model_din = din;
+            if (we) model_din = din;
             if (we) writes++; else reads++;
             if (we && sleep) write_with_sleep++;
         end else if (!cs) begin
@@ -121,8 +129,16 @@ module kaoret_ctrl_tb;
                            we_q, addr_q, din_q, exp_we, exp_addr, exp_din));
     endtask
 
+    // Require one data clock edge on a write and none otherwise
+    task automatic check_data_clock(input int seen);
+        checks++;
+        if (seen != (model_load ? 1 : 0))
+            fail($sformatf("data registers saw %0d clock edges, expected %0d", seen, model_load ? 1 : 0));
+    endtask
+
     // Apply inputs in the low phase, then take one rising edge
     task automatic cycle(input logic c, input logic w, input logic s, input logic [3:0] a, input logic [15:0] d);
+        int edges_before;
         @(negedge clk);
         compare("before input change");
         cs = c;
@@ -130,10 +146,12 @@ module kaoret_ctrl_tb;
         sleep = s;
         addr = a;
         din = d;
+        edges_before = data_edges;
         @(posedge clk);
         model_edge();
         #2;
         compare("after rising edge");
+        check_data_clock(data_edges - edges_before);
     endtask
 
     task automatic idle(input logic s);
@@ -159,36 +177,36 @@ module kaoret_ctrl_tb;
         expect_data("write registered", 1'b1, 4'h5, 16'ha5c3);
         cycle(1'b1, 1'b0, 1'b0, 4'h9, 16'h1234);
         expect_state("read accepted", 1'b1, 1'b1, 1'b1, 1'b0);
-        expect_data("read registered", 1'b0, 4'h9, 16'h1234);
+        expect_data("read holds the write data", 1'b0, 4'h9, 16'ha5c3);
 
         $display("controller bench: registers hold while idle");
         cycle(1'b0, 1'b1, 1'b0, 4'h2, 16'h0f0f);
         expect_state("idle edge", 1'b1, 1'b0, 1'b1, 1'b0);
-        expect_data("idle edge holds", 1'b0, 4'h9, 16'h1234);
+        expect_data("idle edge holds", 1'b0, 4'h9, 16'ha5c3);
         idle(1'b0);
-        expect_data("second idle edge holds", 1'b0, 4'h9, 16'h1234);
+        expect_data("second idle edge holds", 1'b0, 4'h9, 16'ha5c3);
 
         $display("controller bench: sleep entry");
         idle(1'b1);
         expect_state("sleep entered", 1'b0, 1'b0, 1'b0, 1'b1);
-        expect_data("sleep entry holds", 1'b0, 4'h9, 16'h1234);
+        expect_data("sleep entry holds", 1'b0, 4'h9, 16'ha5c3);
 
         $display("controller bench: cs ignored while asleep");
         cycle(1'b1, 1'b1, 1'b1, 4'h3, 16'hbeef);
         expect_state("cs while asleep", 1'b0, 1'b0, 1'b0, 1'b1);
-        expect_data("cs while asleep holds", 1'b0, 4'h9, 16'h1234);
+        expect_data("cs while asleep holds", 1'b0, 4'h9, 16'ha5c3);
         idle(1'b1);
 
         $display("controller bench: wake takes exactly two edges");
         cycle(1'b1, 1'b1, 1'b0, 4'h6, 16'h7777);
         expect_state("wake edge", 1'b0, 1'b0, 1'b1, 1'b0);
-        expect_data("wake edge ignores cs", 1'b0, 4'h9, 16'h1234);
+        expect_data("wake edge ignores cs", 1'b0, 4'h9, 16'ha5c3);
         cycle(1'b1, 1'b0, 1'b0, 4'h7, 16'h8888);
         expect_state("first edge after wake", 1'b0, 1'b0, 1'b1, 1'b0);
-        expect_data("cs in wake count ignored", 1'b0, 4'h9, 16'h1234);
+        expect_data("cs in wake count ignored", 1'b0, 4'h9, 16'ha5c3);
         cycle(1'b1, 1'b1, 1'b0, 4'h8, 16'h9999);
         expect_state("second edge after wake", 1'b1, 1'b0, 1'b1, 1'b0);
-        expect_data("cs at ready edge ignored", 1'b0, 4'h9, 16'h1234);
+        expect_data("cs at ready edge ignored", 1'b0, 4'h9, 16'ha5c3);
         cycle(1'b1, 1'b1, 1'b0, 4'ha, 16'haaaa);
         expect_state("first access after wake", 1'b1, 1'b1, 1'b1, 1'b0);
         expect_data("first access after wake", 1'b1, 4'ha, 16'haaaa);
@@ -245,9 +263,11 @@ module kaoret_ctrl_tb;
         if (write_with_sleep == 0) fail("no write with sleep at the same edge was covered");
         if (sleep_in_wake == 0) fail("no sleep in the wake count was covered");
         if (idle_holds == 0) fail("no idle edge was covered");
+        if (data_holds == 0) fail("no read or idle edge with new data on din was covered");
 
         $display("controller bench: %0d checks, %0d reads, %0d writes, %0d sleep entries, %0d wakes",
                  checks, reads, writes, sleep_entries, wakes);
+        $display("controller bench: %0d data clock edges, din_q held against new din %0d times", data_edges, data_holds);
         $display("controller bench: cs ignored %0d times asleep and %0d times in the wake count, %0d writes with sleep, %0d sleep requests in the wake count",
                  ignored_asleep, ignored_waking, write_with_sleep, sleep_in_wake);
         $display("failures = %0d", failures);
