@@ -40,7 +40,7 @@ test-en-open:
 trim-settling:
 	signoff sim records/trim_settling.toml trim_settling --corner ss --at temp=25
 
-# Sense amplifier offset over 50 mismatch samples at ss and fs, 70 C
+# Sense amplifier offset over 50 mismatch samples at ss, sf and fs, 0 and 70 C
 sense-offset:
 	signoff sim -j $(JOBS) records/sense_offset.toml sense_offset
 

@@ -6,7 +6,7 @@ vdrv vdrv 0 {vdd}
 vvgnd vgnd 0 0
 
 * Column, idle wordlines tied low
-xdut bl blb idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle wl15 pre_n se we_en din dout vdd vgnd 0 column
+xdut bl blb idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle wl15 pre_n se iso we_en din dout vdd vgnd 0 column
 
 * Output load, an inverter input and 5 fF
 xdout_load dout 0 0 vdrv vdrv dout_sink sky130_fd_sc_hd__inv_1
@@ -25,6 +25,7 @@ vwe_src we_src 0 pwl(0 0 4.5n 0 4.6n {vdd} 8n {vdd} 8.1n 0 28.5n 0 28.6n {vdd} 3
 xwe_drive we_src 0 0 vdrv vdrv we_en sky130_fd_sc_hd__buf_2
 vse_src se_src 0 pwl(0 0 18n 0 18.1n {vdd} 22n {vdd} 22.1n 0 42n 0 42.1n {vdd} 46n {vdd} 46.1n 0 66n 0 66.1n {vdd} 70n {vdd} 70.1n 0)
 xse_drive se_src 0 0 vdrv vdrv se sky130_fd_sc_hd__buf_2
+xiso_drive se_src we_src 0 0 vdrv vdrv iso sky130_fd_sc_hd__or2_2
 vdin_src din_src 0 pwl(0 {vdd} 26n {vdd} 26.1n 0 50n 0 50.1n {vdd})
 xdin_drive din_src 0 0 vdrv vdrv din sky130_fd_sc_hd__buf_2
 

@@ -9,7 +9,7 @@ import numpy as np
 # Find the kaoret package from the project's root
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from kaoret import macro_decks, spice
+from kaoret import macro_decks, spice, supplies
 
 
 def main():
@@ -18,10 +18,21 @@ def main():
     name = sys.argv[1]
     deck = getattr(macro_decks, name)()
     figures = spice.run(name, spice.deck(macro_decks.TITLES[name], deck), macro_decks.FIGURES[name], minutes=50)
+    if name == "active":
+        check_block_sum(figures)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     if name == "read_access":
         write_read_wave()
+
+
+def check_block_sum(figures):
+    """Refuse a breakdown whose blocks miss the macro's supply current by more than 1%."""
+    total = figures["supply_current_ua"]
+    blocks = sum(figures[f"supply_{name}_ua"] for name in supplies.NAMES)
+    print(f"macro: blocks sum to {blocks:.3f} uA against {total:.3f} uA from vdd", flush=True)
+    if abs(blocks - total) > 0.01 * abs(total):
+        raise spice.SimulationError(f"blocks sum to {blocks:.3f} uA, more than 1% from the macro's {total:.3f} uA")
 
 
 def write_read_wave():

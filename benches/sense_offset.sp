@@ -20,7 +20,7 @@ xbl_cap bl 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, near a bitline wi
 xblb_cap blb 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Sense amplifier and its output load
-xsense bl blb se dout vdd 0 sense_amp
+xsense bl blb se se dout vdd 0 sense_amp
 xdout_load dout 0 0 vdrv vdrv dout_sink sky130_fd_sc_hd__inv_1
 xdout_cap dout 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 

@@ -1,6 +1,6 @@
 * SRAM column
 
-.subckt column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se we_en din dout vdd vgnd vss
+.subckt column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n se iso we_en din dout vdd vgnd vss
 * Bitcells
 xcell0 bl blb wl0 vdd vgnd vss bitcell
 xcell1 bl blb wl1 vdd vgnd vss bitcell
@@ -21,6 +21,6 @@ xcell15 bl blb wl15 vdd vgnd vss bitcell
 
 * Periphery
 xprecharge bl blb pre_n vdd precharge
-xsense bl blb se dout vdd vss sense_amp
+xsense bl blb se iso dout vdd vss sense_amp
 xwrite bl blb din we_en vdd vss write_driver
 .ends column

@@ -1,9 +1,10 @@
 * Latch sense amplifier
 
-.subckt sense_amp bl blb se dout vdd vss
-* Bitline isolation, open while se is low
-xpisa sa se bl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpisb sab se blb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.subckt sense_amp bl blb se iso dout vdd vss
+* Bitline isolation, open while iso is low
+* iso is high while se is high and through a write, so the latch's nodes never follow a written bitline.
+xpisa sa iso bl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpisb sab iso blb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Cross-coupled latch
 xpla sa sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -191,6 +191,36 @@ devices. At ss and 0 C they were about 100 mV apart when the latch
 committed, after a 27 mV wrong-way residue from the previous write's data
 edge, and that, not the bitline split, is the margin against the offset.
 
+Supply current by block
+-----------------------
+
+The active bench feeds each block from its own zero-volt source on vdd
+(kaoret/supplies.py): the array with its sixteen columns, the sleep block,
+timing with its replica, the decoder, the controller and the test path. The
+blocks must sum to the macro's supply current within 1%, or the bench
+refuses to print. The energy of a write and of a read is the charge drawn
+from vdd between one rising clock edge and the next, times vdd, averaged
+over the 16 writes and 16 reads.
+
+The build of 1c4a409, before the read stopped at the sense enable, gave at
+tt, 1.8 V and 25 C on the extracted column (``signoff sim
+signoff/kaoret.toml active --corner tt`` with only the supplies split):
+
+==========  ===========
+Block       Current
+==========  ===========
+columns     86.83 uA
+timing      38.17 uA
+controller  25.77 uA
+decoder     5.88 uA
+sleep       0.00 uA
+test path   0.00 uA
+total       156.64 uA
+==========  ===========
+
+A write cost 5.68 pJ and a read 5.60 pJ. The read cost as much as the
+write, because the bitlines of a read swung nearly as far.
+
 Sleep current by device class
 -----------------------------
 

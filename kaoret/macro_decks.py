@@ -1,5 +1,6 @@
 """Decks of the macro benches, a long regular sequence of clock cycles each."""
 
+from kaoret import mismatch, nodes, supplies
 from kaoret.stimulus import Stimulus, macro_lines, read_checks, saved, stored_pattern, word
 
 TITLES = {
@@ -8,9 +9,10 @@ TITLES = {
     "read_access": "Kaoret read access from the far row",
 }
 FIGURES = {
-    "active": ["bit_errors", "supply_current_ua", "pass_errors", "reread_errors"],
+    "active": ["bit_errors", "supply_current_ua", "pass_errors", "reread_errors", "write_energy_pj", "read_energy_pj"]
+    + [f"supply_{name}_ua" for name in supplies.NAMES],
     "wake": ["settle_ns", "asleep_mv"],
-    "read_access": ["access_ns", "split_mv", "bit_errors"],
+    "read_access": ["access_ns", "bitline_split_mv", "latch_split_mv", "lowest_bitline_mv", "bit_errors"],
 }
 
 
@@ -24,19 +26,30 @@ def active():
         stimulus.cycle(cs=1, address=address, expect=data)
     first_pass = len(stimulus.reads)
     start_ns, stop_ns = stimulus.edge_ns(2), stimulus.edge_ns(34)
+    writes, reads = range(2, 34, 2), range(3, 34, 2)
     for address in reversed(range(16)):
         stimulus.cycle(cs=1, address=address, expect=word(address))
     stimulus.cycle()
 
     deck = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(lambda row: 0)
-    deck += ["", ".control", saved(), f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]"]
-    deck += ["", "* Supply current over the 32 alternating cycles",
+    block_currents = " ".join(f"i(v{name})" for name in supplies.NAMES)
+    deck += ["", ".control", saved(block_currents), f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]"]
+    deck += ["", "* Supply current over the 32 alternating cycles, in all and by block",
              f"meas tran supply_avg avg i(vdd) from={start_ns:g}n to={stop_ns:g}n",
              "let supply_current_ua = -1e6 * supply_avg"]
+    for name in supplies.NAMES:
+        deck += [f"meas tran {name}_avg avg i(v{name}) from={start_ns:g}n to={stop_ns:g}n", f"let supply_{name}_ua = 1e6 * {name}_avg"]
+    deck += ["", "* Energy of each cycle, from its rising edge to the next"]
+    for number in [*writes, *reads]:
+        deck.append(f"meas tran charge{number} integ i(vdd) from={stimulus.edge_ns(number):g}n to={stimulus.edge_ns(number + 1):g}n")
+    for kind, cycles in (("write", writes), ("read", reads)):
+        deck.append(f"let {kind}_energy_pj = -1e12 * v(vdd)[0] * (" + " + ".join(f"charge{number}" for number in cycles) + f") / {len(cycles)}")
     deck += ["", "* Reads against the written words"]
     deck += read_checks(stimulus, name="pass_errors", last=first_pass)
     deck += read_checks(stimulus, name="reread_errors", first=first_pass)
-    deck += ["let bit_errors = pass_errors + reread_errors", "print bit_errors supply_current_ua pass_errors reread_errors", ".endc"]
+    deck += ["let bit_errors = pass_errors + reread_errors",
+             "print bit_errors supply_current_ua pass_errors reread_errors write_energy_pj read_energy_pj "
+             + " ".join(f"supply_{name}_ua" for name in supplies.NAMES), ".endc"]
     return deck
 
 
@@ -77,23 +90,43 @@ def read_stimulus():
 def read_access():
     """Far row read after a row of the opposite data, so that every output bit moves."""
     stimulus, far_edge, far_word = read_stimulus()
+    netlist = nodes.simulated()
     deck = []
     # Worst pattern in every column: the far row against the complement in every other row
     deck += macro_lines() + [""] + stimulus.sources() + [""]
     deck += stored_pattern(lambda row: far_word if row == 15 else far_word ^ 0xFFFF)
-    start = stimulus.edge_ns(far_edge)
-    deck += ["", ".control", saved("v(xdut.wl15)", "v(xdut.se)", "v(xdut.xarray.bl15)", "v(xdut.xarray.blb15)"),
-             f"tran 0.01n {stimulus.end_ns():g}n 0 0.1n", "let vdd_half = 0.5 * v(vdd)[0]",
-             f"meas tran wordline when v(xdut.wl15)=vdd_half rise=1 td={start:g}n", "let outputs = vector(16)"]
+    start = stimulus.edge_ns(stimulus.reads[0][0])
+    far = stimulus.edge_ns(far_edge)
+    column = "xdut.xarray.xcolumn15."
+    latch = [column + netlist.inner("column", f"xsense.{node}") for node in ("sa", "sab")]
+    bitlines = [f"xdut.xarray.{name}{bit}" for bit in range(16) for name in ("bl", "blb")]
+
+    # Far cell 4 sigma weak in its access devices
+    deck += ["", ".control"]
+    for device, width, length in netlist.access_devices(15):
+        shift = 4 * mismatch.sigma_v("sky130_fd_pr__nfet_01v8", length, width)
+        deck.append(f"alter @m.{column}{device}.msky130_fd_pr__nfet_01v8[delvto] = {shift:.4f}")
+    deck += [saved("v(xdut.wl15)", "v(xdut.se)", *(f"v({node})" for node in latch + bitlines)),
+             f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]",
+             f"meas tran wordline when v(xdut.wl15)=vdd_half rise=1 td={far:g}n", "let outputs = vector(16)"]
     for bit in range(16):
         edge = "rise" if far_word >> bit & 1 else "fall"
-        deck += [f"meas tran out{bit} when v(dout{bit})=vdd_half {edge}=1 td={start:g}n", f"let outputs[{bit}] = out{bit}"]
+        deck += [f"meas tran out{bit} when v(dout{bit})=vdd_half {edge}=1 td={far:g}n", f"let outputs[{bit}] = out{bit}"]
     deck += read_checks(stimulus, name="bit_errors")
 
-    # Far column's split when the sense enable crosses half the supply
-    deck += [f"meas tran sense when v(xdut.se)=vdd_half rise=1 td={start:g}n",
-             "meas tran far_bl find v(xdut.xarray.bl15) at=$&sense", "meas tran far_blb find v(xdut.xarray.blb15) at=$&sense",
-             "let split_mv = 1000 * abs(far_bl - far_blb)"]
-    deck += ["let access_ns = 1e9 * (vecmax(outputs) - wordline)", "print access_ns split_mv bit_errors",
+    # Widest bitline split and the weak column's latch split when the sense enable crosses half the supply
+    deck += ["", f"meas tran sense when v(xdut.se)=vdd_half rise=1 td={far:g}n", "let splits = vector(16)"]
+    for bit in range(16):
+        deck += [f"meas tran at_bl{bit} find v(xdut.xarray.bl{bit}) at=$&sense", f"meas tran at_blb{bit} find v(xdut.xarray.blb{bit}) at=$&sense",
+                 f"let splits[{bit}] = abs(at_bl{bit} - at_blb{bit})"]
+    deck += [f"meas tran far_sa find v({latch[0]}) at=$&sense", f"meas tran far_sab find v({latch[1]}) at=$&sense",
+             "let bitline_split_mv = 1000 * vecmax(splits)", "let latch_split_mv = 1000 * abs(far_sa - far_sab)"]
+
+    # Lowest bitline over both reads
+    deck += ["", f"let lows = vector({len(bitlines)})"]
+    for index, node in enumerate(bitlines):
+        deck += [f"meas tran low{index} min v({node}) from={start:g}n to={stimulus.end_ns():g}n", f"let lows[{index}] = low{index}"]
+    deck += ["let lowest_bitline_mv = 1000 * vecmin(lows)"]
+    deck += ["let access_ns = 1e9 * (vecmax(outputs) - wordline)", "print access_ns bitline_split_mv latch_split_mv lowest_bitline_mv bit_errors",
              f"wrdata read_wave.txt {' '.join(WAVE)}", ".endc"]
     return deck

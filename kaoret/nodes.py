@@ -75,6 +75,26 @@ class Netlist:
             raise NodeError(f"node {path} of {cell} is {name} once extracted, but the simulated netlist has no such net")
         return name
 
+    def access_devices(self, row):
+        """(instance path inside a column, width, length) of both access devices of one row's cell.
+
+        A flat column is searched for the nfets that the row's wordline gates onto a bitline,
+        because extraction renumbers its devices.
+        """
+        if not self.flat("column"):
+            width, length = _sizes(self.cells["halfcell"][1], "xpg")
+            return [(f"xcell{row}.{half}.xpg", width, length) for half in ("xleft", "xright")]
+        found = []
+        for line in self.cells["column"][1]:
+            words = line.split()
+            if len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_01v8" and words[2].lower() == f"wl{row}":
+                if {words[1].lower(), words[3].lower()} & {"bl", "blb"}:
+                    sizes = dict(word.lower().split("=") for word in words[6:] if "=" in word)
+                    found.append((words[0].lower(), float(sizes["w"]), float(sizes["l"])))
+        if len(found) != 2:
+            raise NodeError(f"the extracted column has {len(found)} access devices on wl{row}, not 2")
+        return found
+
     def storage(self, prefix, word_of_row, rows=16, columns=16):
         """(high, low) node of every cell under the array instance prefix, row by row, for the word stored in each row."""
         pairs = []
@@ -84,6 +104,16 @@ class Netlist:
                 q, qb = (f"{prefix}xcolumn{column}." + self.inner("column", f"xcell{row}.{node}") for node in ("q", "qb"))
                 pairs.append((q, qb) if word >> column & 1 else (qb, q))
         return pairs
+
+
+def _sizes(body, name):
+    """(width, length) in um of one device line of a schematic body."""
+    for line in body:
+        words = line.split()
+        if words[0].lower() == name:
+            sizes = dict(word.lower().split("=") for word in words if "=" in word)
+            return float(sizes["w"]), float(sizes["l"])
+    raise NodeError(f"no device {name} in the schematic")
 
 
 @functools.cache

@@ -1,10 +1,15 @@
 """Clock-cycle stimulus for the macro benches."""
 
-from kaoret import nodes
+from kaoret import nodes, supplies
 from kaoret.sleep_decks import NOMINAL_CODE
 
 PERIOD_NS = 20.0
 EDGE_NS = 0.1
+
+# Sense-enable windows after a read's clock edge, in ns, and the step forced inside them
+SENSE_RISE_NS = (0.3, 3.5)
+SENSE_FALL_NS = (10.0, 12.0)
+SENSE_STEP_NS = 0.04
 INPUTS = ["clk", "rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)] + ["trim0", "trim1", "trim2", "test_en"]
 PORTS = ("clk rst_n cs we sleep " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(16))
          + " trim0 trim1 trim2 test_en " + " ".join(f"dout{i}" for i in range(16)) + " ready vgnd_test vdd 0 vssa")
@@ -58,7 +63,25 @@ class Stimulus:
         for name in INPUTS:
             lines.append(f"v{name}_src {name}_src 0 pwl({pwl(values[name])})")
             lines.append(f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
-        return lines
+        return lines + self.sense_steps()
+
+    def sense_steps(self):
+        """A source on a node of its own whose corners are breakpoints around every read's sense-enable edges.
+
+        The latch resolves in about 100 ps, and a coarse step across it once resolved a
+        40 mV split backwards, so the steps are kept fine there and coarse elsewhere.
+        """
+        corners = []
+        for number, pins in enumerate(self.cycles, start=1):
+            if pins["clock"] and pins["cs"] and not pins["we"] and not pins["sleep"]:
+                for start, stop in (SENSE_RISE_NS, SENSE_FALL_NS):
+                    count = round((stop - start) / SENSE_STEP_NS)
+                    corners += [self.edge_ns(number) + start + index * SENSE_STEP_NS for index in range(count + 1)]
+        if not corners:
+            return []
+        points = " ".join(f"{time:.3f}n {index % 2}" for index, time in enumerate(corners))
+        return ["", "* Breakpoints around the sense-enable edges, on a node that nothing else uses",
+                f"vsense_steps sense_steps 0 pwl(0 0 {points})", "rsense_steps sense_steps 0 1meg"]
 
 
 def pwl(points):
@@ -76,8 +99,10 @@ def macro_lines():
     """Supplies, the macro and its output loads."""
     # Go straight to gmin stepping, because the direct Newton solution of the whole macro
     # fails after 100 iterations at every corner and costs about 50 s a run.
-    lines = [".option noopiter", "", "* Supplies", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0", "",
-             "* Macro", f"xdut {PORTS} kaoret", "", "* Output loads, an inverter input and 5 fF each"]
+    lines = [".option noopiter", "", "* Supplies, one source a block", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0"]
+    lines += supplies.sources() + ["", "* Macro with its blocks' supplies apart"] + supplies.split_subcircuits()
+    block_ports = PORTS.replace(" vdd ", " " + " ".join(f"vdd_{name}" for name in supplies.NAMES) + " ")
+    lines += [f"xdut {block_ports} kaoret_split", "", "* Output loads, an inverter input and 5 fF each"]
     for name in [f"dout{i}" for i in range(16)] + ["ready"]:
         lines.append(f"x{name}_load {name} 0 0 vdrv vdrv {name}_sink sky130_fd_sc_hd__inv_1")
         lines.append(f"x{name}_cap {name} 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5")

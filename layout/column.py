@@ -198,7 +198,7 @@ def draw_write_driver(cell):
 
 
 def draw_sense(cell):
-    # Draw supply rail and sense enable
+    # Draw supply rail and isolation line
     rail(cell, -4.9)
     label(cell, "met1", 0.2, -4.9, "vdd")
     tap(cell, "n", CENTRE, -4.9)
@@ -206,7 +206,7 @@ def draw_sense(cell):
     via_stack(cell, VDD_X, -4.9, "met1", "met2")
     via_stack(cell, VDD_LOW_X, -4.9, "met1", "met2")
     rect(cell, "met1", 0, -5.65, WIDTH, -5.35)
-    label(cell, "met1", 0.2, -5.5, "se")
+    label(cell, "met1", 0.2, -5.5, "iso")
 
     # Place isolation and latch pfets
     bottom = -6.74
@@ -251,7 +251,6 @@ def draw_sense(cell):
     # Feed tail gate from se
     poly_contact(cell, SE_X, -10.35)
     via_stack(cell, SE_X, -10.35, "li", "met2")
-    via_stack(cell, SE_X, -5.5, "met1", "met2")
 
     # Draw ground rail and tap
     rail(cell, -10.95)
@@ -317,14 +316,15 @@ def draw_logic(cell):
         rect(cell, "li", out_p - 0.085, pfet["li"][1], out_p + 0.085, jog)
         via_stack(cell, column, jog, "li", "met2")
 
-    # Route se to both NANDs
+    # Draw se line through both NANDs and up to the tail
     enables = (reset["gates"][1] + 0.19, mirror(reset["gates"][1] + 0.19))
     for x in enables:
         poly_contact(cell, x, pad)
         via_stack(cell, x, pad, "li", "met1")
-    rect(cell, "met1", enables[0] - 0.16, pad - 0.16, enables[1] + 0.16, pad + 0.16)
+    rect(cell, "met1", 0, pad - 0.16, WIDTH, pad + 0.16)
+    label(cell, "met1", 0.2, pad, "se")
     via_stack(cell, SE_X, pad, "met1", "met2")
-    rect(cell, "met2", SE_X - 0.15, pad, SE_X + 0.15, -5.5)
+    rect(cell, "met2", SE_X - 0.15, pad, SE_X + 0.15, -10.35)
 
     # Draw shared supply rail and tap
     rail(cell, vdd)
