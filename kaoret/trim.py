@@ -15,6 +15,11 @@ RISE_MV = 2.0
 # Readings all under this were taken in volts
 VOLTS_BELOW_MV = 5.0
 
+# The bank moved the pin by at least 121.1 mV from code 0 to code 7 at every process corner
+# and supply end at 25 C (ss at 1.62 V, extracted sleep block, CI run of commit e856ad0).
+# A full sweep that spans less than a third of that was not moved by the code.
+FLAT_SPAN_MV = 40.0
+
 
 class TrimError(ValueError):
     pass
@@ -40,10 +45,31 @@ def _check_code(code, what):
     return int(code)
 
 
-def pick_code(sweep, target_mv=300.0, supply_mv=1980.0):
-    """Code of a full sweep (code, reading_mv, retains) nearest target_mv among those that retain."""
-    target_mv = _check_reading(target_mv, "target")
+def _check_supply(supply_mv):
     supply_mv = _check_reading(supply_mv, "supply")
+    if supply_mv <= 0:
+        raise TrimError(f"supply must be positive, got {supply_mv} mV")
+    return supply_mv
+
+
+def _check_levels(readings, supply_mv):
+    """Refuse readings of {code: mV} that are negative, above the supply, or rise from one code to the next."""
+    for code in sorted(readings):
+        reading = readings[code]
+        if reading < 0:
+            raise TrimError(f"reading at code {code} is negative: {reading} mV")
+        if reading > supply_mv:
+            raise TrimError(f"reading at code {code} is above the {supply_mv:g} mV supply: {reading} mV")
+        previous = readings.get(code - 1)
+        if previous is not None and reading > previous + RISE_MV:
+            raise TrimError(f"reading rises from {previous} mV at code {code - 1} to {reading} mV "
+                            f"at code {code}, but a stronger bank must lower the rail")
+
+
+def pick_code(sweep, *, supply_mv, target_mv=300.0):
+    """Code of a full sweep (code, reading_mv, retains) nearest target_mv among those that retain."""
+    supply_mv = _check_supply(supply_mv)
+    target_mv = _check_reading(target_mv, "target")
     try:
         entries = list(sweep)
     except TypeError:
@@ -64,13 +90,10 @@ def pick_code(sweep, target_mv=300.0, supply_mv=1980.0):
             raise TrimError(f"retains at code {code} is not True or False: {retains!r}")
         if code in readings:
             raise TrimError(f"code {code} appears twice in the sweep")
-        if reading < 0:
-            raise TrimError(f"reading at code {code} is negative: {reading} mV")
-        if reading > supply_mv:
-            raise TrimError(f"reading at code {code} is above the {supply_mv:g} mV supply: {reading} mV")
         readings[code] = reading
         if retains:
             retaining.append((code, reading))
+    _check_levels(readings, supply_mv)
 
     # Check the sweep as a whole
     missing = [code for code in CODES if code not in readings]
@@ -78,10 +101,11 @@ def pick_code(sweep, target_mv=300.0, supply_mv=1980.0):
         raise TrimError(f"sweep has no reading at code {', '.join(map(str, missing))}; every code 0 to 7 must be read")
     if max(readings.values()) < VOLTS_BELOW_MV:
         raise TrimError(f"every reading is under {VOLTS_BELOW_MV:g} mV, so the sweep looks like volts, not millivolts")
-    for code in CODES[1:]:
-        if readings[code] > readings[code - 1] + RISE_MV:
-            raise TrimError(f"reading rises from {readings[code - 1]} mV at code {code - 1} to {readings[code]} mV "
-                            f"at code {code}, but a stronger bank must lower the rail")
+    first, last = CODES[0], CODES[-1]
+    span = readings[first] - readings[last]
+    if span < FLAT_SPAN_MV:
+        raise TrimError(f"the pin moves only {span:.1f} mV from code {first} to code {last}, under {FLAT_SPAN_MV:g} mV, "
+                        f"so the code does not reach the bank")
     if not retaining:
         listed = ", ".join(f"{code}: {readings[code]:.1f} mV" for code in sorted(readings))
         raise TrimReject(f"no code retains the pattern ({listed})")
@@ -103,7 +127,7 @@ def _nearest_in_window(retaining, target_mv):
     return -negative_code
 
 
-def pick_bracketed(readings, target_mv=300.0, supply_mv=1980.0):
+def pick_bracketed(readings, *, supply_mv, target_mv=300.0):
     """The code that a full sweep would pick, proved from consecutive codes around the target, or None.
 
     readings maps each read code to (reading_mv, retains). Because a stronger code
@@ -112,8 +136,8 @@ def pick_bracketed(readings, target_mv=300.0, supply_mv=1980.0):
     (or is code 7). None means the read codes cannot prove the pick, because the
     target lies outside them or the nearest of them does not retain.
     """
+    supply_mv = _check_supply(supply_mv)
     target_mv = _check_reading(target_mv, "target")
-    supply_mv = _check_reading(supply_mv, "supply")
     if not isinstance(readings, dict) or not readings:
         raise TrimError(f"readings must map codes to (reading_mv, retains): {readings!r}")
     codes = sorted(_check_code(code, "code") for code in readings)
@@ -124,17 +148,17 @@ def pick_bracketed(readings, target_mv=300.0, supply_mv=1980.0):
         entry = readings[code]
         if not isinstance(entry, tuple) or len(entry) != 2 or not isinstance(entry[1], bool):
             raise TrimError(f"entry at code {code} is not a (reading_mv, retains) pair: {entry!r}")
-        reading = _check_reading(entry[0], f"reading at code {code}")
-        if reading < 0 or reading > supply_mv:
-            raise TrimError(f"reading at code {code} is outside 0 to {supply_mv:g} mV: {reading} mV")
-        values[code] = (reading, entry[1])
-    for code in codes[1:]:
-        if values[code][0] > values[code - 1][0] + RISE_MV:
-            raise TrimError(f"reading rises from {values[code - 1][0]} mV at code {code - 1} to {values[code][0]} mV "
-                            f"at code {code}, but a stronger bank must lower the rail")
+        values[code] = (_check_reading(entry[0], f"reading at code {code}"), entry[1])
+    _check_levels({code: reading for code, (reading, _) in values.items()}, supply_mv)
+
+    # Neighbouring codes stepped the pin by at least 6.1 mV in the same CI run, so read
+    # codes that agree within the settling tolerance were not moved by the code
+    first, last = codes[0], codes[-1]
+    if last > first and values[first][0] - values[last][0] <= RISE_MV:
+        raise TrimError(f"codes {first} to {last} read {values[first][0]} and {values[last][0]} mV, "
+                        f"within {RISE_MV:g} mV, so the code does not reach the bank")
 
     # The target must lie between the read codes
-    first, last = codes[0], codes[-1]
     if not (first == CODES.start or values[first][0] >= target_mv) or not (last == CODES.stop - 1 or values[last][0] <= target_mv):
         return None
 
@@ -191,6 +215,6 @@ def trim_sweep(read_settled, retains, codes=CODES):
     return sweep
 
 
-def production_trim(read_settled, retains, codes=CODES, target_mv=300.0, supply_mv=1980.0):
+def production_trim(read_settled, retains, *, supply_mv, codes=CODES, target_mv=300.0):
     """Return the trim code from read_settled(code) -> mV and retains(code) -> bool."""
-    return pick_code(trim_sweep(read_settled, retains, codes), target_mv, supply_mv)
+    return pick_code(trim_sweep(read_settled, retains, codes), supply_mv=supply_mv, target_mv=target_mv)
