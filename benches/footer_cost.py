@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
 """Footer cost in read access"""
 
-import pathlib
-import sys
-
-# Find the kaoret package from the project's root
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
 from kaoret import macro_decks, readout, spice
 
 # The reference run ties the rail to vssa with a 0 V source, a measurement aid only

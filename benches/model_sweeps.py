@@ -7,9 +7,6 @@ import sys
 import numpy as np
 from scipy.stats import norm
 
-# Find the kaoret package from the project's root
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
 from kaoret import mismatch, model, model_decks, sleep_decks, spice, trim
 
 BENCH = "benches/model_sweeps.py"

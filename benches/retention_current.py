@@ -4,9 +4,6 @@
 import pathlib
 import sys
 
-# Find the kaoret package from the project's root
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
 from kaoret import model, model_decks, readout, sleep_decks, spice, trim
 
 BENCH = "benches/retention_current.py"

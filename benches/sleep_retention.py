@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 """Data retention through sleep"""
 
-import pathlib
 import sys
-
-# Find the kaoret package from the project's root
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from kaoret import readout, sleep_decks, spice
 from kaoret.stimulus import Stimulus, macro_lines, read_checks, saved, stored_pattern

@@ -7,8 +7,6 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
 from kaoret.snm import SnmError, hold_snm
 
 

@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
 """Sleep rail start-up"""
 
-import pathlib
-import sys
-
-# Find the kaoret package from the project's root
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
 from kaoret import readout, sleep_decks, spice
 from kaoret.stimulus import Stimulus, macro_lines, stored_pattern
 

@@ -7,9 +7,6 @@ import sys
 
 import numpy as np
 
-# Find the kaoret package from the project's root
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
 from kaoret import readout, sleep_decks, spice, trim
 
 STEP_MS = 1.0

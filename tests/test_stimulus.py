@@ -1,9 +1,3 @@
-import pathlib
-import sys
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
 from kaoret import macro_decks, nodes, sleep_decks
 from kaoret.stimulus import pwl, word
 
