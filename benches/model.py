@@ -15,14 +15,11 @@ def main():
     run_folder = pathlib.Path(environment["dir"])
 
     # Block records at the corner, and at the trim temperature
-    try:
-        corner = model_decks.block_records(vdd, run_folder / "blocks")
-        trim_corner = corner if temperature == sleep_decks.TRIM_C else model_decks.block_records(vdd, run_folder / "blocks_trim", sleep_decks.TRIM_C)
-        code = model.trimmed_code(trim_corner)
-        predicted = corner.predict(code)
-        rails = {each: corner.rail(each) for each in model.trim.CODES}
-    except model.ModelError as error:
-        raise spice.SimulationError(f"model: {error}") from None
+    corner = model_decks.block_records(vdd, run_folder / "blocks")
+    trim_corner = corner if temperature == sleep_decks.TRIM_C else model_decks.block_records(vdd, run_folder / "blocks_trim", sleep_decks.TRIM_C)
+    code = model.trimmed_code(trim_corner)
+    predicted = corner.predict(code)
+    rails = {each: corner.rail(each) for each in model.trim.CODES}
     print(f"model: trim at {sleep_decks.TRIM_C} C picks code {code} from the model's rails", file=sys.stderr)
 
     # The transistor-level array at the same code and corner

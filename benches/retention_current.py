@@ -5,6 +5,7 @@ import pathlib
 import sys
 
 from kaoret import model, model_decks, readout, sleep_decks, spice, trim
+from kaoret.errors import KaoretError
 
 BENCH = "benches/retention_current.py"
 
@@ -30,10 +31,7 @@ def trimmed_code(vdd, folder):
     choose the codes to read, and every code is read only when those do not bracket
     the target.
     """
-    try:
-        guess = model.trimmed_code(model_decks.block_records(vdd, folder / "blocks_trim", sleep_decks.TRIM_C, BENCH))
-    except model.ModelError as error:
-        raise spice.SimulationError(f"trim guess: {error}") from None
+    guess = model.trimmed_code(model_decks.block_records(vdd, folder / "blocks_trim", sleep_decks.TRIM_C, BENCH))
     codes = [each for each in (guess - 1, guess, guess + 1) if each in trim.CODES]
     sweep = sleep_decks.sweep(vdd, codes=codes)
     code = trim.pick_bracketed({each: (sweep[f"pin{each}"], sweep[f"lost{each}"] == 0) for each in codes}, supply_mv=1000 * vdd)
@@ -63,18 +61,15 @@ def main():
     figures = spice.run("currents", spice.deck("Kaoret array currents", currents_body(vdd, code, test_en_open)), names)
     readout.check_current_agreement(figures["sleep_pa"], figures["sleep_low_pa"])
     if figures["idle_pa"] <= 0 or figures["sleep_pa"] <= 0:
-        raise spice.SimulationError(f"array current has the wrong sign: idle {figures['idle_pa']} pA, sleep {figures['sleep_pa']} pA")
+        raise KaoretError(f"array current has the wrong sign: idle {figures['idle_pa']} pA, sleep {figures['sleep_pa']} pA")
 
     # Split the sleep current by device class, from each class's bench sources in block runs at the settled rail
-    try:
-        corner = model_decks.block_records(vdd, folder / "blocks", bench=BENCH)
-        rail = figures["rail_mv"] / 1000
-        array_split = {name: model.CELLS / 2 * sum(corner.cell_current(state, name, rail) for state in model.STATES) for name in model.CLASSES}
-        array_split["junction"] = sum(array_split.values()) - corner.array_current(rail)
-        footer = 1e12 * corner.part_current("footer", rail, "_vssa")
-        bank = 1e12 * corner.bank_current(code, rail, "_vssa") - footer
-    except model.ModelError as error:
-        raise spice.SimulationError(f"class split: {error}") from None
+    corner = model_decks.block_records(vdd, folder / "blocks", bench=BENCH)
+    rail = figures["rail_mv"] / 1000
+    array_split = {name: model.CELLS / 2 * sum(corner.cell_current(state, name, rail) for state in model.STATES) for name in model.CLASSES}
+    array_split["junction"] = sum(array_split.values()) - corner.array_current(rail)
+    footer = 1e12 * corner.part_current("footer", rail, "_vssa")
+    bank = 1e12 * corner.bank_current(code, rail, "_vssa") - footer
     array_split = {name: 1e12 * value for name, value in array_split.items()}
     print(f"retention_current: split at {figures['rail_mv']:.1f} mV from cell and bank runs, " + ", ".join(f"{name} {value:.3g} pA" for name, value in array_split.items())
           + f", footer {footer:.3g} pA, bank {bank:.3g} pA", file=sys.stderr)

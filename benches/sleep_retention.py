@@ -3,7 +3,8 @@
 
 import sys
 
-from kaoret import readout, sleep_decks, spice
+from kaoret import sleep_decks, spice
+from kaoret.errors import KaoretError
 from kaoret.stimulus import Stimulus, macro_lines, read_checks, saved, stored_pattern
 
 SLEEP_NS = 2000.0
@@ -53,7 +54,7 @@ def main():
     # Give no figure unless each sleep started at or above the settled rail
     low = [number for number in (0, 1) if figures[f"kick{number}_mv"] < settled]
     if low:
-        raise spice.SimulationError(f"sleep {low[0]} started at {figures[f'kick{low[0]}_mv']:.1f} mV, below the settled {settled:.1f} mV")
+        raise KaoretError(f"sleep {low[0]} started at {figures[f'kick{low[0]}_mv']:.1f} mV, below the settled {settled:.1f} mV")
     print(f"bit_errors = {int(figures['bit_errors'])}")
     print(f"settled_mv = {settled:.2f}")
     print(f"kick_mv = {min(figures['kick0_mv'], figures['kick1_mv']):.2f}")

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Sleep rail start-up"""
 
-from kaoret import readout, sleep_decks, spice
+from kaoret import sleep_decks, spice
 from kaoret.stimulus import Stimulus, macro_lines, stored_pattern
 
 

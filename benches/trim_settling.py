@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from kaoret import readout, sleep_decks, spice, trim
+from kaoret import sleep_decks, spice, trim
 
 STEP_MS = 1.0
 STOP_MS = 801.0

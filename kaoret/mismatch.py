@@ -5,20 +5,18 @@ import os
 import pathlib
 import re
 
+from kaoret.errors import KaoretError
+
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
 _CONSTANT = re.compile(r"^\+\s*(sw_mm_vth0_\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 _PARAMETER = re.compile(r"(\w+)\s*=\s*\{([^{}]*)\}")
-
-
-class MismatchError(ValueError):
-    pass
 
 
 def matching_constants(text):
     """{name: value} of the threshold matching constants in the kit's global parameters."""
     found = {name: float(value) for name, value in _CONSTANT.findall(text)}
     if not found:
-        raise MismatchError("no sw_mm_vth0 matching constant found in the kit's global parameters")
+        raise KaoretError("no sw_mm_vth0 matching constant found in the kit's global parameters")
     return found
 
 
@@ -26,7 +24,7 @@ def subckt_expressions(text, device):
     """{parameter: expression} of one device's subcircuit in the kit's model file."""
     match = re.search(rf"^\.subckt\s+{re.escape(device)}\s.*?(?=^\.model|^\.ends)", text, re.M | re.S)
     if not match:
-        raise MismatchError(f"the kit's model file has no subcircuit {device}")
+        raise KaoretError(f"the kit's model file has no subcircuit {device}")
     body = match.group(0).replace("\n+", " ")
     return dict(_PARAMETER.findall(body))
 
@@ -42,14 +40,14 @@ def sigma_v(device, length_um, width_um, models=MODELS, constants=None, expressi
     if expressions is None:
         expressions = subckt_expressions((pathlib.Path(models) / "models_fet.spice").read_text(), device)
     if "delvto" not in expressions:
-        raise MismatchError(f"{device} has no delvto expression")
+        raise KaoretError(f"{device} has no delvto expression")
 
     def evaluate(expression, names):
         expression = re.sub(r"AGAUSS\([^()]*\)", "1", expression)
         try:
             return eval(expression, {"__builtins__": {}, "sqrt": math.sqrt}, names)
         except Exception as error:
-            raise MismatchError(f"{device}: cannot evaluate '{expression}': {error}") from None
+            raise KaoretError(f"{device}: cannot evaluate '{expression}': {error}") from None
 
     names = _Names(constants, l=length_um, w=width_um, mult=1, mismatch_factor=1, MC_MM_SWITCH=1)
     for name, expression in expressions.items():
@@ -57,7 +55,7 @@ def sigma_v(device, length_um, width_um, models=MODELS, constants=None, expressi
             names[name] = evaluate(expression, names)
     sigma = abs(evaluate(expressions["delvto"], names))
     if not sigma > 0:
-        raise MismatchError(f"{device} at {width_um} x {length_um} um has no threshold mismatch")
+        raise KaoretError(f"{device} at {width_um} x {length_um} um has no threshold mismatch")
     return sigma
 
 
@@ -69,7 +67,7 @@ class _Names(dict):
 
     def __missing__(self, name):
         if name.startswith("sw_mm_"):
-            raise MismatchError(f"matching constant {name} is not in the kit's global parameters")
+            raise KaoretError(f"matching constant {name} is not in the kit's global parameters")
         if name.startswith("sw_"):
             return 0.0
         raise KeyError(name)

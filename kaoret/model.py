@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from kaoret import trim
+from kaoret.errors import KaoretError
 
 CELLS = 256
 UNITS = 22
@@ -24,10 +25,6 @@ SNM_COLUMNS = ["rail_v", "snm_v"]
 MIN_ROWS = 5
 
 
-class ModelError(ValueError):
-    pass
-
-
 def selected_units(code):
     """Bank units that conduct at a trim code, the base included."""
     trim._check_code(code, "code")
@@ -38,29 +35,29 @@ def read_record(path, columns):
     """Columns of one block record, checked for its header, its numbers and a rising rail."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise ModelError(f"block record {path} is missing")
+        raise KaoretError(f"block record {path} is missing")
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     if not lines:
-        raise ModelError(f"block record {path} is empty")
+        raise KaoretError(f"block record {path} is empty")
     rows = list(csv.reader(lines))
     if rows[0] != columns:
-        raise ModelError(f"block record {path} has columns {rows[0]}, expected {columns}")
+        raise KaoretError(f"block record {path} has columns {rows[0]}, expected {columns}")
     table = []
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(columns):
-            raise ModelError(f"block record {path}, row {number}: {len(row)} values for {len(columns)} columns")
+            raise KaoretError(f"block record {path}, row {number}: {len(row)} values for {len(columns)} columns")
         try:
             values = [float(value) for value in row]
         except ValueError:
-            raise ModelError(f"block record {path}, row {number}: not a number in {row}") from None
+            raise KaoretError(f"block record {path}, row {number}: not a number in {row}") from None
         if not all(math.isfinite(value) for value in values):
-            raise ModelError(f"block record {path}, row {number}: a value is not finite")
+            raise KaoretError(f"block record {path}, row {number}: a value is not finite")
         table.append(values)
     if len(table) < MIN_ROWS:
-        raise ModelError(f"block record {path} has {len(table)} rows, fewer than {MIN_ROWS}")
+        raise KaoretError(f"block record {path} has {len(table)} rows, fewer than {MIN_ROWS}")
     array = np.array(table)
     if np.any(np.diff(array[:, 0]) <= 0):
-        raise ModelError(f"block record {path}: the rail does not rise from row to row")
+        raise KaoretError(f"block record {path}: the rail does not rise from row to row")
     return {name: array[:, index] for index, name in enumerate(columns)}
 
 
@@ -83,7 +80,7 @@ def _log_curve(rail, current, what):
     positive = current > 0
     count = len(current) if positive.all() else int(np.argmin(positive))
     if count < 2:
-        raise ModelError(f"{what} is not positive at the lowest rails of its sweep")
+        raise KaoretError(f"{what} is not positive at the lowest rails of its sweep")
     return rail[:count], np.log(current[:count])
 
 
@@ -106,7 +103,7 @@ class Corner:
         """Current of one column at a rail, interpolated in log between the simulated points."""
         grid, logs = _log_curve(table["rail_v"], table[name], name)
         if not grid[0] <= rail <= grid[-1]:
-            raise ModelError(f"rail {rail:.4f} V lies outside the simulated {grid[0]:.3f} to {grid[-1]:.3f} V of {name}")
+            raise KaoretError(f"rail {rail:.4f} V lies outside the simulated {grid[0]:.3f} to {grid[-1]:.3f} V of {name}")
         return float(np.exp(np.interp(rail, grid, logs)))
 
     def cell_current(self, state, name, rail):
@@ -144,13 +141,13 @@ class Corner:
             return math.log(self.bank_current(code, rail)) - math.log(self.array_current(rail, scale))
 
         if balance(low) * balance(high) > 0:
-            raise ModelError(f"the bank and the array do not balance between {low:.3f} and {high:.3f} V at code {code}")
+            raise KaoretError(f"the bank and the array do not balance between {low:.3f} and {high:.3f} V at code {code}")
         return brentq(balance, low, high, xtol=1e-7)
 
     def hold_snm(self, rail):
         grid, values = self.snm["rail_v"], self.snm["snm_v"]
         if not grid[0] <= rail <= grid[-1]:
-            raise ModelError(f"rail {rail:.4f} V lies outside the simulated {grid[0]:.3f} to {grid[-1]:.3f} V of the hold SNM")
+            raise KaoretError(f"rail {rail:.4f} V lies outside the simulated {grid[0]:.3f} to {grid[-1]:.3f} V of the hold SNM")
         return float(np.interp(rail, grid, values))
 
     def predict(self, code, scale=1.0):
@@ -160,7 +157,7 @@ class Corner:
         sleep = self.bank_current(code, rail, "_vssa")
         idle = self.array_current(self.cell["rail_v"][0], scale) if self.cell["rail_v"][0] == 0 else None
         if idle is None:
-            raise ModelError("the cell record starts above 0 V, so the idle current is unknown")
+            raise KaoretError("the cell record starts above 0 V, so the idle current is unknown")
         split = {name: scale * CELLS / 2 * sum(self.cell_current(state, name, rail) for state in STATES) for name in CLASSES}
         return {"code": code, "rail_v": rail, "sleep_a": sleep, "idle_a": idle, "ratio": sleep / idle,
                 "snm_v": self.hold_snm(rail), **{f"{name}_a": value for name, value in split.items()}}
@@ -176,7 +173,7 @@ def trimmed_code(corner):
 def worst(predictions, figure, largest=True):
     """Name of the corner whose figure is worst, and the figure, from {corner: prediction}."""
     if not predictions:
-        raise ModelError("no corner to compare")
+        raise KaoretError("no corner to compare")
     pick = max if largest else min
     name = pick(sorted(predictions), key=lambda corner: predictions[corner][figure])
     return name, predictions[name][figure]
@@ -190,7 +187,7 @@ def retention_yield(snm_samples, cells=CELLS):
     """
     samples = np.asarray(snm_samples, dtype=float)
     if samples.ndim != 1 or samples.size == 0 or not np.all(np.isfinite(samples)):
-        raise ModelError("SNM samples must be a non-empty list of finite numbers")
+        raise KaoretError("SNM samples must be a non-empty list of finite numbers")
     failures = int(np.count_nonzero(samples <= 0))
     fraction = failures / samples.size
     bound = max(fraction, 3.0 / samples.size) if failures == 0 else fraction

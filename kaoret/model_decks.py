@@ -5,7 +5,8 @@ import pathlib
 import numpy as np
 
 from kaoret import model, sleep_decks, spice
-from kaoret.snm import SnmError, hold_snm
+from kaoret.errors import KaoretError
+from kaoret.snm import hold_snm
 
 CELL_RAILS = np.round(np.arange(0.0, 0.651, 0.025), 4)
 BANK_RAILS = CELL_RAILS[2:]
@@ -122,12 +123,12 @@ def block_records(vdd, folder, temperature=None, bench="benches/model.py"):
 def butterfly_snm(path):
     """Hold SNM and both lobes of a butterfly that wrdata wrote: input, half A, input, half B."""
     if not path.is_file():
-        raise spice.SimulationError(f"the butterfly {path.name} was not written")
+        raise KaoretError(f"the butterfly {path.name} was not written")
     table = np.loadtxt(path)
     try:
         return hold_snm(table[:, 0], table[:, 1], table[:, 3])
-    except SnmError as error:
-        raise spice.SimulationError(f"butterfly {path.name}: {error}") from None
+    except KaoretError as error:
+        raise KaoretError(f"butterfly {path.name}: {error}") from None
 
 
 def array_sleep(code):
@@ -158,13 +159,13 @@ def shifted_halfcell():
             continue
         device = words[0][1:]
         if device not in DEVICES or DEVICES[device] != words[5]:
-            raise spice.SimulationError(f"cells/halfcell.sp has an unexpected device line: {line}")
+            raise KaoretError(f"cells/halfcell.sp has an unexpected device line: {line}")
         gate = words[2]
         sizes[device] = {word.split("=")[0]: float(word.split("=")[1]) for word in words[6:] if word.split("=")[0] in ("w", "l")}
         shift = f"vshift_{device} {gate} gate_{device} {{shift_{device}}}" if "nfet" in words[5] else f"vshift_{device} gate_{device} {gate} {{shift_{device}}}"
         lines += [shift, " ".join([words[0], words[1], f"gate_{device}"] + words[3:]).split("$")[0].rstrip()]
     if set(sizes) != set(DEVICES):
-        raise spice.SimulationError(f"cells/halfcell.sp holds devices {sorted(sizes)}, expected {sorted(DEVICES)}")
+        raise KaoretError(f"cells/halfcell.sp holds devices {sorted(sizes)}, expected {sorted(DEVICES)}")
     subckt = [".subckt halfcell_shifted in out bit wl vdd vgnd vss " + " ".join(f"shift_{device}=0" for device in DEVICES)]
     return subckt + lines + [".ends halfcell_shifted"], sizes
 

@@ -6,14 +6,12 @@ import pathlib
 import re
 import tomllib
 
+from kaoret.errors import KaoretError
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "kaoret.toml"
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
 _ENDS = re.compile(r"^\s*\.ends\b", re.I)
-
-
-class NodeError(ValueError):
-    pass
 
 
 def subcircuits(text):
@@ -72,7 +70,7 @@ class Netlist:
             self._nets[cell] = nets(self.cells[cell][1])
         name = path.replace(".", "_")
         if name.lower() not in self._nets[cell]:
-            raise NodeError(f"node {path} of {cell} is {name} once extracted, but the simulated netlist has no such net")
+            raise KaoretError(f"node {path} of {cell} is {name} once extracted, but the simulated netlist has no such net")
         return name
 
     def storage(self, prefix, word_of_row, rows=16, columns=16):
@@ -110,6 +108,6 @@ def drawn_stand_in():
         if cell.get("layout"):
             path = ROOT / "build" / "extracted" / f"{cell['name']}.spice"
             if not path.exists():
-                raise NodeError(f"{cell['name']} is drawn but {path.relative_to(ROOT)} is missing; run make extracted")
+                raise KaoretError(f"{cell['name']} is drawn but {path.relative_to(ROOT)} is missing; run make extracted")
             text.append(path.read_text())
     return "\n".join(text)

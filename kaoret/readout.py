@@ -4,6 +4,8 @@ import math
 import re
 from numbers import Real
 
+from kaoret.errors import KaoretError
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 _NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
 
@@ -13,14 +15,10 @@ _NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
 _FALLBACK = re.compile(r"transient\s+op\b", re.IGNORECASE)
 
 
-class ReadoutError(ValueError):
-    pass
-
-
 def parse_figures(text):
     """Return {name: value} from every `name = number` line of ngspice output."""
     if not isinstance(text, str):
-        raise ReadoutError(f"ngspice output is not text: {type(text).__name__}")
+        raise KaoretError(f"ngspice output is not text: {type(text).__name__}")
 
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -29,10 +27,10 @@ def parse_figures(text):
             continue
         name, value = match.group(1), match.group(2).strip()
         if not _NUMBER.match(value):
-            raise ReadoutError(f"line {number}: figure {name} has no numeric value: {line.strip()!r}")
+            raise KaoretError(f"line {number}: figure {name} has no numeric value: {line.strip()!r}")
         value = float(value)
         if name in figures and figures[name] != value:
-            raise ReadoutError(f"line {number}: figure {name} given twice, {figures[name]!r} and {value!r}")
+            raise KaoretError(f"line {number}: figure {name} given twice, {figures[name]!r} and {value!r}")
         figures[name] = value
     return figures
 
@@ -42,7 +40,7 @@ def require(figures, names):
     names = [names] if isinstance(names, str) else list(names)
     missing = [name for name in names if name not in figures]
     if missing:
-        raise ReadoutError(f"missing figures: {', '.join(missing)}")
+        raise KaoretError(f"missing figures: {', '.join(missing)}")
     return {name: figures[name] for name in names}
 
 
@@ -52,15 +50,15 @@ def check_op_fallback(log_text):
     ngspice prints these notes on stderr unless it runs with -o, so pass both streams.
     """
     if not isinstance(log_text, str):
-        raise ReadoutError(f"ngspice log is not text: {type(log_text).__name__}")
+        raise KaoretError(f"ngspice log is not text: {type(log_text).__name__}")
     for line in log_text.splitlines():
         if _FALLBACK.search(line):
-            raise ReadoutError(f"operating point fell back to a transient: {line.strip()!r}")
+            raise KaoretError(f"operating point fell back to a transient: {line.strip()!r}")
 
 
 def _finite(value, what):
     if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-        raise ReadoutError(f"{what} is not a finite number: {value!r}")
+        raise KaoretError(f"{what} is not a finite number: {value!r}")
     return float(value)
 
 
@@ -71,7 +69,7 @@ def check_rail_agreement(v_mv, v_low_gmin_mv, limit_mv=2.0):
     limit_mv = _finite(limit_mv, "limit_mv")
     move = abs(v_mv - v_low_gmin_mv)
     if move > limit_mv:
-        raise ReadoutError(
+        raise KaoretError(
             f"rail moves {move:.3f} mV with gmin ten times lower "
             f"({v_mv:.4f} mV and {v_low_gmin_mv:.4f} mV), limit {limit_mv} mV"
         )
@@ -84,10 +82,10 @@ def check_current_agreement(i, i_low_gmin, limit_pct=2.0):
     i_low_gmin = _finite(i_low_gmin, "current at low gmin")
     limit_pct = _finite(limit_pct, "limit_pct")
     if i == 0 or i_low_gmin == 0:
-        raise ReadoutError(f"zero current cannot be compared ({i!r} and {i_low_gmin!r})")
+        raise KaoretError(f"zero current cannot be compared ({i!r} and {i_low_gmin!r})")
     move = 100 * abs(i - i_low_gmin) / max(abs(i), abs(i_low_gmin))
     if move > limit_pct:
-        raise ReadoutError(
+        raise KaoretError(
             f"current moves {move:.3f}% with gmin ten times lower "
             f"({i:.6g} and {i_low_gmin:.6g}), limit {limit_pct}%"
         )

@@ -5,25 +5,23 @@ import math
 
 import numpy as np
 
+from kaoret.errors import KaoretError
+
 MIN_POINTS = 20
 
 # Squares and rises below this fraction of the input span count as zero
 TOUCH = 1e-3
 
 
-class SnmError(ValueError):
-    pass
-
-
 def _curve(values, what):
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
-        raise SnmError(f"{what} is not a list of numbers") from None
+        raise KaoretError(f"{what} is not a list of numbers") from None
     if array.ndim != 1:
-        raise SnmError(f"{what} is not one-dimensional")
+        raise KaoretError(f"{what} is not one-dimensional")
     if not np.all(np.isfinite(array)):
-        raise SnmError(f"{what} holds a value that is not finite")
+        raise KaoretError(f"{what} holds a value that is not finite")
     return array
 
 
@@ -55,16 +53,16 @@ def hold_snm(vin, vout_a, vout_b):
 
     # Check the sweep
     if not len(vin) == len(vout_a) == len(vout_b):
-        raise SnmError(f"lengths differ: vin {len(vin)}, vout_a {len(vout_a)}, vout_b {len(vout_b)}")
+        raise KaoretError(f"lengths differ: vin {len(vin)}, vout_a {len(vout_a)}, vout_b {len(vout_b)}")
     if len(vin) < MIN_POINTS:
-        raise SnmError(f"{len(vin)} points, at least {MIN_POINTS} are needed")
+        raise KaoretError(f"{len(vin)} points, at least {MIN_POINTS} are needed")
     if not np.all(np.diff(vin) > 0):
-        raise SnmError("vin is not strictly ascending")
+        raise KaoretError("vin is not strictly ascending")
     touch = TOUCH * (vin[-1] - vin[0])
     for name, vout in (("vout_a", vout_a), ("vout_b", vout_b)):
         rise = np.max(np.diff(vout))
         if rise > touch or vout[0] - vout[-1] <= touch:
-            raise SnmError(f"{name} does not fall steadily with its input, so it is not an inverter")
+            raise KaoretError(f"{name} does not fall steadily with its input, so it is not an inverter")
 
     # Rotate both curves by 45 degrees
     root2 = math.sqrt(2.0)
@@ -73,13 +71,13 @@ def hold_snm(vin, vout_a, vout_b):
     w_b = (vout_b - vin)[::-1] / root2
     t_b = (vout_b + vin)[::-1] / root2
     if not (np.all(np.diff(w_a) > 0) and np.all(np.diff(w_b) > 0)):
-        raise SnmError("a curve folds back in the rotated frame, its gain exceeds +1 somewhere")
+        raise KaoretError("a curve folds back in the rotated frame, its gain exceeds +1 somewhere")
 
     # Separation along every 45-degree line
     low = max(w_a[0], w_b[0])
     high = min(w_a[-1], w_b[-1])
     if not high > low:
-        raise SnmError("the two curves do not overlap")
+        raise KaoretError("the two curves do not overlap")
     w = np.concatenate(([low, high], w_a, w_b))
     w = np.unique(w[(w >= low) & (w <= high)])
     separation = np.interp(w, w_a, t_a) - np.interp(w, w_b, t_b)
@@ -92,7 +90,7 @@ def hold_snm(vin, vout_a, vout_b):
     # Runs of one sign that only touch zero between them form one region
     pattern = [sign for sign, _ in itertools.groupby(run[0] for run in runs)]
     if pattern not in ([], [1], [-1], [1, -1]):
-        raise SnmError("the regions between the curves are not an upper-left and a lower-right lobe")
+        raise KaoretError("the regions between the curves are not an upper-left and a lower-right lobe")
 
     # Refuse a lobe cut by the end of the sweep. Only a monostable cell leaves its one
     # region open, on the side of the state that cannot be held.
@@ -100,7 +98,7 @@ def hold_snm(vin, vout_a, vout_b):
     open_high = signs[-1] != 0 and pattern != [1]
     if open_low or open_high:
         edge = side[0] if open_low else side[-1]
-        raise SnmError(
+        raise KaoretError(
             f"the curves part at the end of the sweep (square of {abs(edge) * 1e3:.1f} mV there), "
             "so a lobe is open; sweep the inputs over the full rails"
         )

@@ -6,16 +6,12 @@ import re
 import subprocess
 import sys
 
-from kaoret.readout import ReadoutError, check_op_fallback, parse_figures, require
-from kaoret.trim import TrimError
+from kaoret.errors import KaoretError
+from kaoret.readout import check_op_fallback, parse_figures, require
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ["bitcell", "column", "array", "kaoret"]
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|undefined parameter", re.I | re.M)
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def environment():
@@ -23,7 +19,7 @@ def environment():
     try:
         return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "temp", "corner")}
     except KeyError as missing:
-        raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
+        raise KaoretError(f"{missing} is not set; run this bench through signoff") from None
 
 
 def deck(title, body, levels=LEVELS, netlist=True):
@@ -50,26 +46,26 @@ def run(name, text, wanted, minutes=40):
     try:
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
+        raise KaoretError(f"{name}: ngspice ran over {minutes} minutes") from None
     log = done.stdout + "\n" + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder / (name + '.log')}")
+        raise KaoretError(f"{name}: ngspice exited {done.returncode}; see {folder / (name + '.log')}")
     if match := _ERROR.search(log):
-        raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {folder / (name + '.log')}")
+        raise KaoretError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {folder / (name + '.log')}")
     check_op_fallback(log)
     # Keep only the wanted names, because the kit's model warnings also read as "name = value"
     pattern = re.compile(r"^\s*(" + "|".join(map(re.escape, wanted)) + r")\s*=")
     printed = "\n".join(line for line in done.stdout.splitlines() if pattern.match(line))
     try:
         return require(parse_figures(printed), wanted)
-    except ReadoutError as error:
-        raise SimulationError(f"{name}: {error}") from None
+    except KaoretError as error:
+        raise KaoretError(f"{name}: {error}") from None
 
 
 def bench_main(name, main):
-    """Run a command bench's main, and exit non-zero naming the bench on any failed simulation or readout."""
+    """Run a command bench's main, and exit non-zero naming the bench on any error of the package."""
     try:
         main()
-    except (SimulationError, ReadoutError, TrimError) as error:
+    except KaoretError as error:
         sys.exit(f"{name}: {error}")

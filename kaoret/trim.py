@@ -3,6 +3,8 @@
 import math
 from numbers import Integral, Real
 
+from kaoret.errors import KaoretError
+
 CODES = range(8)
 
 # Distances closer than this count as a tie, so float rounding never picks the code
@@ -21,34 +23,30 @@ VOLTS_BELOW_MV = 5.0
 FLAT_SPAN_MV = 40.0
 
 
-class TrimError(ValueError):
-    pass
-
-
-class TrimReject(TrimError):
+class TrimReject(KaoretError):
     """The part trims to no code inside the window."""
 
 
 def _check_reading(value, what):
     if isinstance(value, bool) or not isinstance(value, Real):
-        raise TrimError(f"{what} is not a number: {value!r}")
+        raise KaoretError(f"{what} is not a number: {value!r}")
     if not math.isfinite(value):
-        raise TrimError(f"{what} is not finite: {value!r}")
+        raise KaoretError(f"{what} is not finite: {value!r}")
     return float(value)
 
 
 def _check_code(code, what):
     if isinstance(code, bool) or not isinstance(code, Integral):
-        raise TrimError(f"{what} is not an integer code: {code!r}")
+        raise KaoretError(f"{what} is not an integer code: {code!r}")
     if not CODES.start <= code < CODES.stop:
-        raise TrimError(f"{what} {code} is outside 0..7")
+        raise KaoretError(f"{what} {code} is outside 0..7")
     return int(code)
 
 
 def _check_supply(supply_mv):
     supply_mv = _check_reading(supply_mv, "supply")
     if supply_mv <= 0:
-        raise TrimError(f"supply must be positive, got {supply_mv} mV")
+        raise KaoretError(f"supply must be positive, got {supply_mv} mV")
     return supply_mv
 
 
@@ -57,12 +55,12 @@ def _check_levels(readings, supply_mv):
     for code in sorted(readings):
         reading = readings[code]
         if reading < 0:
-            raise TrimError(f"reading at code {code} is negative: {reading} mV")
+            raise KaoretError(f"reading at code {code} is negative: {reading} mV")
         if reading > supply_mv:
-            raise TrimError(f"reading at code {code} is above the {supply_mv:g} mV supply: {reading} mV")
+            raise KaoretError(f"reading at code {code} is above the {supply_mv:g} mV supply: {reading} mV")
         previous = readings.get(code - 1)
         if previous is not None and reading > previous + RISE_MV:
-            raise TrimError(f"reading rises from {previous} mV at code {code - 1} to {reading} mV "
+            raise KaoretError(f"reading rises from {previous} mV at code {code - 1} to {reading} mV "
                             f"at code {code}, but a stronger bank must lower the rail")
 
 
@@ -73,23 +71,23 @@ def pick_code(sweep, *, supply_mv, target_mv=300.0):
     try:
         entries = list(sweep)
     except TypeError:
-        raise TrimError(f"sweep is not iterable: {sweep!r}") from None
+        raise KaoretError(f"sweep is not iterable: {sweep!r}") from None
     if not entries:
-        raise TrimError("empty sweep, no code was read")
+        raise KaoretError("empty sweep, no code was read")
 
     # Check every entry
     readings = {}
     retaining = []
     for entry in entries:
         if not isinstance(entry, tuple) or len(entry) != 3:
-            raise TrimError(f"sweep entry is not a (code, reading_mv, retains) tuple: {entry!r}")
+            raise KaoretError(f"sweep entry is not a (code, reading_mv, retains) tuple: {entry!r}")
         code, reading, retains = entry
         code = _check_code(code, "code")
         reading = _check_reading(reading, f"reading at code {code}")
         if not isinstance(retains, bool):
-            raise TrimError(f"retains at code {code} is not True or False: {retains!r}")
+            raise KaoretError(f"retains at code {code} is not True or False: {retains!r}")
         if code in readings:
-            raise TrimError(f"code {code} appears twice in the sweep")
+            raise KaoretError(f"code {code} appears twice in the sweep")
         readings[code] = reading
         if retains:
             retaining.append((code, reading))
@@ -98,13 +96,13 @@ def pick_code(sweep, *, supply_mv, target_mv=300.0):
     # Check the sweep as a whole
     missing = [code for code in CODES if code not in readings]
     if missing:
-        raise TrimError(f"sweep has no reading at code {', '.join(map(str, missing))}; every code 0 to 7 must be read")
+        raise KaoretError(f"sweep has no reading at code {', '.join(map(str, missing))}; every code 0 to 7 must be read")
     if max(readings.values()) < VOLTS_BELOW_MV:
-        raise TrimError(f"every reading is under {VOLTS_BELOW_MV:g} mV, so the sweep looks like volts, not millivolts")
+        raise KaoretError(f"every reading is under {VOLTS_BELOW_MV:g} mV, so the sweep looks like volts, not millivolts")
     first, last = CODES[0], CODES[-1]
     span = readings[first] - readings[last]
     if span < FLAT_SPAN_MV:
-        raise TrimError(f"the pin moves only {span:.1f} mV from code {first} to code {last}, under {FLAT_SPAN_MV:g} mV, "
+        raise KaoretError(f"the pin moves only {span:.1f} mV from code {first} to code {last}, under {FLAT_SPAN_MV:g} mV, "
                         f"so the code does not reach the bank")
     if not retaining:
         listed = ", ".join(f"{code}: {readings[code]:.1f} mV" for code in sorted(readings))
@@ -139,15 +137,15 @@ def pick_bracketed(readings, *, supply_mv, target_mv=300.0):
     supply_mv = _check_supply(supply_mv)
     target_mv = _check_reading(target_mv, "target")
     if not isinstance(readings, dict) or not readings:
-        raise TrimError(f"readings must map codes to (reading_mv, retains): {readings!r}")
+        raise KaoretError(f"readings must map codes to (reading_mv, retains): {readings!r}")
     codes = sorted(_check_code(code, "code") for code in readings)
     if codes != list(range(codes[0], codes[-1] + 1)):
-        raise TrimError(f"read codes {codes} are not consecutive")
+        raise KaoretError(f"read codes {codes} are not consecutive")
     values = {}
     for code in codes:
         entry = readings[code]
         if not isinstance(entry, tuple) or len(entry) != 2 or not isinstance(entry[1], bool):
-            raise TrimError(f"entry at code {code} is not a (reading_mv, retains) pair: {entry!r}")
+            raise KaoretError(f"entry at code {code} is not a (reading_mv, retains) pair: {entry!r}")
         values[code] = (_check_reading(entry[0], f"reading at code {code}"), entry[1])
     _check_levels({code: reading for code, (reading, _) in values.items()}, supply_mv)
 
@@ -155,7 +153,7 @@ def pick_bracketed(readings, *, supply_mv, target_mv=300.0):
     # codes that agree within the settling tolerance were not moved by the code
     first, last = codes[0], codes[-1]
     if last > first and values[first][0] - values[last][0] <= RISE_MV:
-        raise TrimError(f"codes {first} to {last} read {values[first][0]} and {values[last][0]} mV, "
+        raise KaoretError(f"codes {first} to {last} read {values[first][0]} and {values[last][0]} mV, "
                         f"within {RISE_MV:g} mV, so the code does not reach the bank")
 
     # The target must lie between the read codes
@@ -179,9 +177,9 @@ def settled_reading(read, code, interval_s=0.1, tolerance_mv=2.0, max_reads=50):
     interval_s = _check_reading(interval_s, "interval_s")
     tolerance_mv = _check_reading(tolerance_mv, "tolerance_mv")
     if interval_s <= 0 or tolerance_mv <= 0:
-        raise TrimError(f"interval_s and tolerance_mv must be positive, got {interval_s} and {tolerance_mv}")
+        raise KaoretError(f"interval_s and tolerance_mv must be positive, got {interval_s} and {tolerance_mv}")
     if isinstance(max_reads, bool) or not isinstance(max_reads, Integral) or max_reads < 2:
-        raise TrimError(f"max_reads must be an integer of at least 2, got {max_reads!r}")
+        raise KaoretError(f"max_reads must be an integer of at least 2, got {max_reads!r}")
 
     # Wait out the rail's own settling. The sleeping rail has a time constant of tens
     # of ms at a slow part (about 1.5 pF x 72 mV / 3 pA = 36 ms), so a reading taken
@@ -193,7 +191,7 @@ def settled_reading(read, code, interval_s=0.1, tolerance_mv=2.0, max_reads=50):
         if previous is not None and abs(reading - previous) <= tolerance_mv:
             return reading
         previous = reading
-    raise TrimError(
+    raise KaoretError(
         f"code {code} did not settle within {tolerance_mv} mV in {max_reads} reads "
         f"{interval_s} s apart (last {previous:.3f} mV)"
     )
@@ -203,11 +201,11 @@ def trim_sweep(read_settled, retains, codes=CODES):
     """Step the codes in ascending order and return the (code, reading_mv, retains) sweep."""
     codes = list(codes)
     if not codes:
-        raise TrimError("no codes to step")
+        raise KaoretError("no codes to step")
     for code in codes:
         _check_code(code, "code")
     if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
-        raise TrimError(f"codes must be stepped in strictly ascending order, got {codes}")
+        raise KaoretError(f"codes must be stepped in strictly ascending order, got {codes}")
 
     sweep = []
     for code in codes:

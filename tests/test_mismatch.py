@@ -3,6 +3,7 @@ import math
 import pytest
 
 from kaoret import mismatch
+from kaoret.errors import KaoretError
 
 GLOBALS = """.param
 + sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
@@ -48,13 +49,13 @@ def test_larger_device_matches_better():
 
 def test_missing_constant_fails():
     print("mismatch: a matching constant missing from the kit fails")
-    with pytest.raises(mismatch.MismatchError, match="matching constant"):
+    with pytest.raises(KaoretError, match="matching constant"):
         mismatch.sigma_v("sky130_fd_pr__nfet_01v8", 0.15, 0.42, constants={"sw_mm_vth0_other": 1e-3},
                          expressions=mismatch.subckt_expressions(MODELS, "sky130_fd_pr__nfet_01v8"))
 
 
 def test_missing_device_fails():
-    with pytest.raises(mismatch.MismatchError, match="no subcircuit"):
+    with pytest.raises(KaoretError, match="no subcircuit"):
         mismatch.subckt_expressions(MODELS, "sky130_fd_pr__nfet_nokit")
 
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from kaoret import model
+from kaoret.errors import KaoretError
 
 # Exact exponentials: the bank rises and the cells fall with the rail
 SLOPE_BANK_V = 0.05
@@ -112,7 +113,7 @@ def test_worst_corner_in_both_orders():
 
 
 def test_worst_of_no_corner_fails():
-    with pytest.raises(model.ModelError):
+    with pytest.raises(KaoretError):
         model.worst({}, "ratio")
 
 
@@ -120,7 +121,7 @@ def test_missing_record_fails(tmp_path):
     print("model: a missing block record fails")
     write_corner(tmp_path)
     (tmp_path / "bank.csv").unlink()
-    with pytest.raises(model.ModelError, match="missing"):
+    with pytest.raises(KaoretError, match="missing"):
         model.Corner.from_records(tmp_path, 1.8)
 
 
@@ -138,14 +139,14 @@ def test_garbled_record_fails(tmp_path, damage, cause):
     write_corner(tmp_path)
     path = tmp_path / "cell.csv"
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
-    with pytest.raises(model.ModelError, match=cause):
+    with pytest.raises(KaoretError, match=cause):
         model.Corner.from_records(tmp_path, 1.8)
 
 
 def test_rail_outside_the_records_fails(tmp_path):
     print("model: a rail outside the simulated span fails instead of extrapolating")
     corner = write_corner(tmp_path)
-    with pytest.raises(model.ModelError, match="outside"):
+    with pytest.raises(KaoretError, match="outside"):
         corner.hold_snm(0.9)
 
 

@@ -4,6 +4,7 @@ import re
 import pytest
 
 from kaoret import macro_decks, nodes
+from kaoret.errors import KaoretError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -39,7 +40,7 @@ def test_unlisted_cell_keeps_hierarchical_names():
 
 def test_missing_net_fails():
     print("nodes: xcell7.q is not in a two-cell column")
-    with pytest.raises(nodes.NodeError, match="xcell7_q"):
+    with pytest.raises(KaoretError, match="xcell7_q"):
         netlist("column_extracted.spice").inner("column", "xcell7.q")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from kaoret.readout import (
-    ReadoutError,
+    KaoretError,
     check_current_agreement,
     check_op_fallback,
     check_rail_agreement,
@@ -51,21 +51,21 @@ def test_same_figure_twice_with_same_value_is_kept():
 )
 def test_figure_without_a_number_fails(line):
     print(f"figures: garbled line {line!r}")
-    with pytest.raises(ReadoutError, match="vgnd_mv"):
+    with pytest.raises(KaoretError, match="vgnd_mv"):
         parse_figures(f"Circuit: bench\n{line}\n")
 
 
 def test_figure_given_twice_with_different_values_fails():
     print("figures: one name, two values")
-    with pytest.raises(ReadoutError, match="twice"):
+    with pytest.raises(KaoretError, match="twice"):
         parse_figures("vgnd_mv = 300.0\nvgnd_mv = 301.0\n")
 
 
 def test_output_that_is_not_text_fails():
     print("figures: bytes and None refused")
-    with pytest.raises(ReadoutError):
+    with pytest.raises(KaoretError):
         parse_figures(b"vgnd_mv = 300")
-    with pytest.raises(ReadoutError):
+    with pytest.raises(KaoretError):
         parse_figures(None)
 
 
@@ -78,7 +78,7 @@ def test_require_returns_named_figures():
 
 def test_require_names_every_missing_figure():
     print("require: two missing figures both named")
-    with pytest.raises(ReadoutError) as caught:
+    with pytest.raises(KaoretError) as caught:
         require({"vgnd_mv": 301.2}, ["i_idle_pa", "vgnd_mv", "i_sleep_pa"])
     assert "i_idle_pa" in str(caught.value)
     assert "i_sleep_pa" in str(caught.value)
@@ -87,19 +87,19 @@ def test_require_names_every_missing_figure():
 
 def test_require_of_empty_output_fails():
     print("require: nothing parsed")
-    with pytest.raises(ReadoutError, match="vgnd_mv"):
+    with pytest.raises(KaoretError, match="vgnd_mv"):
         require(parse_figures(""), ["vgnd_mv"])
 
 
 def test_fallback_in_a_real_log_fails():
     print("fallback: copied log with a transient operating point")
-    with pytest.raises(ReadoutError, match="Transient op started"):
+    with pytest.raises(KaoretError, match="Transient op started"):
         check_op_fallback((CASES / "ngspice_op_fallback.log").read_text())
 
 
 def test_failed_fallback_in_a_real_log_fails():
     print("fallback: copied log with a failed transient operating point")
-    with pytest.raises(ReadoutError, match="transient"):
+    with pytest.raises(KaoretError, match="transient"):
         check_op_fallback((CASES / "ngspice_op_timestep.log").read_text())
 
 
@@ -116,13 +116,13 @@ def test_gmin_stepping_alone_passes():
 )
 def test_each_fallback_message_fails(line):
     print(f"fallback: {line!r}")
-    with pytest.raises(ReadoutError):
+    with pytest.raises(KaoretError):
         check_op_fallback(f"Note: Starting source stepping\n{line}\n")
 
 
 def test_fallback_log_that_is_not_text_fails():
     print("fallback: None refused")
-    with pytest.raises(ReadoutError):
+    with pytest.raises(KaoretError):
         check_op_fallback(None)
 
 
@@ -136,7 +136,7 @@ def test_installed_ngspice_prints_the_fallback(tmp_path):
     )
     assert run.returncode == 0, run.stderr
     assert "n1_v" in parse_figures(run.stdout)
-    with pytest.raises(ReadoutError, match="Transient op"):
+    with pytest.raises(KaoretError, match="Transient op"):
         check_op_fallback(run.stdout + run.stderr)
 
 
@@ -149,7 +149,7 @@ def test_rail_within_limit_passes(pair):
 @pytest.mark.parametrize("pair", [(301.0, 303.1), (303.1, 301.0)])
 def test_rail_beyond_limit_fails(pair):
     print(f"rail: {pair} moves 2.1 mV")
-    with pytest.raises(ReadoutError) as caught:
+    with pytest.raises(KaoretError) as caught:
         check_rail_agreement(*pair)
     assert "301.0000" in str(caught.value)
     assert "303.1000" in str(caught.value)
@@ -157,14 +157,14 @@ def test_rail_beyond_limit_fails(pair):
 
 def test_rail_limit_is_in_millivolts():
     print("rail: 1.5 mV fails a 1 mV limit")
-    with pytest.raises(ReadoutError):
+    with pytest.raises(KaoretError):
         check_rail_agreement(300.0, 301.5, limit_mv=1.0)
 
 
 @pytest.mark.parametrize("pair", [(math.nan, 300.0), (300.0, math.inf), ("300", 300.0), (None, 300.0), (True, 1.0)])
 def test_garbled_rail_fails(pair):
     print(f"rail: garbled pair {pair}")
-    with pytest.raises(ReadoutError, match="finite"):
+    with pytest.raises(KaoretError, match="finite"):
         check_rail_agreement(*pair)
 
 
@@ -177,7 +177,7 @@ def test_current_within_limit_passes(pair):
 @pytest.mark.parametrize("pair", [(3.0e-12, 2.937e-12), (2.937e-12, 3.0e-12)])
 def test_current_beyond_limit_fails(pair):
     print(f"current: {pair} moves 2.1%")
-    with pytest.raises(ReadoutError) as caught:
+    with pytest.raises(KaoretError) as caught:
         check_current_agreement(*pair)
     assert "3e-12" in str(caught.value)
     assert "2.937e-12" in str(caught.value)
@@ -191,12 +191,12 @@ def test_current_is_compared_to_the_larger_magnitude(pair):
 
 def test_current_that_flips_sign_fails():
     print("current: sign flip")
-    with pytest.raises(ReadoutError):
+    with pytest.raises(KaoretError):
         check_current_agreement(3.0e-12, -3.0e-12)
 
 
 @pytest.mark.parametrize("pair", [(0.0, 3.0e-12), (3.0e-12, 0.0), (math.nan, 3.0e-12), (3.0e-12, -math.inf), ("3e-12", 3.0e-12)])
 def test_zero_or_garbled_current_fails(pair):
     print(f"current: unusable pair {pair}")
-    with pytest.raises(ReadoutError):
+    with pytest.raises(KaoretError):
         check_current_agreement(*pair)

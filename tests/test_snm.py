@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from kaoret.snm import SnmError, hold_snm
+from kaoret.errors import KaoretError
+from kaoret.snm import hold_snm
 
 VDD = 1.8
 
@@ -132,7 +133,7 @@ def test_narrow_sweep_fails():
     print("square: sweep that cuts both lobes")
     vin = np.linspace(0.5, 1.3, 81)
     vout = np.clip(0.9 - 3 * (vin - 0.9), 0.0, VDD)
-    with pytest.raises(SnmError, match="open"):
+    with pytest.raises(KaoretError, match="open"):
         hold_snm(vin, vout, vout)
 
 
@@ -140,7 +141,7 @@ def test_curves_crossing_four_times_fail():
     print("square: wavy curves with extra crossings")
     vin = sweep()
     vout = VDD - vin + 0.1 * np.sin(3 * np.pi * vin / VDD)
-    with pytest.raises(SnmError, match="lobe"):
+    with pytest.raises(KaoretError, match="lobe"):
         hold_snm(vin, vout, VDD - vin)
 
 
@@ -148,16 +149,16 @@ def test_mismatched_lengths_fail():
     print("square: lengths differ")
     vin = sweep()
     vout = inverter(vin, 0.6, 1.2)
-    with pytest.raises(SnmError, match="lengths"):
+    with pytest.raises(KaoretError, match="lengths"):
         hold_snm(vin, vout[:-1], vout)
-    with pytest.raises(SnmError, match="lengths"):
+    with pytest.raises(KaoretError, match="lengths"):
         hold_snm(vin[:-1], vout, vout)
 
 
 def test_short_sweep_fails():
     print("square: 10 points")
     vin = np.linspace(0.0, VDD, 10)
-    with pytest.raises(SnmError, match="points"):
+    with pytest.raises(KaoretError, match="points"):
         hold_snm(vin, VDD - 2 * vin, VDD - 2 * vin)
 
 
@@ -165,11 +166,11 @@ def test_descending_or_repeated_input_fails():
     print("square: vin not ascending")
     vin = sweep()
     vout = inverter(vin, 0.6, 1.2)
-    with pytest.raises(SnmError, match="ascending"):
+    with pytest.raises(KaoretError, match="ascending"):
         hold_snm(vin[::-1], vout[::-1], vout[::-1])
     repeated = vin.copy()
     repeated[50] = repeated[49]
-    with pytest.raises(SnmError, match="ascending"):
+    with pytest.raises(KaoretError, match="ascending"):
         hold_snm(repeated, vout, vout)
 
 
@@ -179,10 +180,10 @@ def test_non_finite_input_fails():
     vout = inverter(vin, 0.6, 1.2)
     bad = vout.copy()
     bad[40] = math.nan
-    with pytest.raises(SnmError, match="finite"):
+    with pytest.raises(KaoretError, match="finite"):
         hold_snm(vin, bad, vout)
     bad[40] = math.inf
-    with pytest.raises(SnmError, match="finite"):
+    with pytest.raises(KaoretError, match="finite"):
         hold_snm(vin, vout, bad)
 
 
@@ -190,9 +191,9 @@ def test_text_or_nested_input_fails():
     print("square: text and 2-D input")
     vin = sweep()
     vout = inverter(vin, 0.6, 1.2)
-    with pytest.raises(SnmError):
+    with pytest.raises(KaoretError):
         hold_snm(vin, ["high"] * len(vin), vout)
-    with pytest.raises(SnmError):
+    with pytest.raises(KaoretError):
         hold_snm(vin, np.stack((vout, vout)), vout)
 
 
@@ -200,5 +201,5 @@ def test_rising_curve_fails():
     print("square: a buffer in place of an inverter")
     vin = sweep()
     vout = inverter(vin, 0.6, 1.2)
-    with pytest.raises(SnmError, match="inverter"):
+    with pytest.raises(KaoretError, match="inverter"):
         hold_snm(vin, VDD - vout, vout)

@@ -1,9 +1,8 @@
-import os
-import pathlib
-
 import pytest
 
 from kaoret import spice
+from kaoret.errors import KaoretError
+from kaoret.trim import TrimReject
 
 
 @pytest.fixture
@@ -29,13 +28,13 @@ def test_reads_a_known_divider(bench_folder):
 
 def test_fails_on_a_missing_figure(bench_folder):
     print("spice: a figure that the deck never prints fails")
-    with pytest.raises(spice.SimulationError, match="missing figures: top_mv"):
+    with pytest.raises(KaoretError, match="missing figures: top_mv"):
         spice.run("divider", divider(), ["mid_mv", "top_mv"])
 
 
 def test_fails_on_an_ngspice_error(bench_folder):
     print("spice: an unknown control command fails")
-    with pytest.raises(spice.SimulationError, match="divider"):
+    with pytest.raises(KaoretError, match="divider"):
         spice.run("divider", divider("frobnicate"), ["mid_mv"])
 
 
@@ -48,5 +47,27 @@ def test_ignores_model_warnings_that_look_like_figures(bench_folder):
 def test_needs_the_signoff_environment(monkeypatch):
     print("spice: outside signoff the run refuses to start")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(spice.SimulationError, match="run this bench through signoff"):
+    with pytest.raises(KaoretError, match="run this bench through signoff"):
         spice.environment()
+
+
+@pytest.mark.parametrize("error", [KaoretError, TrimReject])
+def test_bench_main_prints_the_package_error(error):
+    print(f"spice: a {error.__name__} exits naming the bench")
+
+    def main():
+        raise error("the rail is off")
+
+    with pytest.raises(SystemExit) as stopped:
+        spice.bench_main("bench", main)
+    assert stopped.value.code == "bench: the rail is off"
+
+
+def test_bench_main_lets_other_errors_through():
+    print("spice: a plain bug is not dressed up as a bench failure")
+
+    def main():
+        raise KeyError("pin3")
+
+    with pytest.raises(KeyError):
+        spice.bench_main("bench", main)

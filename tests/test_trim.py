@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from kaoret.trim import TrimError, TrimReject, pick_bracketed, pick_code, production_trim, settled_reading, trim_sweep
+from kaoret.errors import KaoretError
+from kaoret.trim import TrimReject, pick_bracketed, pick_code, production_trim, settled_reading, trim_sweep
 
 SUPPLY_MV = 1980.0
 
@@ -75,16 +76,16 @@ def test_nearest_code_that_loses_data_is_skipped():
 def test_sweep_in_volts_fails():
     print("picker: a sweep read in volts")
     sweep = [(code, reading / 1000, retains) for code, reading, retains in SWEEP]
-    with pytest.raises(TrimError, match="volts"):
+    with pytest.raises(KaoretError, match="volts"):
         pick_code(sweep, supply_mv=SUPPLY_MV)
 
 
 def test_rising_readings_fail():
     print("picker: readings that rise with the code, whole sweep and one step")
     rising = [(code, SWEEP[7 - code][1], True) for code in range(8)]
-    with pytest.raises(TrimError, match="rises"):
+    with pytest.raises(KaoretError, match="rises"):
         pick_code(rising, supply_mv=SUPPLY_MV)
-    with pytest.raises(TrimError, match="rises from 309.0 mV at code 3"):
+    with pytest.raises(KaoretError, match="rises from 309.0 mV at code 3"):
         pick_code([(code, 315.0 if code == 4 else reading, True) for code, reading, _ in SWEEP], supply_mv=SUPPLY_MV)
 
 
@@ -96,27 +97,27 @@ def test_small_rise_within_settling_is_kept():
 
 def test_negative_reading_fails():
     print("picker: a negative reading")
-    with pytest.raises(TrimError, match="negative"):
+    with pytest.raises(KaoretError, match="negative"):
         pick_code([(code, -20.0 if code == 7 else reading, True) for code, reading, _ in SWEEP], supply_mv=SUPPLY_MV)
 
 
 def test_reading_above_supply_fails():
     print("picker: a reading above the supply")
     sweep = [(code, 1700.0 if code == 0 else reading, True) for code, reading, _ in SWEEP]
-    with pytest.raises(TrimError, match="above the 1620 mV supply"):
+    with pytest.raises(KaoretError, match="above the 1620 mV supply"):
         pick_code(sweep, supply_mv=1620.0)
     assert pick_code(sweep, supply_mv=1980.0) == 3
 
 
 def test_one_code_fails():
     print("picker: a sweep of one code")
-    with pytest.raises(TrimError, match="no reading at code 0, 1, 2, 4, 5, 6, 7"):
+    with pytest.raises(KaoretError, match="no reading at code 0, 1, 2, 4, 5, 6, 7"):
         pick_code([(3, 309.0, True)], supply_mv=SUPPLY_MV)
 
 
 def test_missing_code_fails():
     print("picker: code 5 never read")
-    with pytest.raises(TrimError, match="no reading at code 5;"):
+    with pytest.raises(KaoretError, match="no reading at code 5;"):
         pick_code([row for row in SWEEP if row[0] != 5], supply_mv=SUPPLY_MV)
 
 
@@ -153,9 +154,9 @@ def test_edges_of_window_are_kept():
 
 def test_flat_sweep_fails():
     print("picker: a sweep that the code does not move, 300 mV at every code and a 30 mV span")
-    with pytest.raises(TrimError, match="does not reach the bank"):
+    with pytest.raises(KaoretError, match="does not reach the bank"):
         pick_code(full_sweep([300.0] * 8, set(range(8))), supply_mv=SUPPLY_MV)
-    with pytest.raises(TrimError, match="moves only 30.0 mV"):
+    with pytest.raises(KaoretError, match="moves only 30.0 mV"):
         pick_code(full_sweep([320.0, 316.0, 312.0, 308.0, 303.0, 299.0, 295.0, 290.0], set(range(8))), supply_mv=SUPPLY_MV)
 
 
@@ -177,15 +178,15 @@ def test_missing_supply_fails():
 
 def test_supply_that_is_not_positive_fails():
     print("picker: a zero or negative supply is refused")
-    with pytest.raises(TrimError, match="positive"):
+    with pytest.raises(KaoretError, match="positive"):
         pick_code(SWEEP, supply_mv=0.0)
-    with pytest.raises(TrimError, match="positive"):
+    with pytest.raises(KaoretError, match="positive"):
         pick_bracketed({3: (309.0, True), 4: (284.0, True)}, supply_mv=-1800.0)
 
 
 def test_empty_sweep_fails():
     print("picker: empty sweep")
-    with pytest.raises(TrimError, match="empty"):
+    with pytest.raises(KaoretError, match="empty"):
         pick_code([], supply_mv=SUPPLY_MV)
 
 
@@ -222,19 +223,19 @@ def test_no_retaining_code_fails():
 def test_garbled_entry_fails(entry, message):
     print(f"picker: garbled entry {entry!r}")
     sweep = [row for row in SWEEP if row[0] != 3] + [entry]
-    with pytest.raises(TrimError, match=message):
+    with pytest.raises(KaoretError, match=message):
         pick_code(sweep, supply_mv=SUPPLY_MV)
 
 
 def test_duplicate_code_fails():
     print("picker: code 3 read twice")
-    with pytest.raises(TrimError, match="twice"):
+    with pytest.raises(KaoretError, match="twice"):
         pick_code(SWEEP + [(3, 309.0, True)], supply_mv=SUPPLY_MV)
 
 
 def test_sweep_that_is_not_iterable_fails():
     print("picker: sweep is not iterable")
-    with pytest.raises(TrimError, match="iterable"):
+    with pytest.raises(KaoretError, match="iterable"):
         pick_code(None, supply_mv=SUPPLY_MV)
 
 
@@ -273,26 +274,26 @@ def test_shorter_interval_accepts_too_early():
 
 def test_ramp_never_settles():
     print("settling: 5 mV per read ramp raises")
-    with pytest.raises(TrimError, match="did not settle"):
+    with pytest.raises(KaoretError, match="did not settle"):
         settled_reading(lambda code, elapsed_s: 300.0 + 50.0 * elapsed_s, 0)
 
 
 def test_garbled_reading_fails():
     print("settling: NaN and text readings raise")
-    with pytest.raises(TrimError, match="finite"):
+    with pytest.raises(KaoretError, match="finite"):
         settled_reading(lambda code, elapsed_s: math.nan, 0)
-    with pytest.raises(TrimError, match="not a number"):
+    with pytest.raises(KaoretError, match="not a number"):
         settled_reading(lambda code, elapsed_s: "300", 0)
 
 
 def test_bad_settling_arguments_fail():
     print("settling: bad code, interval and read count raise")
     read = decay(450.0, 300.0, 0.036)
-    with pytest.raises(TrimError):
+    with pytest.raises(KaoretError):
         settled_reading(read, 8)
-    with pytest.raises(TrimError):
+    with pytest.raises(KaoretError):
         settled_reading(read, 0, interval_s=0.0)
-    with pytest.raises(TrimError):
+    with pytest.raises(KaoretError):
         settled_reading(read, 0, max_reads=1)
 
 
@@ -330,17 +331,17 @@ def test_production_sweep_is_reported():
 
 def test_production_trim_refuses_unordered_codes():
     print("production: codes out of order or repeated raise")
-    with pytest.raises(TrimError, match="ascending"):
+    with pytest.raises(KaoretError, match="ascending"):
         production_trim(lambda code: 300.0, lambda code: True, codes=[0, 2, 1], supply_mv=SUPPLY_MV)
-    with pytest.raises(TrimError, match="ascending"):
+    with pytest.raises(KaoretError, match="ascending"):
         production_trim(lambda code: 300.0, lambda code: True, codes=[0, 1, 1], supply_mv=SUPPLY_MV)
-    with pytest.raises(TrimError, match="no codes"):
+    with pytest.raises(KaoretError, match="no codes"):
         production_trim(lambda code: 300.0, lambda code: True, codes=[], supply_mv=SUPPLY_MV)
 
 
 def test_production_trim_passes_garbled_readings_on():
     print("production: a NaN reading stops the trim")
-    with pytest.raises(TrimError, match="finite"):
+    with pytest.raises(KaoretError, match="finite"):
         production_trim(lambda code: math.nan if code == 4 else 300.0, lambda code: True, supply_mv=SUPPLY_MV)
 
 
@@ -399,30 +400,30 @@ def test_bracket_with_a_nearest_code_that_loses_data_proves_nothing():
 
 def test_bracket_refuses_bad_readings():
     print("bracket: gaps, rises and garbled entries are refused")
-    with pytest.raises(TrimError, match="consecutive"):
+    with pytest.raises(KaoretError, match="consecutive"):
         pick_bracketed({1: (350.0, True), 3: (280.0, True)}, supply_mv=SUPPLY_MV)
-    with pytest.raises(TrimError, match="rises"):
+    with pytest.raises(KaoretError, match="rises"):
         pick_bracketed({1: (280.0, True), 2: (350.0, True)}, supply_mv=SUPPLY_MV)
-    with pytest.raises(TrimError, match="pair"):
+    with pytest.raises(KaoretError, match="pair"):
         pick_bracketed({1: (350.0, "yes"), 2: (280.0, True)}, supply_mv=SUPPLY_MV)
-    with pytest.raises(TrimError):
+    with pytest.raises(KaoretError):
         pick_bracketed({}, supply_mv=SUPPLY_MV)
 
 
 def test_bracket_refuses_codes_that_do_not_move():
     print("bracket: three codes within 2 mV of each other are refused, two codes 6 mV apart are kept")
-    with pytest.raises(TrimError, match="does not reach the bank"):
+    with pytest.raises(KaoretError, match="does not reach the bank"):
         pick_bracketed({2: (301.0, True), 3: (300.0, True), 4: (299.5, True)}, supply_mv=SUPPLY_MV)
-    with pytest.raises(TrimError, match="does not reach the bank"):
+    with pytest.raises(KaoretError, match="does not reach the bank"):
         pick_bracketed({6: (300.0, True), 7: (300.0, True)}, supply_mv=SUPPLY_MV)
     assert pick_bracketed({6: (304.0, True), 7: (298.0, True)}, supply_mv=SUPPLY_MV) == 7
 
 
 def test_bracket_shares_the_picker_reading_checks():
     print("bracket: negative, above-supply and rising readings give the picker's messages")
-    with pytest.raises(TrimError, match="negative"):
+    with pytest.raises(KaoretError, match="negative"):
         pick_bracketed({6: (20.0, True), 7: (-5.0, True)}, supply_mv=SUPPLY_MV)
-    with pytest.raises(TrimError, match="above the 1620 mV supply"):
+    with pytest.raises(KaoretError, match="above the 1620 mV supply"):
         pick_bracketed({0: (1700.0, True), 1: (290.0, True)}, supply_mv=1620.0)
-    with pytest.raises(TrimError, match="rises from 280.0 mV at code 1"):
+    with pytest.raises(KaoretError, match="rises from 280.0 mV at code 1"):
         pick_bracketed({1: (280.0, True), 2: (350.0, True)}, supply_mv=SUPPLY_MV)

@@ -1,0 +1,5 @@
+"""Errors of the kaoret package"""
+
+
+class KaoretError(Exception):
+    """A clear refusal, which a bench prints and exits on."""
