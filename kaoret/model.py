@@ -3,7 +3,7 @@
 import csv
 import math
 import pathlib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq
@@ -92,6 +92,7 @@ class Corner:
     cell: dict
     bank: dict
     snm: dict
+    _curves: dict = field(default_factory=dict, init=False, repr=False)
 
     @classmethod
     def from_records(cls, folder, vdd):
@@ -99,9 +100,18 @@ class Corner:
         return cls(vdd, read_record(folder / "cell.csv", CELL_COLUMNS), read_record(folder / "bank.csv", BANK_COLUMNS),
                    read_record(folder / "snm.csv", SNM_COLUMNS))
 
+    def _curve(self, table, name):
+        """Log curve of one record column, kept because the bisection reads each curve many times.
+
+        The cell and bank records share no column name, so the name alone is the key.
+        """
+        if name not in self._curves:
+            self._curves[name] = _log_curve(table["rail_v"], table[name], name)
+        return self._curves[name]
+
     def _current(self, table, name, rail):
         """Current of one column at a rail, interpolated in log between the simulated points."""
-        grid, logs = _log_curve(table["rail_v"], table[name], name)
+        grid, logs = self._curve(table, name)
         if not grid[0] <= rail <= grid[-1]:
             raise KaoretError(f"rail {rail:.4f} V lies outside the simulated {grid[0]:.3f} to {grid[-1]:.3f} V of {name}")
         return float(np.exp(np.interp(rail, grid, logs)))
@@ -109,12 +119,17 @@ class Corner:
     def cell_current(self, state, name, rail):
         return self._current(self.cell, f"{state}_{name}_a", rail)
 
-    def array_current(self, rail, scale=1.0):
-        """Current that the array's cells send into the rail, half of them in each state as in the checkerboard.
+    def class_current(self, name, rail, scale=1.0):
+        """Current of one device class, or with name="rail" the cells' net current into the rail, over the whole array.
 
-        scale multiplies every cell's current, as the mean of a mismatched array does.
+        Half of the cells hold each state, as in the checkerboard, and scale
+        multiplies every cell's current, as the mean of a mismatched array does.
         """
-        return scale * CELLS / 2 * sum(self.cell_current(state, "rail", rail) for state in STATES)
+        return scale * CELLS / 2 * sum(self.cell_current(state, name, rail) for state in STATES)
+
+    def array_current(self, rail, scale=1.0):
+        """Current that the array's cells send into the rail."""
+        return self.class_current("rail", rail, scale)
 
     def part_current(self, name, rail, part=""):
         """Current of one bank unit on or off, or of the off footer, at a rail."""
@@ -130,7 +145,7 @@ class Corner:
         """Rails over which every current of the bank and the cells is known."""
         curves = [(self.cell, f"{state}_rail_a") for state in STATES]
         curves += [(self.bank, f"{name}_a") for name in BANK_PARTS]
-        grids = [_log_curve(table["rail_v"], table[name], name)[0] for table, name in curves]
+        grids = [self._curve(table, name)[0] for table, name in curves]
         return max(grid[0] for grid in grids), min(grid[-1] for grid in grids)
 
     def rail(self, code, scale=1.0):
@@ -158,7 +173,7 @@ class Corner:
         idle = self.array_current(self.cell["rail_v"][0], scale) if self.cell["rail_v"][0] == 0 else None
         if idle is None:
             raise KaoretError("the cell record starts above 0 V, so the idle current is unknown")
-        split = {name: scale * CELLS / 2 * sum(self.cell_current(state, name, rail) for state in STATES) for name in CLASSES}
+        split = {name: self.class_current(name, rail, scale) for name in CLASSES}
         return {"code": code, "rail_v": rail, "sleep_a": sleep, "idle_a": idle, "ratio": sleep / idle,
                 "snm_v": self.hold_snm(rail), **{f"{name}_a": value for name, value in split.items()}}
 

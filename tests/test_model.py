@@ -163,3 +163,32 @@ def test_yield_counts_failures():
     result = model.retention_yield(samples)
     assert result["failures"] == 10
     assert result["array_yield"] == pytest.approx((1 - 1e-3) ** 256)
+
+
+def test_class_currents_sum_over_the_checkerboard(tmp_path):
+    print("model: each class is half the array in each state, and the split matches predict")
+    corner = write_corner(tmp_path, cell_scale=(1.0, 3.0))
+    rail = 0.2
+    cell = CELL_A * math.exp(-rail / SLOPE_CELL_V)
+    assert corner.class_current("pull_down", rail) == pytest.approx(model.CELLS / 2 * 0.5 * cell * 4, rel=1e-6)
+    assert corner.class_current("rail", rail, scale=2.0) == pytest.approx(2 * corner.array_current(rail), rel=1e-12)
+    predicted = corner.predict(3, scale=1.5)
+    for name in model.CLASSES:
+        assert predicted[f"{name}_a"] == corner.class_current(name, predicted["rail_v"], 1.5)
+
+
+def test_log_curves_are_built_once(tmp_path, monkeypatch):
+    print("model: the bisection reuses each column's log curve instead of rebuilding it")
+    corner = write_corner(tmp_path)
+    built = []
+    original = model._log_curve
+
+    def counting(rail, current, what):
+        built.append(what)
+        return original(rail, current, what)
+
+    monkeypatch.setattr(model, "_log_curve", counting)
+    corner.predict(2)
+    corner.predict(5)
+    assert len(built) == len(set(built))
+    assert "one_rail_a" in built and "unit_on_a" in built
