@@ -64,9 +64,9 @@ def main():
         raise KaoretError(f"array current has the wrong sign: idle {figures['idle_pa']} pA, sleep {figures['sleep_pa']} pA")
 
     # Split the sleep current by device class, from each class's bench sources in block runs at the settled rail
-    corner = model_decks.block_records(vdd, folder / "blocks", bench=BENCH)
+    corner = model_decks.block_records(vdd, folder / "blocks", bench=BENCH, with_snm=False)
     rail = figures["rail_mv"] / 1000
-    array_split = {name: model.CELLS / 2 * sum(corner.cell_current(state, name, rail) for state in model.STATES) for name in model.CLASSES}
+    array_split = {name: corner.class_current(name, rail) for name in model.CLASSES}
     array_split["junction"] = sum(array_split.values()) - corner.array_current(rail)
     footer = 1e12 * corner.part_current("footer", rail, "_vssa")
     bank = 1e12 * corner.bank_current(code, rail, "_vssa") - footer

@@ -91,14 +91,14 @@ class Corner:
     vdd: float
     cell: dict
     bank: dict
-    snm: dict
+    snm: dict = None
     _curves: dict = field(default_factory=dict, init=False, repr=False)
 
     @classmethod
-    def from_records(cls, folder, vdd):
+    def from_records(cls, folder, vdd, with_snm=True):
         folder = pathlib.Path(folder)
-        return cls(vdd, read_record(folder / "cell.csv", CELL_COLUMNS), read_record(folder / "bank.csv", BANK_COLUMNS),
-                   read_record(folder / "snm.csv", SNM_COLUMNS))
+        snm = read_record(folder / "snm.csv", SNM_COLUMNS) if with_snm else None
+        return cls(vdd, read_record(folder / "cell.csv", CELL_COLUMNS), read_record(folder / "bank.csv", BANK_COLUMNS), snm)
 
     def _curve(self, table, name):
         """Log curve of one record column, kept because the bisection reads each curve many times.
@@ -160,6 +160,8 @@ class Corner:
         return brentq(balance, low, high, xtol=1e-7)
 
     def hold_snm(self, rail):
+        if self.snm is None:
+            raise KaoretError("the corner was read without its SNM record")
         grid, values = self.snm["rail_v"], self.snm["snm_v"]
         if not grid[0] <= rail <= grid[-1]:
             raise KaoretError(f"rail {rail:.4f} V lies outside the simulated {grid[0]:.3f} to {grid[-1]:.3f} V of the hold SNM")

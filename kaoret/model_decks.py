@@ -87,8 +87,11 @@ def temperature_lines(temperature):
     return [] if temperature is None else [f".temp {temperature:g}"]
 
 
-def block_records(vdd, folder, temperature=None, bench="benches/model.py"):
-    """Cell, bank and SNM records at the corner, or at another temperature, written into folder."""
+def block_records(vdd, folder, temperature=None, bench="benches/model.py", with_snm=True):
+    """Cell, bank and SNM records at the corner, or at another temperature, written into folder.
+
+    With with_snm false the SNM deck is not run, and the corner gives currents alone.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     tag = "" if temperature is None else f"_{temperature:g}c"
     source = f"{bench} at {spice.environment()['corner']}" + ("" if temperature is None else f", {temperature:g} C")
@@ -109,6 +112,9 @@ def block_records(vdd, folder, temperature=None, bench="benches/model.py"):
                                               temperature_lines(temperature) + supply + bank_body(vdd), levels=[], netlist=False), names)
     rows = [[rail] + [bank[f"b{index}_{name}{part}"] for part in ("", "_vssa") for name in BANK_DEVICES] for index, rail in enumerate(BANK_RAILS)]
     model.write_record(folder / "bank.csv", model.BANK_COLUMNS, rows, source)
+
+    if not with_snm:
+        return model.Corner.from_records(folder, vdd, with_snm=False)
 
     # Hold SNM against the rail
     run_folder = pathlib.Path(spice.environment()["dir"])

@@ -192,3 +192,13 @@ def test_log_curves_are_built_once(tmp_path, monkeypatch):
     corner.predict(5)
     assert len(built) == len(set(built))
     assert "one_rail_a" in built and "unit_on_a" in built
+
+
+def test_corner_without_snm_gives_currents_only(tmp_path):
+    print("model: a corner read without its SNM record gives currents, and refuses the SNM")
+    write_corner(tmp_path)
+    (tmp_path / "snm.csv").unlink()
+    corner = model.Corner.from_records(tmp_path, 1.8, with_snm=False)
+    assert corner.rail(0) == pytest.approx(paper_rail(0), abs=1e-5)
+    with pytest.raises(KaoretError, match="without its SNM"):
+        corner.hold_snm(0.2)
