@@ -28,8 +28,8 @@ def trimmed_code(vdd, folder):
     """The production trim's code at 25 C, read on the array at the model's pick and its two neighbours.
 
     The trim bench reads all eight codes at the same points. Here the model's rails
-    choose the codes to read, and every code is read only when those do not bracket
-    the target.
+    choose the codes to read, and the other codes are read only when those do not
+    bracket the target.
     """
     guess = model.trimmed_code(model_decks.block_records(vdd, folder / "blocks_trim", sleep_decks.TRIM_C, BENCH))
     codes = [each for each in (guess - 1, guess, guess + 1) if each in trim.CODES]
@@ -38,8 +38,9 @@ def trimmed_code(vdd, folder):
     print(f"retention_current: the model picks code {guess}, and codes {codes} read "
           + ", ".join(f"{sweep[f'pin{each}']:.1f}" for each in codes) + " mV", file=sys.stderr)
     if code is None:
-        print("retention_current: those codes do not bracket 300 mV, so every code is read", file=sys.stderr)
-        sweep = sleep_decks.sweep(vdd)
+        rest = [each for each in trim.CODES if each not in codes]
+        print(f"retention_current: those codes do not bracket 300 mV, so codes {rest} are read too", file=sys.stderr)
+        sweep |= sleep_decks.sweep(vdd, codes=rest, name="trim_rest")
         code = trim.production_trim(lambda each: sweep[f"pin{each}"], lambda each: sweep[f"lost{each}"] == 0, supply_mv=1000 * vdd)
     return code
 

@@ -111,13 +111,13 @@ def reading_body(rails_mv, temperature=TRIM_C):
     return body + [".endc"]
 
 
-def sweep(vdd, temperature=TRIM_C, codes=CODES):
+def sweep(vdd, temperature=TRIM_C, codes=CODES, name="trim"):
     """Rail, lost cells and pin reading of each code, at 25 C as in production unless told otherwise."""
     codes = sorted(codes)
-    names = [f"{name}{code}" for code in codes for name in ("rail", "lost")]
-    figures = spice.run("trim_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd, codes, temperature=temperature)), names)
+    names = [f"{figure}{code}" for code in codes for figure in ("rail", "lost")]
+    figures = spice.run(f"{name}_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd, codes, temperature=temperature)), names)
     rails = {code: figures[f"rail{code}"] for code in codes}
-    pins = spice.run("trim_reading", spice.deck("Kaoret test pin reading", reading_body(rails, temperature), levels=[]),
+    pins = spice.run(f"{name}_reading", spice.deck("Kaoret test pin reading", reading_body(rails, temperature), levels=[]),
                      [f"pin{code}" for code in codes])
     return figures | pins
 
