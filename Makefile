@@ -5,8 +5,9 @@ CONFIG := signoff/kaoret.toml
 
 .PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset crossings mismatch sweeps datasheet clean
 
+# Views, then one short bench at tt
 all: views
-	signoff sim $(CONFIG) active --corner tt
+	signoff sim $(CONFIG) test_buffer --corner tt
 
 # Build every view from source
 views: build/rtl/kaoret_ctrl.sp extracted
@@ -50,11 +51,11 @@ crossings: views
 
 # Hold SNM over 50 mismatch samples at ss and fs, each run a small DC sweep
 mismatch:
-	signoff run -j 4 records/mismatch.toml
+	signoff run -j $(JOBS) records/mismatch.toml
 
 # Retention-yield model over temperature, every code and 10,000 mismatch samples, at both supply ends
 sweeps:
-	signoff run -j 4 records/sweeps.toml
+	signoff run -j $(JOBS) records/sweeps.toml
 
 # Datasheet values, plots and electrical table from the last sign-off and sweeps runs
 RUN ?= the last local run

@@ -179,7 +179,7 @@ listed in requirements.txt.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view (the controller's gate-level SPICE, the drawn blocks' GDS and their extraction) and runs the active bench at tt |
+| `make` | builds every view (the controller's gate-level SPICE, the drawn blocks' GDS and their extraction) and runs the test buffer's bench at tt, a run of about a second |
 | `make check` | builds the views, runs the unit tests with `python3 -m pytest -q tests`, and runs `signoff run` whole on signoff/kaoret.toml and signoff/core.toml |
 | `make layout` | draws the column and the sleep block into build/layout |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (a record) |
@@ -192,7 +192,8 @@ listed in requirements.txt.
 `.ci/run` installs what it uses, runs `make check` and prints
 signoff/pending. Each simulation of the whole macro holds about 3 GB, so CI
 runs as many at once as both the cores and the memory allow (six on the
-24 GB, 8-core build machine), and `make check JOBS=N` sets it by hand.
+24 GB, 8-core build machine). `JOBS=N` sets it by hand for `make check` and for
+the record targets (`make mismatch JOBS=2`).
 
 The records kept outside CI, and what they found, are in
 doc/design_notes.rst. doc/design_review.rst keeps the review findings and
