@@ -61,7 +61,54 @@ def _check_levels(readings, supply_mv):
         previous = readings.get(code - 1)
         if previous is not None and reading > previous + RISE_MV:
             raise KaoretError(f"reading rises from {previous} mV at code {code - 1} to {reading} mV "
-                            f"at code {code}, but a stronger bank must lower the rail")
+                              f"at code {code}, but a stronger bank must lower the rail")
+
+
+def _check_sweep(entries, supply_mv, full):
+    """{code: (reading_mv, retains)} of (code, reading_mv, retains) entries, each checked, and the readings checked together.
+
+    A full sweep must hold every code.
+    """
+    values = {}
+    for entry in entries:
+        if not isinstance(entry, tuple) or len(entry) != 3:
+            raise KaoretError(f"sweep entry is not a (code, reading_mv, retains) tuple: {entry!r}")
+        code, reading, retains = entry
+        code = _check_code(code, "code")
+        reading = _check_reading(reading, f"reading at code {code}")
+        if not isinstance(retains, bool):
+            raise KaoretError(f"retains at code {code} is not True or False: {retains!r}")
+        if code in values:
+            raise KaoretError(f"code {code} appears twice in the sweep")
+        values[code] = (reading, retains)
+    if not values:
+        raise KaoretError("empty sweep, no code was read")
+    readings = {code: reading for code, (reading, _) in values.items()}
+    _check_levels(readings, supply_mv)
+    missing = [code for code in CODES if code not in readings]
+    if full and missing:
+        raise KaoretError(f"sweep has no reading at code {', '.join(map(str, missing))}; every code 0 to 7 must be read")
+    if max(readings.values()) < VOLTS_BELOW_MV:
+        raise KaoretError(f"every reading is under {VOLTS_BELOW_MV:g} mV, so the sweep looks like volts, not millivolts")
+    _check_moves(readings)
+    return values
+
+
+def _check_moves(readings):
+    """Refuse readings of {code: mV} that the code did not move.
+
+    Every code 0 to 7 must span FLAT_SPAN_MV. Fewer codes must
+    span more than the settling agreement, because neighbouring codes stepped
+    the pin by at least 6.1 mV in the CI run that set FLAT_SPAN_MV.
+    """
+    first, last = min(readings), max(readings)
+    span = readings[first] - readings[last]
+    if len(readings) == len(CODES) and span < FLAT_SPAN_MV:
+        raise KaoretError(f"the pin moves only {span:.1f} mV from code {first} to code {last}, under {FLAT_SPAN_MV:g} mV, "
+                          f"so the code does not reach the bank")
+    if last > first and span <= RISE_MV:
+        raise KaoretError(f"codes {first} to {last} read {readings[first]} and {readings[last]} mV, "
+                          f"within {RISE_MV:g} mV, so the code does not reach the bank")
 
 
 def pick_code(sweep, *, supply_mv, target_mv=300.0):
@@ -72,42 +119,12 @@ def pick_code(sweep, *, supply_mv, target_mv=300.0):
         entries = list(sweep)
     except TypeError:
         raise KaoretError(f"sweep is not iterable: {sweep!r}") from None
-    if not entries:
-        raise KaoretError("empty sweep, no code was read")
+    values = _check_sweep(entries, supply_mv, full=True)
 
-    # Check every entry
-    readings = {}
-    retaining = []
-    for entry in entries:
-        if not isinstance(entry, tuple) or len(entry) != 3:
-            raise KaoretError(f"sweep entry is not a (code, reading_mv, retains) tuple: {entry!r}")
-        code, reading, retains = entry
-        code = _check_code(code, "code")
-        reading = _check_reading(reading, f"reading at code {code}")
-        if not isinstance(retains, bool):
-            raise KaoretError(f"retains at code {code} is not True or False: {retains!r}")
-        if code in readings:
-            raise KaoretError(f"code {code} appears twice in the sweep")
-        readings[code] = reading
-        if retains:
-            retaining.append((code, reading))
-    _check_levels(readings, supply_mv)
-
-    # Check the sweep as a whole
-    missing = [code for code in CODES if code not in readings]
-    if missing:
-        raise KaoretError(f"sweep has no reading at code {', '.join(map(str, missing))}; every code 0 to 7 must be read")
-    if max(readings.values()) < VOLTS_BELOW_MV:
-        raise KaoretError(f"every reading is under {VOLTS_BELOW_MV:g} mV, so the sweep looks like volts, not millivolts")
-    first, last = CODES[0], CODES[-1]
-    span = readings[first] - readings[last]
-    if span < FLAT_SPAN_MV:
-        raise KaoretError(f"the pin moves only {span:.1f} mV from code {first} to code {last}, under {FLAT_SPAN_MV:g} mV, "
-                        f"so the code does not reach the bank")
+    retaining = [(code, reading) for code, (reading, retains) in sorted(values.items()) if retains]
     if not retaining:
-        listed = ", ".join(f"{code}: {readings[code]:.1f} mV" for code in sorted(readings))
+        listed = ", ".join(f"{code}: {reading:.1f} mV" for code, (reading, _) in sorted(values.items()))
         raise TrimReject(f"no code retains the pattern ({listed})")
-
     return _nearest_in_window(retaining, target_mv)
 
 
@@ -138,25 +155,18 @@ def pick_bracketed(readings, *, supply_mv, target_mv=300.0):
     target_mv = _check_reading(target_mv, "target")
     if not isinstance(readings, dict) or not readings:
         raise KaoretError(f"readings must map codes to (reading_mv, retains): {readings!r}")
-    codes = sorted(_check_code(code, "code") for code in readings)
+    entries = []
+    for code, entry in readings.items():
+        if not isinstance(entry, tuple) or len(entry) != 2:
+            raise KaoretError(f"entry at code {code} is not a (reading_mv, retains) pair: {entry!r}")
+        entries.append((code, *entry))
+    values = _check_sweep(entries, supply_mv, full=False)
+    codes = sorted(values)
     if codes != list(range(codes[0], codes[-1] + 1)):
         raise KaoretError(f"read codes {codes} are not consecutive")
-    values = {}
-    for code in codes:
-        entry = readings[code]
-        if not isinstance(entry, tuple) or len(entry) != 2 or not isinstance(entry[1], bool):
-            raise KaoretError(f"entry at code {code} is not a (reading_mv, retains) pair: {entry!r}")
-        values[code] = (_check_reading(entry[0], f"reading at code {code}"), entry[1])
-    _check_levels({code: reading for code, (reading, _) in values.items()}, supply_mv)
-
-    # Neighbouring codes stepped the pin by at least 6.1 mV in the same CI run, so read
-    # codes that agree within the settling tolerance were not moved by the code
-    first, last = codes[0], codes[-1]
-    if last > first and values[first][0] - values[last][0] <= RISE_MV:
-        raise KaoretError(f"codes {first} to {last} read {values[first][0]} and {values[last][0]} mV, "
-                        f"within {RISE_MV:g} mV, so the code does not reach the bank")
 
     # The target must lie between the read codes
+    first, last = codes[0], codes[-1]
     if not (first == CODES.start or values[first][0] >= target_mv) or not (last == CODES.stop - 1 or values[last][0] <= target_mv):
         return None
 

@@ -405,6 +405,8 @@ def test_bracket_refuses_bad_readings():
     with pytest.raises(KaoretError, match="rises"):
         pick_bracketed({1: (280.0, True), 2: (350.0, True)}, supply_mv=SUPPLY_MV)
     with pytest.raises(KaoretError, match="pair"):
+        pick_bracketed({1: (350.0,), 2: (280.0, True)}, supply_mv=SUPPLY_MV)
+    with pytest.raises(KaoretError, match="True or False"):
         pick_bracketed({1: (350.0, "yes"), 2: (280.0, True)}, supply_mv=SUPPLY_MV)
     with pytest.raises(KaoretError):
         pick_bracketed({}, supply_mv=SUPPLY_MV)
@@ -420,10 +422,12 @@ def test_bracket_refuses_codes_that_do_not_move():
 
 
 def test_bracket_shares_the_picker_reading_checks():
-    print("bracket: negative, above-supply and rising readings give the picker's messages")
+    print("bracket: negative, above-supply, rising and volt readings give the picker's messages")
     with pytest.raises(KaoretError, match="negative"):
         pick_bracketed({6: (20.0, True), 7: (-5.0, True)}, supply_mv=SUPPLY_MV)
     with pytest.raises(KaoretError, match="above the 1620 mV supply"):
         pick_bracketed({0: (1700.0, True), 1: (290.0, True)}, supply_mv=1620.0)
     with pytest.raises(KaoretError, match="rises from 280.0 mV at code 1"):
         pick_bracketed({1: (280.0, True), 2: (350.0, True)}, supply_mv=SUPPLY_MV)
+    with pytest.raises(KaoretError, match="looks like volts"):
+        pick_bracketed({2: (0.341, True), 3: (0.309, True), 4: (0.284, True)}, supply_mv=SUPPLY_MV)
