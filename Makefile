@@ -57,14 +57,16 @@ mismatch:
 sweeps:
 	signoff run -j $(JOBS) records/sweeps.toml
 
-# Datasheet values, plots and electrical table from the last sign-off and sweeps runs
-RUN ?= the last local run
+# Datasheet values, plots, electrical table and the README's tables from the last sign-off and sweeps runs
+# RUN names the run and its commit in every generated file
+RUN ?= a local run of commit $(shell git rev-parse --short HEAD)
 SWEEPS_RUN ?= $(RUN)
 SIGNOFF_DIR ?= build/signoff/kaoret
+CORE_DIR ?= build/signoff/core
 datasheet:
 	$(PYTHON) scripts/collect_values.py --run "$(RUN)" --sweeps-run "$(SWEEPS_RUN)" --signoff $(SIGNOFF_DIR)
 	$(PYTHON) scripts/plot_datasheet.py
-	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_DIR) --run "$(RUN)"
+	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_DIR) --core $(CORE_DIR) --readme README.md --run "$(RUN)"
 
 clean:
 	rm -rf build
