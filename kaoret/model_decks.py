@@ -57,8 +57,8 @@ def bank_body(vdd):
     The rail source also carries the junction leakage into the substrate, which
     sets the rail's balance but never reaches vssa.
     """
-    body = [f'.include "{spice.ROOT / "cells" / "sleep.sp"}"', "* Units and footer from the rail to vssa",
-            f"vsel select 0 {vdd}"]
+    body = [f'.include "{spice.ROOT / "cells" / name}.sp"' for name in ("footer", "bank_unit")]
+    body += ["* Units and footer from the rail to vssa", f"vsel select 0 {vdd}"]
     for name, instance in BANK_DEVICES.items():
         body += [f"vrail_{name} rail_{name} 0 0", f"vvssa_{name} vssa_{name} 0 0", instance.format(top=f"rail_{name}", bottom=f"vssa_{name}")]
     body.append(".control")
