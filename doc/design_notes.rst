@@ -109,7 +109,8 @@ Drawn core
 ----------
 
 The column and the sleep block are drawn by layout/column.py and
-layout/sleep.py with the kit's logic rules, and signoff/core.toml checks
+layout/sleep.py with the kit's logic rules, both from the layers and
+devices of layout/devices.py, and signoff/core.toml checks
 both (KLayout's and Magic's DRC, LVS, capacitance extraction and one row
 of each block alone at tt, ss and ff).
 
@@ -117,7 +118,7 @@ of each block alone at tt, ss and ff).
 Block    Size              Devices (LVS)  Wiring (extracted)
 =======  ================  =============  ==================
 column   8.00 x 73.57 um   134            146.5 fF
-sleep    33.35 x 24.60 um  88             208.2 fF
+sleep    33.35 x 24.60 um  88             208.3 fF
 =======  ================  =============  ==================
 
 The column stacks 16 bitcells at a 2.92 um pitch, mirrored in pairs that

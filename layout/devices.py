@@ -15,12 +15,15 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 # Contacted source and drain, gate to far diffusion edge
 CONTACTED = 0.29
@@ -52,6 +55,20 @@ def rect(cell, name, x0, y0, x1, y1):
 
 def square(cell, name, x, y, size):
     return rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cuts(cell, name, x0, y0, x1, y1, size, space):
+    """Centred array of square cuts filling a box, on the 5 nm grid; returns the array's bottom and top."""
+    pitch = size + space
+    columns = max(1, int((x1 - x0 + space) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 + space) / pitch + 1e-6))
+    left = round((x0 + x1 - columns * pitch + space) * 100) / 200
+    bottom = round((y0 + y1 - rows * pitch + space) * 100) / 200
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            rect(cell, name, x, y, x + size, y + size)
+    return bottom, bottom + rows * pitch - space
 
 
 def wire(cell, name, points, width):
@@ -117,10 +134,10 @@ def stack(cell, kind, x, y, w, l, pitch, gates, contacted, implant=True, extend_
     return {"gates": centres, "contacts": regions, "y": y + w / 2, "bottom": y, "top": y + w, "li": span, "end": x + length}
 
 
-def poly_contact(cell, x, y, npc=True):
+def poly_contact(cell, x, y, npc=True, width=0.27):
     # Draw a poly pad with licon, li and npc
     # Keep its centre 0.33 um or more from p diffusion, because Magic's licon.9 asks 0.235 um from the licon.
-    rect(cell, "poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    rect(cell, "poly", x - width / 2, y - 0.165, x + width / 2, y + 0.165)
     square(cell, "licon", x, y, LICON)
     rect(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
     if npc:
@@ -134,6 +151,12 @@ def tap(cell, kind, x, y, width=0.41, height=0.41):
     rect(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
     implant = "nsdm" if kind == "n" else "psdm"
     rect(cell, implant, x - width / 2 - IMPLANT, y - height / 2 - IMPLANT, x + width / 2 + IMPLANT, y + height / 2 + IMPLANT)
+
+
+def mcon_column(cell, x, y0, y1):
+    """Column of mcon cuts over an li strip centred at x, with its met1 strap."""
+    bottom, top = cuts(cell, "mcon", x - LICON / 2, y0, x + LICON / 2, y1, LICON, 0.19)
+    rect(cell, "met1", x - LICON / 2 - 0.06, bottom - 0.06, x + LICON / 2 + 0.06, top + 0.06)
 
 
 def via_stack(cell, x, y, bottom, top):

@@ -5,22 +5,14 @@ import os
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-}
-TEXT = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71}
+from devices import ENDCAP, IMPLANT, LICON, cuts, label, mcon_column, new_layout, poly_contact, rect, square, stack, tap
 
-# Contact and gate geometry in um
-LICON = 0.17
 GATE = 0.15
 TO_GATE = 0.055
-EDGE = 0.06
-ENDCAP = 0.13
-IMPLANT = 0.125
 PITCH = LICON + 2 * TO_GATE + GATE
+VIA = 0.15
+EDGE = 0.06
+MCON_PAD = LICON + 0.12
 
 # Bank floorplan
 DIODE = 3.2
@@ -51,7 +43,7 @@ CAP_HALF_HEIGHT = 12.0
 TOP_COLUMN = (0.0, 0.29)
 GATE_STUB = (1.39, 1.68)
 SOURCE_STUB = (1.85, 2.14)
-SELECT_X = 1.42
+SELECT_X = 1.43
 
 ROWS = [
     ["dummy", "base"] + ["trim0"] * 3 + ["trim1"] * 4 + ["dummy"],
@@ -60,76 +52,25 @@ ROWS = [
 ]
 
 
-def rect(cell, name, x0, y0, x1, y1):
-    box = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    cell.shapes(cell.layout().layer(*LAYERS[name])).insert(box)
-
-
-def cuts(cell, name, x0, y0, x1, y1, size, space):
-    # Fill a box with a centred array of square cuts on the 5 nm grid
-    pitch = size + space
-    columns = max(1, int((x1 - x0 + space) / pitch + 1e-6))
-    rows = max(1, int((y1 - y0 + space) / pitch + 1e-6))
-    left = round((x0 + x1 - columns * pitch + space) * 100) / 200
-    bottom = round((y0 + y1 - rows * pitch + space) * 100) / 200
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            rect(cell, name, x, y, x + size, y + size)
-    return bottom, bottom + rows * pitch - space
-
-
-def contact_column(cell, x0, y0, y1, mcon=True):
-    # Contact a diffusion column to li, and to met1 when asked
-    low, high = cuts(cell, "licon", x0, y0 + EDGE, x0 + LICON, y1 - EDGE, LICON, LICON)
-    rect(cell, "li", x0, low - 0.08, x0 + LICON, high + 0.08)
+def fingers(cell, x, y, width, count, kind="n", mcon=True):
+    """Fingers with every source and drain contacted, given back as contact and gate left edges and the diffusion's end."""
+    device = stack(cell, kind, x, y, width, GATE, PITCH, count, [True] * (count + 1))
     if mcon:
-        bottom, top = cuts(cell, "mcon", x0, low, x0 + LICON, high, LICON, 0.19)
-        rect(cell, "met1", x0 - 0.06, bottom - 0.06, x0 + LICON + 0.06, top + 0.06)
-
-
-def mos(cell, x, y, width, fingers, kind="n", mcon=True):
-    """Fingers with vertical gates and every source and drain contacted; (x, y) is the diffusion's lower left."""
-    length = EDGE + LICON + fingers * PITCH + EDGE
-    rect(cell, "diff", x, y, x + length, y + width)
-    columns, gates = [], []
-    for index in range(fingers + 1):
-        column = x + EDGE + index * PITCH
-        columns.append(column)
-        contact_column(cell, column, y, y + width, mcon)
-        if index < fingers:
-            gate = column + LICON + TO_GATE
-            gates.append(gate)
-            rect(cell, "poly", gate, y - ENDCAP, gate + GATE, y + width + ENDCAP)
-    implant = "nsdm" if kind == "n" else "psdm"
-    rect(cell, implant, x - IMPLANT, y - IMPLANT, x + length + IMPLANT, y + width + IMPLANT)
-    return columns, gates, x + length
-
-
-def poly_contact(cell, x, y, width=0.27, height=0.33):
-    # Draw a poly pad with its licon, npc and li centred at (x, y)
-    rect(cell, "poly", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    rect(cell, "licon", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
-    rect(cell, "npc", x - LICON / 2 - 0.1, y - LICON / 2 - 0.1, x + LICON / 2 + 0.1, y + LICON / 2 + 0.1)
-    rect(cell, "li", x - LICON / 2, y - LICON / 2 - 0.08, x + LICON / 2, y + LICON / 2 + 0.08)
+        for centre in device["contacts"]:
+            mcon_column(cell, centre, y + 0.1, y + width - 0.1)
+    columns = [centre - LICON / 2 for centre in device["contacts"]]
+    gates = [centre - GATE / 2 for centre in device["gates"]]
+    return columns, gates, device["end"]
 
 
 def mcon_pad(cell, x, y):
     # Land li on met1
-    rect(cell, "mcon", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
-    rect(cell, "met1", x - LICON / 2 - 0.06, y - LICON / 2 - 0.06, x + LICON / 2 + 0.06, y + LICON / 2 + 0.06)
+    square(cell, "mcon", x, y, LICON)
+    square(cell, "met1", x, y, MCON_PAD)
 
 
 def via1(cell, x, y):
-    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
-def label(cell, metal, x, y, text):
-    # Write the port on the label and pin purposes, with a pin square on the metal
-    layout = cell.layout()
-    for purpose in (5, 16):
-        cell.shapes(layout.layer(TEXT[metal], purpose)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-    cell.shapes(layout.layer(TEXT[metal], 16)).insert(db.DBox(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
+    square(cell, "via", x, y, VIA)
 
 
 def ptap_strip(cell, x0, x1, y):
@@ -144,7 +85,7 @@ def draw_unit(layout):
     unit = layout.create_cell("bank_unit")
 
     # Draw the diode pair, top device on the left
-    columns, gates, _ = mos(unit, 0, 0, DIODE, 2, mcon=False)
+    columns, gates, _ = fingers(unit, 0, 0, DIODE, 2, mcon=False)
     cuts(unit, "mcon", columns[0], 0.155, columns[0] + LICON, DIODE - 0.155, LICON, 0.19)
     rect(unit, "met1", TOP_COLUMN[0], 0.155, TOP_COLUMN[1], DIODE)
 
@@ -160,7 +101,7 @@ def draw_unit(layout):
     low = columns[2]
 
     # Draw the select switch beside the pair, its gate pad above it
-    columns, gates, _ = mos(unit, SELECT_X, 0, SELECT, 1, mcon=False)
+    columns, gates, _ = fingers(unit, SELECT_X, 0, SELECT, 1, mcon=False)
     rect(unit, "poly", SELECT_X - 0.02, 0.55, gates[0] + GATE, 0.88)
     poly_contact(unit, SELECT_X + 0.115, 0.715)
     mcon_pad(unit, SELECT_X + 0.115, 0.715)
@@ -219,7 +160,7 @@ def draw_bank(top, unit, rows_y):
 
 def draw_footer(top, y0):
     x, y = RIGHT_X, y0 - 0.4
-    columns, gates, end = mos(top, x, y, FOOTER_FINGER, FOOTER_FINGERS)
+    columns, gates, end = fingers(top, x, y, FOOTER_FINGER, FOOTER_FINGERS)
 
     # Join the gates above the fingers and contact them beyond the diffusion
     bar = y + FOOTER_FINGER + ENDCAP
@@ -246,12 +187,11 @@ def draw_test_gate(top, y0):
     n_x, p_x = RIGHT_X, RIGHT_X + 1.6
 
     # Draw the n and p switches, the p one in a well tapped to vdd
-    n_columns, n_gates, _ = mos(top, n_x, y, 0.42, 1)
-    p_columns, p_gates, p_end = mos(top, p_x, y, 0.42, 1, kind="p")
+    n_columns, n_gates, _ = fingers(top, n_x, y, 0.42, 1)
+    p_columns, p_gates, p_end = fingers(top, p_x, y, 0.42, 1, kind="p")
     tap_x = p_end + 0.35
-    rect(top, "tap", tap_x, y, tap_x + 0.42, y + 0.42)
-    rect(top, "nsdm", tap_x - IMPLANT, y - IMPLANT, tap_x + 0.42 + IMPLANT, y + 0.42 + IMPLANT)
-    contact_column(top, tap_x + 0.125, y, y + 0.42)
+    tap(top, "n", tap_x + 0.21, y + 0.21, 0.42, 0.42)
+    mcon_pad(top, tap_x + 0.21, y + 0.21)
     rect(top, "nwell", p_x - 0.2, y - 0.3, tap_x + 0.62, y + 0.72)
 
     # Contact the gates below the diffusion
@@ -292,8 +232,7 @@ def draw_kick(top, rows_y):
 
 
 def draw(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     top = layout.create_cell("sleep")
     unit = draw_unit(layout)
     rows_y = [BANK_Y + index * ROW_PITCH for index in range(len(ROWS))]
