@@ -83,7 +83,8 @@ bank (a base of one 4 um unit and weights of 4, 8 and 16 units) read
 window's edge. Narrower units spread far more over process (a 1 um
 string carries 0.13 pA at ss and 4.1 pA at ff at 300 mV, against 3.1 and
 22 pA for 4 um), so the unit stays wide and the base becomes one unit of
-3.2 um diodes with weights of 3, 6 and 12 units, 22 units in all. Solving
+3.2 um diodes with weights of 3, 6 and 12 units, 22 units in all. The
+3.2 um width puts the base near 300 mV at the leakiest 1.62 V corner. Solving
 the array's leakage against the bank's current from the same sweeps
 predicted every point trimmed within 31 mV of the window's edges, with
 adjacent codes at most 70 mV apart.
@@ -140,6 +141,10 @@ orientation, each row with a dummy unit at both ends and the base next to
 the first dummy. The 17 by 24 um kick capacitor lies over the bank and reaches
 past its rows above and below. The
 footer is two fingers of 3.36 um with every source and drain contacted.
+
+Footer size
+    The footer's W/L of 45 (6.72/0.15 in all) comes from the ground-shift
+    equation with q = 1.05 over the 16 read paths of one row.
 
 Footer fingers
     Every single-finger width from 1.68 to 6.72 um simulates at all five
@@ -327,6 +332,26 @@ time on the build machine) found where the time goes:
   100 time points at a 1 ns limit. At a 10 ns limit it took 21, with every
   rail and lost-cell count of the tt, 1.98 V sweep unchanged (399.95 to
   251.75 mV), which saves about 1.4 s a code.
+
+Test buffer trade-offs
+----------------------
+
+Power header
+    A 0.15 um header would itself leak 1.7 nA at fs and 70 C with test_en
+    low. The header is a regular-threshold pfet_01v8 of 0.35 um, which blocks
+    the leaky lvt devices behind it.
+
+Input pair
+    Larger input devices cut the random offset further, but they kick the
+    sleeping rail harder when test_en rises, so the pair stays at 8/2 um.
+
+Output sink
+    The sink's 1 um channel keeps its gate load small, at the cost of 0.6 mV
+    of systematic offset.
+
+Output gate
+    The nfet of the output gate drops about 0.3 mV into the tester at a
+    0.5 V reading.
 
 Design failures
 ---------------
