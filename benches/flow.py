@@ -10,14 +10,13 @@ import sys
 import time
 from pathlib import Path
 
+from kaoret import spice
+from kaoret.errors import KaoretError
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.py"
 FIGURES = ("route_violations", "setup_slack_ns", "hold_slack_ns")
 TIMEOUT_S = 1200
-
-
-class BenchError(Exception):
-    pass
 
 
 def progress(text):
@@ -28,22 +27,22 @@ def read_report(path):
     """Take each figure from exactly one `name = value` line of the flow's report."""
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"missing report {path}")
+        raise KaoretError(f"missing report {path}")
     text = path.read_text()
 
     figures = {}
     for name in FIGURES:
         found = re.findall(rf"^{name}[ \t]*=(.*)$", text, re.M)
         if len(found) != 1:
-            raise BenchError(f"{path} has {len(found)} lines of '{name} = ...', expected exactly one")
+            raise KaoretError(f"{path} has {len(found)} lines of '{name} = ...', expected exactly one")
         value = found[0].strip()
         if name == "route_violations":
             if not re.fullmatch(r"\d+", value):
-                raise BenchError(f"{path}: '{name} = {value}' is not a count")
+                raise KaoretError(f"{path}: '{name} = {value}' is not a count")
             figures[name] = int(value)
         else:
             if not re.fullmatch(r"-?\d+(\.\d+)?", value):
-                raise BenchError(f"{path}: '{name} = {value}' is not a slack in ns")
+                raise KaoretError(f"{path}: '{name} = {value}' is not a slack in ns")
             figures[name] = float(value)
     return figures
 
@@ -65,9 +64,9 @@ def main():
         # Stop make and the tools under it too, which share the script's process group
         os.killpg(process.pid, signal.SIGKILL)
         process.wait()
-        raise BenchError(f"flow/run.py gave no result within {TIMEOUT_S} s") from error
+        raise KaoretError(f"flow/run.py gave no result within {TIMEOUT_S} s") from error
     if returncode != 0:
-        raise BenchError(f"flow/run.py exited with {returncode}; its logs are in {work}")
+        raise KaoretError(f"flow/run.py exited with {returncode}; its logs are in {work}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     progress(f"flow took {time.monotonic() - start:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of CPU")
 
@@ -80,8 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"flow: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("flow", main)

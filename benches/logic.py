@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from kaoret import spice
+from kaoret.errors import KaoretError
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "kaoret_ctrl.sv"
 BENCHES = {
@@ -14,10 +17,6 @@ BENCHES = {
     "kaoret_ctrl_reset_tb": ["failures", "unknown_outputs"],
 }
 TIMEOUT_S = 120
-
-
-class BenchError(Exception):
-    pass
 
 
 def progress(text):
@@ -28,12 +27,12 @@ def run(command, what):
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
     except FileNotFoundError as error:
-        raise BenchError(f"{what}: {error}") from error
+        raise KaoretError(f"{what}: {error}") from error
     except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{what}: no result within {TIMEOUT_S} s") from error
+        raise KaoretError(f"{what}: no result within {TIMEOUT_S} s") from error
     if result.returncode != 0:
         sys.stderr.write(result.stdout + result.stderr)
-        raise BenchError(f"{what} exited with {result.returncode}")
+        raise KaoretError(f"{what} exited with {result.returncode}")
     return result.stdout + result.stderr
 
 
@@ -43,7 +42,7 @@ def read_figures(text, names, bench):
     for name in names:
         found = re.findall(rf"^{name} = (\d+)\s*$", text, re.M)
         if len(found) != 1:
-            raise BenchError(f"{bench} printed {len(found)} lines of '{name} = N', expected exactly one")
+            raise KaoretError(f"{bench} printed {len(found)} lines of '{name} = N', expected exactly one")
         figures[name] = int(found[0])
     return figures
 
@@ -58,7 +57,7 @@ def main():
         image = build / f"{bench}.vvp"
         for path in (source, DESIGN):
             if not path.is_file():
-                raise BenchError(f"missing {path.relative_to(ROOT)}")
+                raise KaoretError(f"missing {path.relative_to(ROOT)}")
 
         # Compile with the bench first, so the design takes its timescale
         progress(f"compiling {bench}")
@@ -84,8 +83,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"logic: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main("logic", main)

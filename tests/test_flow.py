@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from kaoret.errors import KaoretError
+
 ROOT = Path(__file__).resolve().parent.parent
 
 spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
@@ -36,7 +38,7 @@ def test_reads_the_three_figures(tmp_path):
 
 def test_missing_report_fails(tmp_path):
     print("report: no file")
-    with pytest.raises(flow_bench.BenchError, match="missing report"):
+    with pytest.raises(KaoretError, match="missing report"):
         flow_bench.read_report(tmp_path / "flow.rpt")
 
 
@@ -55,13 +57,13 @@ def test_missing_report_fails(tmp_path):
 def test_garbled_line_fails(tmp_path, line, replacement):
     print(f"report: garbled line {replacement!r}")
     name = line.split()[0]
-    with pytest.raises(flow_bench.BenchError, match=name):
+    with pytest.raises(KaoretError, match=name):
         flow_bench.read_report(write_report(tmp_path, GOOD.replace(line + "\n", replacement + "\n")))
 
 
 def test_missing_or_repeated_figure_fails(tmp_path):
     print("report: one figure absent, then one given twice")
-    with pytest.raises(flow_bench.BenchError, match="0 lines of 'setup_slack_ns"):
+    with pytest.raises(KaoretError, match="0 lines of 'setup_slack_ns"):
         flow_bench.read_report(write_report(tmp_path, GOOD.replace("setup_slack_ns = 11.0567\n", "")))
-    with pytest.raises(flow_bench.BenchError, match="2 lines of 'hold_slack_ns"):
+    with pytest.raises(KaoretError, match="2 lines of 'hold_slack_ns"):
         flow_bench.read_report(write_report(tmp_path, GOOD + "hold_slack_ns = 0.2\n"))
