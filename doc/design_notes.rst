@@ -214,13 +214,13 @@ returned to the substrate through the pull-downs' source junctions. At
 (retention_current on the extracted column and sleep block, 70 C, after the
 trim at 25 C) printed:
 
-======  ====  ======  =========  =======  ========  ========  =======  =======  ========  =====
-Corner  Code  Rail    Pull-down  Access   Pull-up   Junction  Footer   Bank     Measured  Ratio
-======  ====  ======  =========  =======  ========  ========  =======  =======  ========  =====
+======  ====  ======  =========  =======  ========  ========  =======  ========  ========  =====
+Corner  Code  Rail    Pull-down  Access   Pull-up   Junction  Footer   Bank      Measured  Ratio
+======  ====  ======  =========  =======  ========  ========  =======  ========  ========  =====
 ss      7     175 mV  100.5 pA   30.0 pA  162.6 pA  136.4 pA  2.93 pA  121.8 pA  129.0 pA  0.196
 tt      2     202 mV  192.6 pA   30.4 pA  110.2 pA  136.8 pA  8.68 pA  150.1 pA  160.3 pA  0.151
 fs      7     151 mV  66.0 pA    30.1 pA  165.4 pA  135.7 pA  2.87 pA  90.7 pA   97.6 pA   0.216
-======  ====  ======  =========  =======  ========  ========  =======  =======  ========  =====
+======  ====  ======  =========  =======  ========  ========  =======  ========  ========  =====
 
 The cell classes are 128 cells in each state, the footer and bank columns
 are their shares in vssa, and the measured column is the array's current in
