@@ -312,7 +312,7 @@ def test_table_needs_run_name(tmp_path):
 
 
 @pytest.mark.parametrize("run, words", [
-    ("CI of commit abc1234 in /work/kaoret_ci4", "absolute path /work/kaoret_ci4"),
+    ("CI of commit abc1234 in /builds/kaoret", "absolute path /builds/kaoret"),
     ("CI in ~/kaoret of commit abc1234", "absolute path ~/kaoret"),
     ("the last local run", "names no commit"),
 ])
@@ -339,7 +339,7 @@ def test_table_names_no_path_of_the_build_machine(tmp_path):
 def test_provenance_refuses_absolute_paths():
     print("provenance: lines naming a path of the build machine are refused, relative paths are kept")
     assert provenance.check_line("# collected from spec/trim/tt_temp_25/values.csv") == "# collected from spec/trim/tt_temp_25/values.csv"
-    for line in ("# from /work/kaoret_ci4/build/spec/values.csv", "# from (/tmp/run)", "# from ~/build", "# from C:\\build"):
+    for line in ("# from /builds/kaoret/spec/values.csv", "# from (/var/run)", "# from ~/build", "# from C:\\build"):
         with pytest.raises(provenance.ProvenanceError, match="absolute path"):
             provenance.check_line(line)
 
