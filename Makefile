@@ -5,8 +5,9 @@ CONFIG := signoff/kaoret.toml
 
 .PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset crossings mismatch sweeps datasheet clean
 
+# Views, then one short bench at tt
 all: views
-	signoff sim $(CONFIG) active --corner tt
+	signoff sim $(CONFIG) test_buffer --corner tt
 
 # Build every view from source
 views: build/rtl/kaoret_ctrl.sp extracted
@@ -50,20 +51,22 @@ crossings: views
 
 # Hold SNM over 50 mismatch samples at ss and fs, each run a small DC sweep
 mismatch:
-	signoff run -j 4 records/mismatch.toml
+	signoff run -j $(JOBS) records/mismatch.toml
 
 # Retention-yield model over temperature, every code and 10,000 mismatch samples, at both supply ends
 sweeps:
-	signoff run -j 4 records/sweeps.toml
+	signoff run -j $(JOBS) records/sweeps.toml
 
-# Datasheet values, plots and electrical table from the last sign-off and sweeps runs
-RUN ?= the last local run
+# Datasheet values, plots, electrical table and the README's tables from the last sign-off and sweeps runs
+# RUN names the run and its commit in every generated file
+RUN ?= a local run of commit $(shell git rev-parse --short HEAD)
 SWEEPS_RUN ?= $(RUN)
 SIGNOFF_DIR ?= build/signoff/kaoret
+CORE_DIR ?= build/signoff/core
 datasheet:
 	$(PYTHON) scripts/collect_values.py --run "$(RUN)" --sweeps-run "$(SWEEPS_RUN)" --signoff $(SIGNOFF_DIR)
 	$(PYTHON) scripts/plot_datasheet.py
-	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_DIR) --run "$(RUN)"
+	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_DIR) --core $(CORE_DIR) --readme README.md --run "$(RUN)"
 
 clean:
 	rm -rf build

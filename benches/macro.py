@@ -6,10 +6,8 @@ import sys
 
 import numpy as np
 
-# Find the kaoret package from the project's root
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
 from kaoret import macro_decks, spice, supplies
+from kaoret.errors import KaoretError
 
 
 def main():
@@ -32,7 +30,7 @@ def check_block_sum(figures):
     blocks = sum(figures[f"supply_{name}_ua"] for name in supplies.NAMES)
     print(f"macro: blocks sum to {blocks:.3f} uA against {total:.3f} uA from vdd", flush=True)
     if abs(blocks - total) > 0.01 * abs(total):
-        raise spice.SimulationError(f"blocks sum to {blocks:.3f} uA, more than 1% from the macro's {total:.3f} uA")
+        raise KaoretError(f"blocks sum to {blocks:.3f} uA, more than 1% from the macro's {total:.3f} uA")
 
 
 def write_read_wave():

@@ -7,10 +7,7 @@ import sys
 
 import numpy as np
 
-# Find the kaoret package from the project's root
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
-from kaoret import readout, sleep_decks, spice, trim
+from kaoret import sleep_decks, spice, trim
 
 STEP_MS = 1.0
 STOP_MS = 801.0

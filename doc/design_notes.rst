@@ -83,7 +83,8 @@ bank (a base of one 4 um unit and weights of 4, 8 and 16 units) read
 window's edge. Narrower units spread far more over process (a 1 um
 string carries 0.13 pA at ss and 4.1 pA at ff at 300 mV, against 3.1 and
 22 pA for 4 um), so the unit stays wide and the base becomes one unit of
-3.2 um diodes with weights of 3, 6 and 12 units, 22 units in all. Solving
+3.2 um diodes with weights of 3, 6 and 12 units, 22 units in all. The
+3.2 um width puts the base near 300 mV at the leakiest 1.62 V corner. Solving
 the array's leakage against the bank's current from the same sweeps
 predicted every point trimmed within 31 mV of the window's edges, with
 adjacent codes at most 70 mV apart.
@@ -109,7 +110,8 @@ Drawn core
 ----------
 
 The column and the sleep block are drawn by layout/column.py and
-layout/sleep.py with the kit's logic rules, and signoff/core.toml checks
+layout/sleep.py with the kit's logic rules, both from the layers and
+devices of layout/devices.py, and signoff/core.toml checks
 both (KLayout's and Magic's DRC, LVS, capacitance extraction and one row
 of each block alone at tt, ss and ff).
 
@@ -117,7 +119,7 @@ of each block alone at tt, ss and ff).
 Block    Size              Devices (LVS)  Wiring (extracted)
 =======  ================  =============  ==================
 column   8.00 x 73.57 um   134            146.5 fF
-sleep    33.35 x 24.60 um  88             208.2 fF
+sleep    33.35 x 24.60 um  88             208.3 fF
 =======  ================  =============  ==================
 
 The column stacks 16 bitcells at a 2.92 um pitch, mirrored in pairs that
@@ -139,6 +141,10 @@ orientation, each row with a dummy unit at both ends and the base next to
 the first dummy. The 17 by 24 um kick capacitor lies over the bank and reaches
 past its rows above and below. The
 footer is two fingers of 3.36 um with every source and drain contacted.
+
+Footer size
+    The footer's W/L of 45 (6.72/0.15 in all) comes from the ground-shift
+    equation with q = 1.05 over the 16 read paths of one row.
 
 Footer fingers
     Every single-finger width from 1.68 to 6.72 um simulates at all five
@@ -238,13 +244,13 @@ returned to the substrate through the pull-downs' source junctions. At
 (retention_current on the extracted column and sleep block, 70 C, after the
 trim at 25 C) printed:
 
-======  ====  ======  =========  =======  ========  ========  =======  =======  ========  =====
-Corner  Code  Rail    Pull-down  Access   Pull-up   Junction  Footer   Bank     Measured  Ratio
-======  ====  ======  =========  =======  ========  ========  =======  =======  ========  =====
+======  ====  ======  =========  =======  ========  ========  =======  ========  ========  =====
+Corner  Code  Rail    Pull-down  Access   Pull-up   Junction  Footer   Bank      Measured  Ratio
+======  ====  ======  =========  =======  ========  ========  =======  ========  ========  =====
 ss      7     175 mV  100.5 pA   30.0 pA  162.6 pA  136.4 pA  2.93 pA  121.8 pA  129.0 pA  0.196
 tt      2     202 mV  192.6 pA   30.4 pA  110.2 pA  136.8 pA  8.68 pA  150.1 pA  160.3 pA  0.151
 fs      7     151 mV  66.0 pA    30.1 pA  165.4 pA  135.7 pA  2.87 pA  90.7 pA   97.6 pA   0.216
-======  ====  ======  =========  =======  ========  ========  =======  =======  ========  =====
+======  ====  ======  =========  =======  ========  ========  =======  ========  ========  =====
 
 The cell classes are 128 cells in each state, the footer and bank columns
 are their shares in vssa, and the measured column is the array's current in
@@ -356,6 +362,26 @@ time on the build machine) found where the time goes:
   100 time points at a 1 ns limit. At a 10 ns limit it took 21, with every
   rail and lost-cell count of the tt, 1.98 V sweep unchanged (399.95 to
   251.75 mV), which saves about 1.4 s a code.
+
+Test buffer trade-offs
+----------------------
+
+Power header
+    A 0.15 um header would itself leak 1.7 nA at fs and 70 C with test_en
+    low. The header is a regular-threshold pfet_01v8 of 0.35 um, which blocks
+    the leaky lvt devices behind it.
+
+Input pair
+    Larger input devices cut the random offset further, but they kick the
+    sleeping rail harder when test_en rises, so the pair stays at 8/2 um.
+
+Output sink
+    The sink's 1 um channel keeps its gate load small, at the cost of 0.6 mV
+    of systematic offset.
+
+Output gate
+    The nfet of the output gate drops about 0.3 mV into the tester at a
+    0.5 V reading.
 
 Design failures
 ---------------

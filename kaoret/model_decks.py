@@ -5,7 +5,8 @@ import pathlib
 import numpy as np
 
 from kaoret import model, sleep_decks, spice
-from kaoret.snm import SnmError, hold_snm
+from kaoret.errors import KaoretError
+from kaoret.snm import hold_snm
 
 CELL_RAILS = np.round(np.arange(0.0, 0.651, 0.025), 4)
 BANK_RAILS = CELL_RAILS[2:]
@@ -56,8 +57,8 @@ def bank_body(vdd):
     The rail source also carries the junction leakage into the substrate, which
     sets the rail's balance but never reaches vssa.
     """
-    body = [f'.include "{spice.ROOT / "cells" / "sleep.sp"}"', "* Units and footer from the rail to vssa",
-            f"vsel select 0 {vdd}"]
+    body = [f'.include "{spice.ROOT / "cells" / name}.sp"' for name in ("footer", "bank_unit")]
+    body += ["* Units and footer from the rail to vssa", f"vsel select 0 {vdd}"]
     for name, instance in BANK_DEVICES.items():
         body += [f"vrail_{name} rail_{name} 0 0", f"vvssa_{name} vssa_{name} 0 0", instance.format(top=f"rail_{name}", bottom=f"vssa_{name}")]
     body.append(".control")
@@ -86,8 +87,11 @@ def temperature_lines(temperature):
     return [] if temperature is None else [f".temp {temperature:g}"]
 
 
-def block_records(vdd, folder, temperature=None, bench="benches/model.py"):
-    """Cell, bank and SNM records at the corner, or at another temperature, written into folder."""
+def block_records(vdd, folder, temperature=None, bench="benches/model.py", with_snm=True):
+    """Cell, bank and SNM records at the corner, or at another temperature, written into folder.
+
+    With with_snm false the SNM deck is not run, and the corner gives currents alone.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     tag = "" if temperature is None else f"_{temperature:g}c"
     source = f"{bench} at {spice.environment()['corner']}" + ("" if temperature is None else f", {temperature:g} C")
@@ -109,6 +113,9 @@ def block_records(vdd, folder, temperature=None, bench="benches/model.py"):
     rows = [[rail] + [bank[f"b{index}_{name}{part}"] for part in ("", "_vssa") for name in BANK_DEVICES] for index, rail in enumerate(BANK_RAILS)]
     model.write_record(folder / "bank.csv", model.BANK_COLUMNS, rows, source)
 
+    if not with_snm:
+        return model.Corner.from_records(folder, vdd, with_snm=False)
+
     # Hold SNM against the rail
     run_folder = pathlib.Path(spice.environment()["dir"])
     for index in range(len(SNM_RAILS)):
@@ -122,12 +129,12 @@ def block_records(vdd, folder, temperature=None, bench="benches/model.py"):
 def butterfly_snm(path):
     """Hold SNM and both lobes of a butterfly that wrdata wrote: input, half A, input, half B."""
     if not path.is_file():
-        raise spice.SimulationError(f"the butterfly {path.name} was not written")
+        raise KaoretError(f"the butterfly {path.name} was not written")
     table = np.loadtxt(path)
     try:
         return hold_snm(table[:, 0], table[:, 1], table[:, 3])
-    except SnmError as error:
-        raise spice.SimulationError(f"butterfly {path.name}: {error}") from None
+    except KaoretError as error:
+        raise KaoretError(f"butterfly {path.name}: {error}") from None
 
 
 def array_sleep(code):
@@ -158,13 +165,13 @@ def shifted_halfcell():
             continue
         device = words[0][1:]
         if device not in DEVICES or DEVICES[device] != words[5]:
-            raise spice.SimulationError(f"cells/halfcell.sp has an unexpected device line: {line}")
+            raise KaoretError(f"cells/halfcell.sp has an unexpected device line: {line}")
         gate = words[2]
         sizes[device] = {word.split("=")[0]: float(word.split("=")[1]) for word in words[6:] if word.split("=")[0] in ("w", "l")}
         shift = f"vshift_{device} {gate} gate_{device} {{shift_{device}}}" if "nfet" in words[5] else f"vshift_{device} gate_{device} {gate} {{shift_{device}}}"
         lines += [shift, " ".join([words[0], words[1], f"gate_{device}"] + words[3:]).split("$")[0].rstrip()]
     if set(sizes) != set(DEVICES):
-        raise spice.SimulationError(f"cells/halfcell.sp holds devices {sorted(sizes)}, expected {sorted(DEVICES)}")
+        raise KaoretError(f"cells/halfcell.sp holds devices {sorted(sizes)}, expected {sorted(DEVICES)}")
     subckt = [".subckt halfcell_shifted in out bit wl vdd vgnd vss " + " ".join(f"shift_{device}=0" for device in DEVICES)]
     return subckt + lines + [".ends halfcell_shifted"], sizes
 

@@ -3,6 +3,7 @@
 import pathlib
 
 from kaoret import nodes
+from kaoret.errors import KaoretError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -15,14 +16,10 @@ ARRAY_DEFAULT = "columns"
 NAMES = ["columns", "sleep", "timing", "decoder", "controller", "test"]
 
 
-class SupplyError(ValueError):
-    pass
-
-
 def _level(name):
     ports, body = nodes.subcircuits((ROOT / "cells" / f"{name}.sp").read_text())[name]
     if "vdd" not in ports:
-        raise SupplyError(f"cells/{name}.sp: subcircuit {name} has no vdd port")
+        raise KaoretError(f"cells/{name}.sp: subcircuit {name} has no vdd port")
     return ports, body
 
 
@@ -30,7 +27,7 @@ def _instance_supply(words, supply):
     """An instance line's words with its vdd node renamed, or as they are where it has none."""
     found = [index for index, word in enumerate(words[1:-1], start=1) if word.lower() == "vdd"]
     if len(found) > 1:
-        raise SupplyError(f"instance {words[0]} connects vdd {len(found)} times")
+        raise KaoretError(f"instance {words[0]} connects vdd {len(found)} times")
     if not found:
         return words
     return words[:found[0]] + [supply] + words[found[0] + 1:]
@@ -58,12 +55,12 @@ def split_subcircuits():
         name = words[0].lower()
         if name == "xarray":
             if words[-1].lower() != "array":
-                raise SupplyError("xarray in cells/kaoret.sp is not an array instance")
+                raise KaoretError("xarray in cells/kaoret.sp is not an array instance")
             words = _instance_supply(words, " ".join(f"vdd_{supply}" for supply in array_supplies))
             words[-1] = "array_split"
         elif name.startswith("x"):
             if name not in BLOCKS["kaoret"]:
-                raise SupplyError(f"instance {words[0]} of cells/kaoret.sp belongs to no block")
+                raise KaoretError(f"instance {words[0]} of cells/kaoret.sp belongs to no block")
             words = _instance_supply(words, "vdd_" + BLOCKS["kaoret"][name])
         lines.append(" ".join(words))
     lines.append(".ends kaoret_split")

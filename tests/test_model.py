@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from kaoret import model
+from kaoret.errors import KaoretError
 
 # Exact exponentials: the bank rises and the cells fall with the rail
 SLOPE_BANK_V = 0.05
@@ -112,7 +113,7 @@ def test_worst_corner_in_both_orders():
 
 
 def test_worst_of_no_corner_fails():
-    with pytest.raises(model.ModelError):
+    with pytest.raises(KaoretError):
         model.worst({}, "ratio")
 
 
@@ -120,7 +121,7 @@ def test_missing_record_fails(tmp_path):
     print("model: a missing block record fails")
     write_corner(tmp_path)
     (tmp_path / "bank.csv").unlink()
-    with pytest.raises(model.ModelError, match="missing"):
+    with pytest.raises(KaoretError, match="missing"):
         model.Corner.from_records(tmp_path, 1.8)
 
 
@@ -138,14 +139,14 @@ def test_garbled_record_fails(tmp_path, damage, cause):
     write_corner(tmp_path)
     path = tmp_path / "cell.csv"
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
-    with pytest.raises(model.ModelError, match=cause):
+    with pytest.raises(KaoretError, match=cause):
         model.Corner.from_records(tmp_path, 1.8)
 
 
 def test_rail_outside_the_records_fails(tmp_path):
     print("model: a rail outside the simulated span fails instead of extrapolating")
     corner = write_corner(tmp_path)
-    with pytest.raises(model.ModelError, match="outside"):
+    with pytest.raises(KaoretError, match="outside"):
         corner.hold_snm(0.9)
 
 
@@ -162,3 +163,42 @@ def test_yield_counts_failures():
     result = model.retention_yield(samples)
     assert result["failures"] == 10
     assert result["array_yield"] == pytest.approx((1 - 1e-3) ** 256)
+
+
+def test_class_currents_sum_over_the_checkerboard(tmp_path):
+    print("model: each class is half the array in each state, and the split matches predict")
+    corner = write_corner(tmp_path, cell_scale=(1.0, 3.0))
+    rail = 0.2
+    cell = CELL_A * math.exp(-rail / SLOPE_CELL_V)
+    assert corner.class_current("pull_down", rail) == pytest.approx(model.CELLS / 2 * 0.5 * cell * 4, rel=1e-6)
+    assert corner.class_current("rail", rail, scale=2.0) == pytest.approx(2 * corner.array_current(rail), rel=1e-12)
+    predicted = corner.predict(3, scale=1.5)
+    for name in model.CLASSES:
+        assert predicted[f"{name}_a"] == corner.class_current(name, predicted["rail_v"], 1.5)
+
+
+def test_log_curves_are_built_once(tmp_path, monkeypatch):
+    print("model: the bisection reuses each column's log curve instead of rebuilding it")
+    corner = write_corner(tmp_path)
+    built = []
+    original = model._log_curve
+
+    def counting(rail, current, what):
+        built.append(what)
+        return original(rail, current, what)
+
+    monkeypatch.setattr(model, "_log_curve", counting)
+    corner.predict(2)
+    corner.predict(5)
+    assert len(built) == len(set(built))
+    assert "one_rail_a" in built and "unit_on_a" in built
+
+
+def test_corner_without_snm_gives_currents_only(tmp_path):
+    print("model: a corner read without its SNM record gives currents, and refuses the SNM")
+    write_corner(tmp_path)
+    (tmp_path / "snm.csv").unlink()
+    corner = model.Corner.from_records(tmp_path, 1.8, with_snm=False)
+    assert corner.rail(0) == pytest.approx(paper_rail(0), abs=1e-5)
+    with pytest.raises(KaoretError, match="without its SNM"):
+        corner.hold_snm(0.2)
