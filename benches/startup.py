@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Sleep rail start-up"""
 
-from kaoret import sleep_decks, spice
+from kaoret import sleep_decks, spice, supplies
 from kaoret.stimulus import Stimulus, macro_lines, stored_pattern
 
 
@@ -23,25 +23,32 @@ def entry_deck(settled_mv):
     window = f"from={end - 60:g}n to={end:g}n"
     body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard)
     # No latch resolves here, so the step is held to 1 ns only to follow the kick
-    body += ["", ".control", "save v(xdut.xarray.vgnd) i(vdd) i(vvssa)", f"tran 0.02n {end:g}n 0 1n",
+    blocks = supplies.NAMES
+    body += ["", ".control", "save v(xdut.xarray.vgnd) i(vdd) i(vvssa) " + " ".join(f"i(v{name})" for name in blocks),
+             f"tran 0.02n {end:g}n 0 1n",
              f"meas tran reach when v(xdut.xarray.vgnd)={0.9e-3 * settled_mv:g} rise=1 td={start:g}n",
              f"meas tran peak max v(xdut.xarray.vgnd) from={start:g}n to={end:g}n",
              f"meas tran supply_a avg i(vdd) {window}", f"meas tran array_a avg i(vvssa) {window}",
              f"let settle_us = 1e6 * (reach - {start * 1e-9:g})", "let peak_mv = 1000 * peak",
              "let macro_sleep_na = -1e9 * supply_a", "let array_share_na = 1e9 * array_a",
-             "print settle_us peak_mv macro_sleep_na array_share_na", ".endc"]
+             *(line for name in blocks for line in (f"meas tran {name}_a avg i(v{name}) {window}", f"let sleep_{name}_na = 1e9 * {name}_a")),
+             "print settle_us peak_mv macro_sleep_na array_share_na " + " ".join(f"sleep_{name}_na" for name in blocks), ".endc"]
     return spice.deck("Kaoret sleep entry", body)
 
 
 def main():
     settled = sleep_decks.settled_mv(code=0)
-    figures = spice.run("entry", entry_deck(settled), ["settle_us", "peak_mv", "macro_sleep_na", "array_share_na"])
+    blocks = [f"sleep_{name}_na" for name in supplies.NAMES]
+    figures = spice.run("entry", entry_deck(settled), ["settle_us", "peak_mv", "macro_sleep_na", "array_share_na", *blocks])
+    supplies.check_sum(figures["macro_sleep_na"], {name: figures[name] for name in blocks}, "nA")
     print(f"settle_us = {figures['settle_us']:.6g}")
     print(f"kick_peak_mv = {figures['peak_mv']:.2f}")
     print(f"settled_mv = {settled:.2f}")
     print(f"kick_margin_mv = {figures['peak_mv'] - settled:.2f}")
     print(f"macro_sleep_na = {figures['macro_sleep_na']:.4g}")
     print(f"array_share_na = {figures['array_share_na']:.4g}")
+    for name in blocks:
+        print(f"{name} = {figures[name]:.4g}")
 
 
 if __name__ == "__main__":

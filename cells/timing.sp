@@ -1,6 +1,6 @@
 * Array timing
 
-.subckt timing clk access we_q footer_en kick pre_n wl_en se iso we_en kill footer_g kick_line vdd vss
+.subckt timing clk access we_q footer_en kick pre_n wl_en se iso we_en kill_n footer_g kick_line vdd vss
 * Clock buffer and access phase
 xclk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2
 xphase clk_buf access vss vss vdd vdd phase sky130_fd_sc_hd__and2_1
@@ -17,26 +17,38 @@ xmargin phase vss vss vdd vdd phase_late sky130_fd_sc_hd__dlygate4sd1_1
 
 * Wordline enable
 xwl se_pre phase phase_late vss vss vdd vdd wl_en_int sky130_fd_sc_hd__and3b_1
-xwlbuf wl_en_int vss vss vdd vdd wl_en sky130_fd_sc_hd__buf_2
+xwlbuf wl_en_int vss vss vdd vdd wl_en sky130_fd_sc_hd__buf_8 $ 16 NAND4 inputs, about 75 fF, fast so that the replica leads by a little at every corner
 
 * Write enable
 xwe wl_en_int we_q vss vss vdd vdd we_en_int sky130_fd_sc_hd__and2_1
-xwebuf we_en_int vss vss vdd vdd we_en sky130_fd_sc_hd__buf_8 $ 32 write pull-downs of 2 um, about 120 fF
+xwebuf we_en_int vss vss vdd vdd we_en sky130_fd_sc_hd__buf_8 $ 32 write pull-downs of 1 um, about 60 fF
 
 * Replica wordline, for reads only
-* It goes through a NAND3 and a NOR2 driver like a row's and carries a wordline's load,
-* so that it tracks the rows' wordline RC. Its driver is never killed.
+* It goes through a NAND4 and an inverter like a row's, with a wordline's load, but starts
+* from wl_en_int ahead of the wl_en buffer, so that the kill lands while the split is small.
+* It is never killed.
 xread we_q vss vss vdd vdd read sky130_fd_sc_hd__inv_1
-xrwl_nand wl_en_int read vdd vss vss vdd vdd rwl_b sky130_fd_sc_hd__nand3_1
-xrwl_driver rwl_b vss vss vss vdd vdd rwl sky130_fd_sc_hd__nor2_2
+xrwl_nand wl_en_int read vdd vdd vss vss vdd vdd rwl_b sky130_fd_sc_hd__nand4_2
+xrwl_driver rwl_b vss vss vdd vdd rwl sky130_fd_sc_hd__inv_4
 xrwl_load rwl vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ about 46 fF, the drawn wordline's 31 fF across 16 columns and 30 more access gates
-xreplica rwl pre_n rbl vdd vss replica_bitline
+xreplica rwl pre_n kill_n vdd vss replica_bitline
 
-* Sense enable and wordline kill once the replica has fallen
+* Wordline kill straight from the replica
+* The replica bitline is itself the kill line into the rows' NAND4 drivers, so a read's
+* wordline ends two gates after the replica falls. It needs no read gating, because the
+* replica stays high in every other cycle and is precharged again only after wl_en has
+* fallen.
+
+* Sense enable after the kill
+* It trails the kill by two buffers, so the wordline has fallen and the latch's nodes have
+* caught up with the frozen bitline split before the isolation closes and the latch fires.
+* se_pre holds itself until the phase ends, so no later edge on the kill line can end it.
 xsense_off phase read vss vss vdd vdd sense_off sky130_fd_sc_hd__nand2_1
-xdetect sense_off rbl vss vss vdd vdd se_pre sky130_fd_sc_hd__nor2_1 $ the replica on the inner input, which switches last
+xkill_late1 kill_n vss vss vdd vdd kill_late1 sky130_fd_sc_hd__buf_1
+xkill_late2 kill_late1 vss vss vdd vdd kill_late_n sky130_fd_sc_hd__buf_1
+xdetect kill_late_n se_hold sense_off vss vss vdd vdd se_pre sky130_fd_sc_hd__a21oi_2
+xhold se_pre vss vss vdd vdd se_hold sky130_fd_sc_hd__inv_1
 xsebuf se_pre vss vss vdd vdd se sky130_fd_sc_hd__buf_8 $ 16 sense amplifiers, about 200 fF
-xkill sense_off rbl vss vss vdd vdd kill sky130_fd_sc_hd__nor2_4 $ 16 wordline drivers, a short line beside them
 
 * Sense amplifier isolation
 * iso rises with the sense enable and holds until the precharge is on again, so the latch's

@@ -9,7 +9,7 @@ TITLES = {
     "read_access": "Kaoret read access from the far row",
 }
 FIGURES = {
-    "active": ["bit_errors", "supply_current_ua", "pass_errors", "reread_errors", "write_energy_pj", "read_energy_pj"]
+    "active": ["bit_errors", "supply_current_ua", "pass_errors", "reread_errors", "write_energy_pj", "read_energy_pj", "write_flip_ns"]
     + [f"supply_{name}_ua" for name in supplies.NAMES],
     "wake": ["settle_ns", "asleep_mv"],
     "read_access": ["access_ns", "bitline_split_mv", "latch_split_mv", "lowest_bitline_mv", "bit_errors"],
@@ -33,7 +33,13 @@ def active():
 
     deck = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(lambda row: 0)
     block_currents = " ".join(f"i(v{name})" for name in supplies.NAMES)
-    deck += ["", ".control", saved(block_currents), f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]"]
+
+    # Cells that each write flips from the stored 0: column 15 in odd rows, column 14 in even rows
+    netlist = nodes.simulated()
+    flipped = [(cycle, f"xdut.xarray.xcolumn{14 + (address & 1)}." + netlist.inner("column", f"xcell{address}.q"))
+               for cycle, address in zip(writes, range(16))]
+    deck += ["", ".control", saved(block_currents, *(f"v({node})" for _, node in flipped)),
+             f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]"]
     deck += ["", "* Supply current over the 32 alternating cycles, in all and by block",
              f"meas tran supply_avg avg i(vdd) from={start_ns:g}n to={stop_ns:g}n",
              "let supply_current_ua = -1e6 * supply_avg"]
@@ -44,11 +50,16 @@ def active():
         deck.append(f"meas tran charge{number} integ i(vdd) from={stimulus.edge_ns(number):g}n to={stimulus.edge_ns(number + 1):g}n")
     for kind, cycles in (("write", writes), ("read", reads)):
         deck.append(f"let {kind}_energy_pj = -1e12 * v(vdd)[0] * (" + " + ".join(f"charge{number}" for number in cycles) + f") / {len(cycles)}")
+    deck += ["", "* Slowest cell flip of a write, from its clock edge", f"let flips = vector({len(flipped)})"]
+    for index, (cycle, node) in enumerate(flipped):
+        deck += [f"meas tran flip{index} when v({node})=vdd_half rise=1 td={stimulus.edge_ns(cycle):g}n",
+                 f"let flips[{index}] = flip{index} - {stimulus.edge_ns(cycle) * 1e-9:g}"]
+    deck += ["let write_flip_ns = 1e9 * vecmax(flips)"]
     deck += ["", "* Reads against the written words"]
     deck += read_checks(stimulus, name="pass_errors", last=first_pass)
     deck += read_checks(stimulus, name="reread_errors", first=first_pass)
     deck += ["let bit_errors = pass_errors + reread_errors",
-             "print bit_errors supply_current_ua pass_errors reread_errors write_energy_pj read_energy_pj "
+             "print bit_errors supply_current_ua pass_errors reread_errors write_energy_pj read_energy_pj write_flip_ns "
              + " ".join(f"supply_{name}_ua" for name in supplies.NAMES), ".endc"]
     return deck
 
@@ -73,8 +84,7 @@ def wake():
     return deck
 
 
-WAVE = ["v(xdut.wl15)", "v(xdut.se)", "v(xdut.xarray.bl15)", "v(xdut.xarray.blb15)", "v(dout15)"]
-WAVE_NAMES = ["wl15", "se", "bl15", "blb15", "dout15"]
+WAVE_NAMES = ["wl15", "se", "bl15", "blb15", "sa15", "sab15", "pre_n", "iso", "kill_n", "dout15"]
 
 
 def read_stimulus():
@@ -106,7 +116,9 @@ def read_access():
     for device, width, length in netlist.access_devices(15):
         shift = 4 * mismatch.sigma_v("sky130_fd_pr__nfet_01v8", length, width)
         deck.append(f"alter @m.{column}{device}.msky130_fd_pr__nfet_01v8[delvto] = {shift:.4f}")
-    deck += [saved("v(xdut.wl15)", "v(xdut.se)", *(f"v({node})" for node in latch + bitlines)),
+    wave = ["v(xdut.wl15)", "v(xdut.se)", f"v({bitlines[30]})", f"v({bitlines[31]})", *(f"v({node})" for node in latch),
+            "v(xdut.pre_n)", "v(xdut.iso)", "v(xdut.kill_n)", "v(dout15)"]
+    deck += [saved(*wave[:2], *wave[4:9], *(f"v({node})" for node in bitlines)),
              f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]",
              f"meas tran wordline when v(xdut.wl15)=vdd_half rise=1 td={far:g}n", "let outputs = vector(16)"]
     for bit in range(16):
@@ -128,5 +140,5 @@ def read_access():
         deck += [f"meas tran low{index} min v({node}) from={start:g}n to={stimulus.end_ns():g}n", f"let lows[{index}] = low{index}"]
     deck += ["let lowest_bitline_mv = 1000 * vecmin(lows)"]
     deck += ["let access_ns = 1e9 * (vecmax(outputs) - wordline)", "print access_ns bitline_split_mv latch_split_mv lowest_bitline_mv bit_errors",
-             f"wrdata read_wave.txt {' '.join(WAVE)}", ".endc"]
+             f"wrdata read_wave.txt {' '.join(wave)}", ".endc"]
     return deck

@@ -70,3 +70,11 @@ def split_subcircuits():
 def sources():
     """A zero-volt source from vdd to each block's supply, named v<block>."""
     return [f"v{name} vdd vdd_{name} 0" for name in NAMES]
+
+
+def check_sum(total, blocks, unit):
+    """Refuse a breakdown whose blocks miss the macro's supply current by more than 1%."""
+    found = sum(blocks.values())
+    print(f"supplies: blocks sum to {found:.4g} {unit} against {total:.4g} {unit} from vdd", flush=True)
+    if abs(found - total) > 0.01 * abs(total):
+        raise KaoretError(f"blocks sum to {found:.4g} {unit}, more than 1% from the macro's {total:.4g} {unit}")

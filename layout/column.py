@@ -145,13 +145,15 @@ def supply(cell, x, top, y):
 
 
 def draw_write_driver(cell):
-    bottom, width = -3.0, 2.0
-    pull = mos(cell, "n", 0.5, bottom, width, 0.15, extend_top=0.27)
+    bottom, width = -3.0, 1.0
+    reach = 0.27 + (-1.0 - bottom - width)  # data gates reach their contacts at -0.6
+    pull = mos(cell, "n", 0.5, bottom, width, 0.15, extend_top=reach)
     enable = mos(cell, "n", 1.6, bottom, width, 0.15, extend_bottom=0.27)
     enable_b = mos(cell, "n", mirror(2.33), bottom, width, 0.15, extend_bottom=0.27)
-    pull_b = mos(cell, "n", mirror(1.23), bottom, width, 0.15, extend_top=0.27)
-    rect(cell, "nsdm", 0.375, bottom - 0.125, 2.455, bottom + width + 0.125)
-    rect(cell, "nsdm", mirror(2.455), bottom - 0.125, mirror(0.375), bottom + width + 0.125)
+    pull_b = mos(cell, "n", mirror(1.23), bottom, width, 0.15, extend_top=reach)
+    # Run the implant up to the data inverter's, so no narrow gap is left between them
+    rect(cell, "nsdm", 0.375, bottom - 0.125, 2.455, -0.875)
+    rect(cell, "nsdm", mirror(2.455), bottom - 0.125, mirror(0.375), -0.875)
 
     # Join bitline drains and series nodes
     via_stack(cell, BL_X, pull["y"], "li", "met2")

@@ -36,9 +36,10 @@ TRIM_COLUMNS = ["code", "rail_mv", "pin_mv", "lost"]
 MODEL_COLUMNS = ["temp_c", "code", "rail_mv", "sleep_pa", "idle_pa", "ratio", "snm_mv"]
 POINT_COLUMNS = ["corner", "vdd", "temp_c", "ratio", "source"]
 BUTTERFLY_COLUMNS = ["input_v", "half_a_v", "half_b_v"]
-WAVE_COLUMNS = ["time_ns", "wl15_v", "se_v", "bl15_v", "blb15_v", "dout15_v"]
+WAVE_COLUMNS = ["time_ns", "wl15_v", "se_v", "bl15_v", "blb15_v", "sa15_v", "sab15_v", "pre_n_v", "iso_v", "kill_n_v", "dout15_v"]
 TEXT_COLUMNS = {"corner", "source"}
-WAVE_LABELS = {"wl15_v": "wl[15]", "se_v": "se", "bl15_v": "bl[15]", "blb15_v": "blb[15]", "dout15_v": "dout[15]"}
+WAVE_LABELS = {"wl15_v": "wl[15]", "se_v": "se", "bl15_v": "bl[15]", "blb15_v": "blb[15]", "sa15_v": "latch sa[15]",
+               "sab15_v": "latch sab[15]", "pre_n_v": "pre_n", "dout15_v": "dout[15]"}
 
 
 class InputError(Exception):
