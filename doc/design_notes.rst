@@ -176,26 +176,39 @@ Footer resistance with wire resistance
 Read timing from a replica bitline
 ----------------------------------
 
-The sense enable is fired by a replica bitline in cells/timing.sp: 16
-halfcells with their wordline low and storing a 1 toward the replica, a
+A read's wordline ends from a replica bitline in cells/replica_bitline.sp:
+16 halfcells with their wordline low and storing a 1 toward the replica, a
 bitline's precharge device, the write driver's junction and the wiring of a
-drawn bitline (about 10.7 fF), discharged by two halfcells storing 0 whose
-access devices open with the wordline enable. The replica's wordline is taken
-through the decoder's own NAND3 and driver from the buffered enable and
-carries a wordline's load, so that it tracks the rows' wordlines. A read's
-wordline ends as the sense enable rises, through the wordline enable's
-and3b gate, and a write's wordline still ends at the falling clock edge.
+drawn bitline (about 10.7 fF), discharged by ten halfcells storing 0. The
+replica's wordline goes through a NAND4 and an inverter like a row's and
+carries a wordline's load, but starts from the unbuffered wordline enable,
+ahead of the wl_en buffer. The replica bitline is itself the kill line: it
+drives the fourth input of every row's NAND4, so the selected wordline falls
+two gates after the replica does, without passing through wl_en or the
+predecoders. A write's wordline still ends at the falling clock edge, since
+the replica only runs in reads.
 
-On the extracted column at 70 C the bitline split at the sense enable is
-1304 mV at ss and 1021 mV at fs (read_access, one run each), and the access
-time 1.45 and 1.05 ns. The sense enable therefore waits far longer than the
-amplifier's offset needs, which is the price of a replica that tracks the
-drawn wordline at every corner (the supply current note below).
+The sense enable follows the kill by two buffers and then holds itself until
+the phase ends. By then the wordline has fallen and the latch's own nodes,
+which trail the bitlines through the isolation pfets, have caught up with
+the frozen split. The isolation line rises with the sense enable and stays
+high until the precharge is on again, and it is high through every write, so
+the latch never fights a bitline while se falls and its nodes never follow a
+written bitline. The inner nodes are precharged and equalized with the
+bitlines through the open isolation devices.
 
-Note that the latch's own nodes trail the bitlines through the isolation
-devices. At ss and 0 C they were about 100 mV apart when the latch
-committed, after a 27 mV wrong-way residue from the previous write's data
-edge, and that, not the bitline split, is the margin against the offset.
+Each read cycle carries breakpoints every 100 ps from 0.7 to 2.1 ns after its
+clock edge and from 10.1 to 10.9 ns, on a source that nothing else uses
+(kaoret/stimulus.py), so ngspice steps at 10 to 50 ps across both
+sense-enable edges while the global step limit stays at 0.5 ns. A 2 ns limit
+outside them read the supply current 4.1 uA higher at tt (129.66 against
+125.56 uA), so the 0.5 ns limit stays.
+
+read_access reads the far row with the access devices of its cell in column
+15 made 4 sigma weak (delvto of 222 mV, from the kit's 55.4 mV sigma for a
+0.42 by 0.15 um nfet). It prints the widest bitline split over the 16
+columns and the weak column's latch split when se crosses half the supply,
+and the lowest bitline over both reads.
 
 Supply current by block
 -----------------------
@@ -601,17 +614,24 @@ gmin check at code 0
 Sense amplifier offset (make sense-offset, records/sense_offset.toml)
     The input split at which the latch flips, found by a 14-step bisection
     over +/-200 mV on floating 20 fF bitlines, over 50 fixed-seed mismatch
-    samples on the schematic sense amplifier at 70 C:
+    samples on the schematic sense amplifier, run with ``make sense-offset
+    JOBS=3`` on the sense amplifier of 2bdc93a (its isolation gates on their
+    own iso line):
 
-    ======  ========  ========  =====================  =================
-    Corner  Mean      Sigma     Worst sample           Range
-    ======  ========  ========  =====================  =================
-    ss      0.56 mV   9.86 mV   +24.2 mV (sample 41)   -20.8 to +24.2 mV
-    fs      0.56 mV   9.73 mV   +23.7 mV (sample 41)   -20.4 to +23.7 mV
-    ======  ========  ========  =====================  =================
+    ======  =====  ========  ========  =====================  =================
+    Corner  Temp   Mean      Sigma     Worst sample           Range
+    ======  =====  ========  ========  =====================  =================
+    ss      0 C    0.55 mV   9.88 mV   +24.5 mV (sample 41)   -21.0 to +24.5 mV
+    ss      70 C   0.56 mV   9.86 mV   +24.2 mV (sample 41)   -20.8 to +24.2 mV
+    sf      0 C    0.54 mV   9.64 mV   +23.9 mV (sample 41)   -20.4 to +23.9 mV
+    sf      70 C   0.54 mV   9.62 mV   +23.5 mV (sample 41)   -20.2 to +23.5 mV
+    fs      0 C    0.55 mV   10.05 mV  +24.8 mV (sample 41)   -21.4 to +24.8 mV
+    fs      70 C   0.56 mV   9.73 mV   +23.7 mV (sample 41)   -20.4 to +23.7 mV
+    ======  =====  ========  ========  =====================  =================
 
-    The split at the sense enable (1021 mV at fs and 1304 mV at ss on the
-    extracted column) exceeds the worst sample more than fortyfold.
+    The latch split at the sense enable must therefore reach 74.8 mV (the
+    worst sample, 24.8 mV at fs and 0 C, plus 50 mV) with the weak read cell.
+    The Read path section compares it with read_access.
 
 Crossings (make crossings, records/crossings.toml)
     Each block's shortest bench was run once at four crossings, with the

@@ -5,8 +5,10 @@ The plan was reviewed before any design work by reading and arithmetic, with no
 simulation. A second review worked three further cases through the plan. A
 third review read the first build against its netlists and its runs at the
 supply ends that the first limits left out, and read the plan for corners,
-trim and the drawn core (findings 15 to 27). This table keeps every finding, the fix that the design carries, and the test or run
-that covers it. Severity is serious where a row of the specification would be
+trim and the drawn core (findings 15 to 27). A fourth review read the plan for a
+read that stops at the sense enable and for the supply current by block
+(findings 28 to 32). This table keeps every finding, the fix that the design
+carries, and the test or run that covers it. Severity is serious where a row of the specification would be
 missed or mismeasured, and minor otherwise.
 
 .. list-table::
@@ -235,3 +237,64 @@ missed or mismeasured, and minor otherwise.
        and a read's wordline ends with it.
      - read_access printing the split at the sense enable; rows read_access,
        function and supply_current
+   * - 28
+     - Every read at ss, 1.62 V, 0 C would fail once the sense enable fires at
+       75 to 250 mV of bitline split, because the latch's own nodes trail the
+       bitlines through the isolation devices, the offset record held only ss
+       and fs at 70 C, and a 0.5 ns step once resolved a 40 mV latch split
+       backwards.
+     - serious
+     - The sense enable follows the kill by two buffers, so the latch's nodes
+       catch up with the frozen split before the isolation closes. read_access
+       reads a cell whose access devices are 4 sigma weak and prints the
+       latch's split, judged against make sense-offset at ss, sf and fs, 0 and
+       70 C, plus 50 mV. Breakpoints force fine steps around each sense-enable
+       edge.
+     - rows read_latch_split at every lock corner, read_access and
+       read_access_mismatch; function at every corner; the margins in the
+       design notes
+   * - 29
+     - With pre_hold blind to the sense enable, the precharge and the inner
+       equalization could start while the latch still resolved, flipping dout
+       and drawing crowbar current in 16 columns.
+     - serious
+     - se joins pre_hold, and the isolation line stays high from se until
+       pre_n is low again, so the latch's nodes reconnect only to bitlines
+       that are being precharged.
+     - function rows; read_access's waveform (doc/plots/read_waveform.png)
+       shows se low before pre_n falls and iso low after it
+   * - 30
+     - A 250 mV cap on the bitline split is out of reach through the detect
+       gate and the 200 fF sense-enable buffer, which add about 0.8 V at
+       2.5 V/ns of bitline slope.
+     - serious
+     - The replica bitline is itself a short kill line into the rows' NAND4
+       drivers and starts ahead of the wl_en buffer, so the wordline ends two
+       gates after the replica falls and se fires on the frozen split. The
+       split is printed at every lock corner with the lowest bitline.
+     - rows read_bitline_split and read_lowest_bitline at every lock corner;
+       supply_current at tt
+   * - 31
+     - The 110 uA budget did not follow from the stated breakdown, which gives
+       about 140 to 145 uA.
+     - serious
+     - The active bench prints the current by block and the energy of a read
+       and of a write. The isolation devices are off through every write, the
+       data-in registers load on writes alone through a kit clock gate, and
+       the write pull-downs are 1 um now that they no longer fight the
+       precharge. The budget is 135 uA.
+     - supply_current at tt with the rows supply_columns, supply_timing,
+       supply_decoder, supply_controller, supply_test, supply_sleep,
+       read_energy and write_energy; write_flip_time at every lock corner
+   * - 32
+     - A periphery power gate over the whole timing block would also gate the
+       footer-gate and kick drivers, so the kick line would sag and pull the
+       sleeping rail down through the kick capacitor.
+     - serious
+     - The controller and the footer and kick drivers must stay on the
+       always-on vdd, with only the access path gated. This gate is later
+       work and is not built, so the finding stays open.
+     - open: the gate's own rows when it is built; the startup bench's
+       sleeping current by block (rows sleep_columns to sleep_sleep) is its
+       starting point
+

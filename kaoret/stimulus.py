@@ -7,9 +7,9 @@ PERIOD_NS = 20.0
 EDGE_NS = 0.1
 
 # Sense-enable windows after a read's clock edge, in ns, and the step forced inside them
-SENSE_RISE_NS = (0.3, 3.5)
-SENSE_FALL_NS = (10.0, 12.0)
-SENSE_STEP_NS = 0.04
+SENSE_RISE_NS = (0.7, 2.1)
+SENSE_FALL_NS = (10.1, 10.9)
+SENSE_STEP_NS = 0.1
 INPUTS = ["clk", "rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)] + ["trim0", "trim1", "trim2", "test_en"]
 PORTS = ("clk rst_n cs we sleep " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(16))
          + " trim0 trim1 trim2 test_en " + " ".join(f"dout{i}" for i in range(16)) + " ready vgnd_test vdd 0 vssa")
@@ -70,6 +70,8 @@ class Stimulus:
 
         The latch resolves in about 100 ps, and a coarse step across it once resolved a
         40 mV split backwards, so the steps are kept fine there and coarse elsewhere.
+        ngspice cuts the step after each breakpoint to a tenth of the gap to the next, so
+        100 ps corners give steps of 10 to 50 ps, and every extra corner costs a few steps.
         """
         corners = []
         for number, pins in enumerate(self.cycles, start=1):

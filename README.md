@@ -16,9 +16,9 @@ array then draws a fraction of its idle leakage.
  +-+-------+------+----+                                   |        |
    |addr_q |din_q |access, we_q, footer_en, kick           |        |
  +-v-----+ |  +---v-----------+                            |        |
- | NAND  | |  | timing: clock | pre_n, wl_en, se, we_en,   |        |
- | row   | |  | buffers, SE   | footer gate, kick line     |        |
- | dec + | |  | inverter chain|---------+                  |        |
+ | NAND  | |  | timing: clock,| pre_n, wl_en, se, iso,     |        |
+ | row   | |  | replica bit-  | we_en, footer gate, kick   |        |
+ | dec + | |  | line = kill_n |---------+                  |        |
  | WL drv| |  +---------------+         |                  |        |
  +---+---+ |                            |                  |        |
      |wl[15:0]                          |                  |        |
@@ -119,9 +119,12 @@ The drawn blocks alone (signoff/core.toml, at tt, ss and ff):
 An access takes one clock cycle of 20 ns. The controller registers cs, we,
 addr and din at the rising edge while ready is high. An access accepted while
 ready is high always completes, even when sleep is high at the same edge. A
-read fires the sense amplifiers when a replica bitline, loaded as a drawn
-bitline and discharged by two cells, has fallen, and the read's wordline ends
-with the sense enable. dout holds until the next read.
+read's wordline ends when a replica bitline, loaded as a drawn bitline and
+discharged by ten cells from a wordline that starts a little ahead of the
+rows', has fallen: the replica bitline drives the rows' wordline drivers
+directly. The sense amplifiers fire two buffers later on the frozen split, and
+dout holds until the next read. The data-in registers load only on writes,
+through a kit clock gate.
 
 Sleep starts at the first rising edge with sleep high and cs low. The
 controller drops ready and turns the footer off, and about 1 ns later the kick
@@ -136,8 +139,11 @@ rail settles with a time constant of tens of milliseconds at a slow part, so
 accept a reading only when two taken 100 ms apart agree within 2 mV. Keep the
 code nearest 300 mV among those that retain the pattern. A part whose best
 retaining code reads outside 250 to 350 mV is a reject. `kaoret.trim`
-implements this procedure, and refuses a sweep that is not eight codes read in
-millivolts, with readings between 0 and the supply that fall as the code rises.
+implements this procedure. It takes the part's supply as a required argument,
+and refuses a sweep that is not eight codes read in millivolts, with readings
+between 0 and the supply that fall as the code rises, or whose span over the
+eight codes is under 40 mV, far below the 121 mV that the bank spans at its
+narrowest corner and supply.
 
 ## Drawn core
 
