@@ -74,18 +74,20 @@ Accesses
 
 The controller registers cs, we, addr and din at the rising edge of clk while
 ready is high. A write stores din in the addressed word during the high phase.
-A read drives the addressed wordline during the high phase, and the sense
-amplifiers fire when a replica bitline, loaded as a drawn bitline and
-discharged by two cells, has fallen. The read's wordline ends with the sense
-enable, and dout changes once in the cycle and then holds until the next
-read. The read access row of the electrical table gives the time from the
+A read drives the addressed wordline during the high phase until a replica
+bitline, loaded as a drawn bitline and discharged by ten cells, has fallen.
+The replica bitline ends the wordline at its driver, and the sense amplifiers
+fire two buffers later on the frozen split, so a read swings its bitlines by
+a few hundred millivolts. dout changes once in the cycle and then holds until
+the next read. The read access row of the electrical table gives the time from the
 wordline's rise to the last output bit at ss, 1.62 V and 70 C.
 
 .. figure:: plots/read_waveform.png
 
    A read of the far row at ss, 1.62 V and 70 C: wordline, both bitlines of
-   the far column, sense enable and one output, from the read_access bench on
-   the extracted column in the CI run of commit e856ad0.
+   the far column, the latch's own nodes, sense enable, pre_n and one output,
+   from the read_access bench on the extracted column in the CI run of commit
+   e856ad0.
 
 Sleep and wake
 --------------
@@ -268,5 +270,5 @@ smallest kick margin being 44.6 mV with ss devices and low R and C. `make mismat
 the hold SNM over 50 fixed-seed samples at ss and fs, 1.62 V, 0 and 70 C, and
 every sample cleared the 80 mV limit by more than 280 mV (worst 369.1 mV at
 fs, 70 C). `make sense-offset` measures the sense amplifier's offset over 50
-samples at ss and fs, 70 C (worst 24.2 mV), far below the bitline split at
-the sense enable.
+samples at ss, sf and fs, 0 and 70 C (worst 24.8 mV, at fs and 0 C), which
+the latch's split at the sense enable must exceed by 50 mV.

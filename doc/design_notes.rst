@@ -197,9 +197,9 @@ the latch never fights a bitline while se falls and its nodes never follow a
 written bitline. The inner nodes are precharged and equalized with the
 bitlines through the open isolation devices.
 
-Each read cycle carries breakpoints every 100 ps from 0.7 to 2.1 ns after its
-clock edge and from 10.1 to 10.9 ns, on a source that nothing else uses
-(kaoret/stimulus.py), so ngspice steps at 10 to 50 ps across both
+Each read cycle carries breakpoints every 200 ps from 0.75 to 2.05 ns after
+its clock edge and from 10.15 to 10.95 ns, on a source that nothing else uses
+(kaoret/stimulus.py), so ngspice steps at 20 to 100 ps across both
 sense-enable edges while the global step limit stays at 0.5 ns. A 2 ns limit
 outside them read the supply current 4.1 uA higher at tt (129.66 against
 125.56 uA), so the 0.5 ns limit stays.
@@ -580,6 +580,64 @@ Supply current on the extracted column
     by about 1.3 V at ss and 70 C before the wordline falls, through the
     and3b, the wordline buffer, the decoder's NAND3 and its driver, so the
     next step is a kill path that does not pass through the decoder.
+
+Latch fought the bitline as se fell
+    With the isolation gates on se_pre, they opened while the buffered se was
+    still high, so the latch's low node pulled its bitline from 1.46 to 1.03 V
+    at tt before the precharge started (read_access, far cell 4 sigma weak).
+    The isolation line now rises with se and holds until pre_n is low.
+
+Kill line through NOR2 drivers
+    A NOR2_4 fed from the replica drove the 16 NOR2_4 wordline drivers' kill
+    inputs, about 150 fF through a series pull-up, so the wordline fell
+    0.4 ns after the replica and the split reached 500 mV at tt. The replica
+    bitline now drives the rows' NAND4 inputs itself.
+
+Isolation closed before the latch caught up
+    With se and the isolation fired in parallel with the kill, the latch's
+    nodes were still 60 to 100 mV behind the bitlines when the isolation
+    closed, and the weak cell's latch split at sf and 0 C was 34 mV against
+    388 mV of bitline split. se now follows the kill by two buffers.
+
+Read split at the sense enable
+    At tt a drawn bitline of about 21 fF falls at about 3.5 V/ns, so every
+    gate of kill latency (about 50 ps) adds about 175 mV to the split. A
+    replica that starts with the rows cannot end a wordline before its own
+    threshold, the NAND4 and the driver have switched, about 150 ps after its
+    cells turn on, and with 16 and 24 discharge cells it left 840 and 790 mV at
+    tt. Only a replica that starts ahead of the rows, from the unbuffered
+    wordline enable, gets under 250 mV. That lead is a logic delay, which
+    does not scale with the cells' current, so the split spreads widely over
+    the corners. Three designs with the lead were run, each with the
+    extracted column and the far cell 4 sigma weak (read_access, one run each,
+    on the tree of d740e64 with the cell count changed, the eleven-cell runs
+    still with 2 um write pull-downs):
+
+    ====  ========================  ============  ============  ============  ============
+    Try   Discharge cells           tt, 25 C      fs, 70 C      ff, 70 C      ss, 0 C
+    ====  ========================  ============  ============  ============  ============
+    1     11                        220 / 80 mV   78 / 36 mV    wordline      597 / 372 mV
+                                                                ended below
+                                                                half supply
+    2     10                        272 / 115 mV  112 / 60 mV   83 / 14 mV
+    3     9                         360 / 168 mV  168 / 101 mV  130 / 35 mV   687 / 435 mV
+    ====  ========================  ============  ============  ============  ============
+
+    Each cell gives the widest bitline split and the weak cell's latch split.
+    Eleven cells meet 250 mV at tt, but leave 36 mV on the latch at fs and
+    70 C, where read_access_mismatch runs with up to 25 mV of sense offset,
+    and at ff they end the wordline before it reaches half the supply. Ten
+    cells are kept, and the bitline split at tt stays 22 mV over the 250 mV
+    that the plan sets. A replica whose lead is itself set by cells, or a
+    kill path as short as the bitline's own rise, would be needed to hold
+    both.
+
+Breakpoint on a stimulus corner
+    The first windows of sense-enable breakpoints started 10.1 ns after each
+    read's clock edge, on the corner where the next cycle's inputs finish
+    their edge. At sf the two breakpoints landed a rounding error apart at
+    990.1 ns and the active run stopped with a time step too small. The
+    windows now keep at least 50 ps from every stimulus corner.
 
 Records outside CI
 ------------------

@@ -46,8 +46,8 @@ def netlist(code=NOMINAL_CODE, test_en_open=False):
     for name, level in levels.items():
         lines.append(f"v{name}_src {name}_src 0 {level}")
         lines.append(f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
-    lines += ["* Wordlines and enables low, bitlines precharged, kick line low",
-              f"xarray {' '.join(['low'] * ROWS)} low low low {' '.join(['low'] * COLUMNS)} {dout} footer_g low trim0 trim1 trim2 test_en_int test_en_b bus vdd vssa 0 array",
+    lines += ["* Wordlines and enables low, bitlines precharged, isolation open as in sleep, kick line low",
+              f"xarray {' '.join(['low'] * ROWS)} low low low low {' '.join(['low'] * COLUMNS)} {dout} footer_g low trim0 trim1 trim2 test_en_int test_en_b bus vdd vssa 0 array",
               "", "* Test input" + (", test_en left open" if test_en_open else ""),
               "xtest_input test_en test_en_int test_en_b vdd 0 test_input", "", "* Stored checkerboard, low nodes guided"]
     # A transient holds each high node by .ic; an .ic on a low node would pin the rail to vssa

@@ -7,9 +7,9 @@ PERIOD_NS = 20.0
 EDGE_NS = 0.1
 
 # Sense-enable windows after a read's clock edge, in ns, and the step forced inside them
-SENSE_RISE_NS = (0.7, 2.1)
-SENSE_FALL_NS = (10.1, 10.9)
-SENSE_STEP_NS = 0.1
+SENSE_RISE_NS = (0.75, 2.05)
+SENSE_FALL_NS = (10.15, 10.95)
+SENSE_STEP_NS = 0.2
 INPUTS = ["clk", "rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)] + ["trim0", "trim1", "trim2", "test_en"]
 PORTS = ("clk rst_n cs we sleep " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(16))
          + " trim0 trim1 trim2 test_en " + " ".join(f"dout{i}" for i in range(16)) + " ready vgnd_test vdd 0 vssa")
@@ -71,7 +71,9 @@ class Stimulus:
         The latch resolves in about 100 ps, and a coarse step across it once resolved a
         40 mV split backwards, so the steps are kept fine there and coarse elsewhere.
         ngspice cuts the step after each breakpoint to a tenth of the gap to the next, so
-        100 ps corners give steps of 10 to 50 ps, and every extra corner costs a few steps.
+        200 ps corners give steps of 20 to 100 ps, and every extra corner costs a few steps.
+        The windows keep 50 ps clear of the clock's and the inputs' own corners, because two
+        breakpoints a rounding error apart stop the run with a time step too small.
         """
         corners = []
         for number, pins in enumerate(self.cycles, start=1):
@@ -81,7 +83,7 @@ class Stimulus:
                     corners += [self.edge_ns(number) + start + index * SENSE_STEP_NS for index in range(count + 1)]
         if not corners:
             return []
-        points = " ".join(f"{time:.3f}n {index % 2}" for index, time in enumerate(corners))
+        points = " ".join(f"{time:.4f}n {index % 2}" for index, time in enumerate(corners))
         return ["", "* Breakpoints around the sense-enable edges, on a node that nothing else uses",
                 f"vsense_steps sense_steps 0 pwl(0 0 {points})", "rsense_steps sense_steps 0 1meg"]
 

@@ -32,3 +32,19 @@ def test_every_stored_node_pair_is_listed_once():
     inner = nodes.simulated().inner
     assert pairs[0] == (f"v(xarray.xcolumn0.{inner('column', 'xcell0.qb')})", f"v(xarray.xcolumn0.{inner('column', 'xcell0.q')})")
     assert pairs[1] == (f"v(xarray.xcolumn1.{inner('column', 'xcell0.q')})", f"v(xarray.xcolumn1.{inner('column', 'xcell0.qb')})")
+
+
+def test_sleeping_array_connects_every_port_of_the_array():
+    print("stimulus: the sleeping array's instance has as many nodes as cells/array.sp has ports")
+    ports, _ = nodes.subcircuits((nodes.ROOT / "cells" / "array.sp").read_text())["array"]
+    line = next(line for line in sleep_decks.netlist() if line.startswith("xarray "))
+    assert len(line.split()) - 2 == len(ports)
+
+
+def test_sense_breakpoints_keep_clear_of_the_stimulus_corners():
+    print("stimulus: every sense-enable breakpoint at least 50 ps from a clock or input corner")
+    import re
+    lines = [line for line in "\n".join(macro_decks.active()).splitlines() if line.startswith("v") and "pwl(" in line]
+    steps = [float(time) for time in re.findall(r"([0-9.]+)n", next(line for line in lines if line.startswith("vsense_steps")))]
+    corners = {float(time) for line in lines if not line.startswith("vsense_steps") for time in re.findall(r"([0-9.]+)n", line)}
+    assert min(abs(step - corner) for step in steps for corner in corners) >= 0.05 - 1e-9
