@@ -210,6 +210,37 @@ read_access reads the far row with the access devices of its cell in column
 columns and the weak column's latch split when se crosses half the supply,
 and the lowest bitline over both reads.
 
+Read margins
+------------
+
+The latch's split at the sense enable, with the far cell 4 sigma weak, must
+reach 74.8 mV, the worst sample of make sense-offset plus 50 mV, at ss, sf and
+fs at 0 and 70 C. The lock corners come from the sign-off run of f776bb3
+(``signoff run -j 6 signoff/kaoret.toml``, read_access on the extracted
+column), and sf at 70 C and fs at 0 C from single read_access runs on the tree
+of 516dbe5:
+
+======  =====  ==============  ===========  ==============  =========
+Corner  Temp   Bitline split   Latch split  Lowest bitline  Margin
+======  =====  ==============  ===========  ==============  =========
+tt      25 C   211.2 mV        112.1 mV     1568.2 mV       met
+ss      0 C    646.4 mV        464.3 mV     966.8 mV        met
+ss      70 C   467.4 mV        450.3 mV     1174.2 mV       met
+sf      0 C    452.3 mV        117.8 mV     1176.1 mV       met
+sf      70 C   191.6 mV        59.8 mV      1424.4 mV       15.0 mV short
+fs      0 C    93.8 mV         54.2 mV      1428.6 mV       20.6 mV short
+fs      70 C   141.0 mV        76.4 mV      1427.5 mV       met
+ff      70 C   75.0 mV         13.2 mV      1706.1 mV       not judged
+======  =====  ==============  ===========  ==============  =========
+
+Every read was correct, and every one of the twelve read_access_mismatch
+samples at ss and fs, 70 C read correctly, the smallest latch split being
+35.1 mV. The split at tt is under the 250 mV that the supply current needs.
+The lowest bitline at ss and 0 C falls 153 mV below the 1120 mV floor, and
+the latch splits at sf, 70 C and fs, 0 C fall short of 74.8 mV. These three
+stay on signoff/pending, because the lead that keeps tt under 250 mV is a
+logic delay, which the Read split note below explains.
+
 Supply current by block
 -----------------------
 
@@ -239,6 +270,30 @@ total       156.64 uA
 
 A write cost 5.68 pJ and a read 5.60 pJ. The read cost as much as the
 write, because the bitlines of a read swung nearly as far.
+
+The sign-off run of f776bb3, with the read that stops at the sense enable,
+the isolation off through writes, the clock-gated data-in registers and
+1 um write pull-downs, gave at the same point:
+
+==========  ===========  ===========
+Block       1c4a409      f776bb3
+==========  ===========  ===========
+columns     86.83 uA     47.05 uA
+timing      38.17 uA     50.91 uA
+controller  25.77 uA     20.01 uA
+decoder     5.88 uA      7.57 uA
+sleep       0.00 uA      0.00 uA
+test path   0.00 uA      0.00 uA
+total       156.64 uA    125.54 uA
+==========  ===========  ===========
+
+A write now costs 4.29 pJ and a read 4.75 pJ. The columns saved 39.8 uA, the
+read's swing and the write's isolated latch nodes. The controller saved
+5.8 uA with the gated registers. The timing block grew by 12.7 uA: the
+replica bitline with ten discharge cells and the kill line of 16 NAND4
+inputs swing fully in every read, and the wl_en line now drives 16 NAND4_2
+inputs through a buf_8. The decoder's inv_8 drivers add 1.7 uA. These are
+the places to look for the next cut.
 
 Sleep current by device class
 -----------------------------
