@@ -196,7 +196,7 @@ listed in requirements.txt.
 | `make layout` | draws the column and the sleep block into build/layout |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (a record) |
 | `make mismatch` | hold SNM over 50 mismatch samples at ss and fs, 1.62 V, 0 and 70 C (a record) |
-| `make sense-offset` | the sense amplifier's offset over 50 mismatch samples at ss and fs, 70 C (a record) |
+| `make sense-offset` | the sense amplifier's offset over 50 mismatch samples at ss, sf and fs, 0 and 70 C (a record) |
 | `make records` | the open test_en and trim-step records |
 | `make sweeps` | the yield model over 0 to 70 C, every code and 10,000 mismatch samples at every process corner and both supplies (a record) |
 | `make datasheet RUN=...` | copies the datasheet's values from the last sign-off and sweeps runs into doc/values, draws doc/plots, and writes doc/electrical_table.rst and the README's tables of results from one reading of the run, each naming the run's commit and the make target |
