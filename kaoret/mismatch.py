@@ -7,7 +7,7 @@ import re
 
 from kaoret.errors import KaoretError
 
-MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "PDK_ROOT is not set")) / "sky130A" / "libs.tech" / "combined" / "continuous"
 _CONSTANT = re.compile(r"^\+\s*(sw_mm_vth0_\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 _PARAMETER = re.compile(r"(\w+)\s*=\s*\{([^{}]*)\}")
 

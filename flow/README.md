@@ -71,7 +71,7 @@ The flow's `make lvs` fails as installed and is not counted. KLayout stops
 while it reads the platform's cell netlist (sky130hd.cdl), before any
 comparison is made:
 
-    ERROR: In /opt/orfs/flow/platforms/sky130hd/lvs/sky130hd.lylvs: Pin count mismatch between circuit definition and circuit call: 6 expected, got 7 (definition maybe implicit somewhere before) in .../6_final_concat.cdl, line 11392 in Netlist::read
+    ERROR: In $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs: Pin count mismatch between circuit definition and circuit call: 6 expected, got 7 (definition maybe implicit somewhere before) in .../6_final_concat.cdl, line 11392 in Netlist::read
 
 The line lies in the subcircuit sky130_fd_sc_hd__macro_sparecell of the
 platform's netlist, and the platform's netlist alone fails in the same way.
