@@ -241,6 +241,16 @@ the latch splits at sf, 70 C and fs, 0 C fall short of 74.8 mV. These three
 stay on signoff/pending, because the lead that keeps tt under 250 mV is a
 logic delay, which the Read split note below explains.
 
+The CI run of a4f5274, with the breakpoints 200 ps apart instead of 100 ps,
+read 249.3 mV of bitline split at tt and 10.9 mV on the latch at fs and 70 C,
+and four of the six read_access_mismatch samples there gave no figure: a read
+ended its wordline below half the supply or left an output bit unmoved. A
+rerun of the same tree with 100 ps breakpoints also lost three of the six,
+and one with nine discharge cells lost one. At fs the replica ends the
+wordline while it is still rising, so a few picoseconds of the kill's timing
+decide the split, and the read is fragile there rather than short of a
+fixed margin. That row is on signoff/pending.
+
 Supply current by block
 -----------------------
 
@@ -294,6 +304,12 @@ replica bitline with ten discharge cells and the kill line of 16 NAND4
 inputs swing fully in every read, and the wl_en line now drives 16 NAND4_2
 inputs through a buf_8. The decoder's inv_8 drivers add 1.7 uA. These are
 the places to look for the next cut.
+
+The CI run of a4f5274 gave 125.66 uA at tt (columns 46.81, timing 50.71,
+decoder 8.02, controller 20.11 uA), a write 4.29 pJ and a read 4.76 pJ, and
+139.41 uA at ff, 1.98 V and 0 C. The figure moved by up to 4 uA between runs
+that differed only in where the time steps fell (125.5 to 129.7 uA at tt), so
+the average current carries that much numerical spread at a 0.5 ns limit.
 
 Sleep current by device class
 -----------------------------
@@ -387,6 +403,14 @@ model moved by only 18.4%, but it missed the 25% limit at ff (38.9%), sf
 
 Simulation cost
 ---------------
+
+The CI run of a4f5274 took 59.6 minutes of wall time up to the end of
+signoff/kaoret.toml and about 247 CPU minutes, over the 45-minute and
+200 CPU-minute budgets. Its benches' times are in the README. A single
+active run at tt took 643 CPU seconds with no sense-enable breakpoints and
+701 s with them 200 ps apart, so the breakpoints cost about 9%, and the rest
+of the growth is the new read path's gates and the extra runs.
+
 
 The CI run of ba18b56 took 43.0 minutes of wall time and 212 CPU minutes on
 8 cores, the CI run of 33bcc6a, which added the bracketed trim in
@@ -693,6 +717,22 @@ Breakpoint on a stimulus corner
     their edge. At sf the two breakpoints landed a rounding error apart at
     990.1 ns and the active run stopped with a time step too small. The
     windows now keep at least 50 ps from every stimulus corner.
+
+Array sleep current at ss on the new column
+    In the CI run of a4f5274 the model row read 69.2% at ss: the sleeping
+    array on the extracted column drew 0.522 pA at ss, 0 C and 372.6 mV,
+    against 0.883 pA from the model. The same bench on 1c4a409 read 0.898 pA
+    (1.6%), and on the redrawn sleep block with the old column 0.885 pA
+    (0.18%), so the change lies in the column, whose isolation line, se route
+    and 1 um write pull-downs are new. tt, ff, sf and fs agree within 5.3%.
+    The cause is not yet found, and the row is on signoff/pending.
+
+Write-flip measure in the replica fault
+    The planted fault replica_on_writes ends every write's wordline early, so
+    no cell flips, and the active bench's write-flip measure then fails and
+    voids the run. signoff counts a void run as no figure, not as a failure,
+    so the fault was not caught. The measure must tolerate a write that never
+    flips.
 
 Records outside CI
 ------------------

@@ -1,7 +1,7 @@
 """Decks of the macro benches, a long regular sequence of clock cycles each."""
 
 from kaoret import mismatch, nodes, supplies
-from kaoret.stimulus import Stimulus, macro_lines, read_checks, saved, stored_pattern, word
+from kaoret.stimulus import PERIOD_NS, Stimulus, macro_lines, read_checks, saved, stored_pattern, word
 
 TITLES = {
     "active": "Kaoret alternating write and read at 50 MHz",
@@ -50,10 +50,14 @@ def active():
         deck.append(f"meas tran charge{number} integ i(vdd) from={stimulus.edge_ns(number):g}n to={stimulus.edge_ns(number + 1):g}n")
     for kind, cycles in (("write", writes), ("read", reads)):
         deck.append(f"let {kind}_energy_pj = -1e12 * v(vdd)[0] * (" + " + ".join(f"charge{number}" for number in cycles) + f") / {len(cycles)}")
+    # A cell that never flips counts a whole cycle, so a failed write is a figure and not a void run
     deck += ["", "* Slowest cell flip of a write, from its clock edge", f"let flips = vector({len(flipped)})"]
     for index, (cycle, node) in enumerate(flipped):
-        deck += [f"meas tran flip{index} when v({node})=vdd_half rise=1 td={stimulus.edge_ns(cycle):g}n",
-                 f"let flips[{index}] = flip{index} - {stimulus.edge_ns(cycle) * 1e-9:g}"]
+        edge = stimulus.edge_ns(cycle)
+        deck += [f"meas tran peak{index} max v({node}) from={edge:g}n to={edge + PERIOD_NS:g}n",
+                 f"let flips[{index}] = {PERIOD_NS * 1e-9:g}", f"if peak{index} gt vdd_half",
+                 f"meas tran flip{index} when v({node})=vdd_half rise=1 td={edge:g}n",
+                 f"let flips[{index}] = flip{index} - {edge * 1e-9:g}", "end"]
     deck += ["let write_flip_ns = 1e9 * vecmax(flips)"]
     deck += ["", "* Reads against the written words"]
     deck += read_checks(stimulus, name="pass_errors", last=first_pass)
