@@ -725,7 +725,12 @@ Array sleep current at ss on the new column
     (1.6%), and on the redrawn sleep block with the old column 0.885 pA
     (0.18%), so the change lies in the column, whose isolation line, se route
     and 1 um write pull-downs are new. tt, ff, sf and fs agree within 5.3%.
-    The cause is not yet found, and the row is on signoff/pending.
+    The bench measured 100 to 200 ns after its guided start, and at ss and
+    0 C the new column's floating nodes were still settling then: the same
+    deck read 0.810 pA between 1.5 and 2 us, the same with 5 and 10 ns steps.
+    The array run now settles for 1.5 us in 10 ns steps, and the model bench
+    on the tree after a4f5274 read 0.21% at ss and at most 5.30% (fs) at the
+    five lock corners (``signoff sim -j 5 signoff/kaoret.toml model``).
 
 Write-flip measure in the replica fault
     The planted fault replica_on_writes ends every write's wordline early, so

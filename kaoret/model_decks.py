@@ -138,10 +138,15 @@ def butterfly_snm(path):
 
 
 def array_sleep(code):
-    """Sleep current in vssa and rail of the array at one code, averaged over a settled window."""
-    body = sleep_decks.netlist(code=code) + [".control", "save i(vvssa) v(xarray.vgnd)", "tran 1n 200n",
-                                             "meas tran sleep_a avg i(vvssa) from=100n to=200n",
-                                             "meas tran rail_v avg v(xarray.vgnd) from=100n to=200n",
+    """Sleep current in vssa and rail of the array at one code, averaged over a settled window.
+
+    The window starts 1.5 us after the guided start, because at ss and 0 C the drawn
+    column's floating nodes still moved the array's current by 0.3 pA at 100 ns.
+    Nothing switches, so 10 ns steps read the same as 5 ns steps.
+    """
+    body = sleep_decks.netlist(code=code) + [".control", "save i(vvssa) v(xarray.vgnd)", "tran 10n 2000n 0 10n",
+                                             "meas tran sleep_a avg i(vvssa) from=1500n to=2000n",
+                                             "meas tran rail_v avg v(xarray.vgnd) from=1500n to=2000n",
                                              "let array_sleep_pa = 1e12 * sleep_a", "let array_rail_mv = 1000 * rail_v",
                                              "print array_sleep_pa array_rail_mv", ".endc"]
     return spice.run("array", spice.deck("Kaoret sleeping array at the trimmed code", body), ["array_sleep_pa", "array_rail_mv"])

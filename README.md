@@ -42,17 +42,24 @@ from a later run. That run was `.ci/run` in a fresh clone placed beside
 ../shared, with an empty HOME, so the lock comparison ran (LOCK PASS). The unit
 tests passed (232). signoff/kaoret.toml ended SIGNOFF FAIL, so `make check`
 stopped before signoff/core.toml, which was then run alone in the same clone
-and ended SIGNOFF PASS. The items that failed, all now on signoff/pending:
+and ended SIGNOFF PASS. The items that failed:
 
 - read_access_mismatch: 4 of the 12 samples at fs and 70 C gave no figure,
   because a read ended its wordline below half the supply or left an output
   bit unmoved.
-- model_agreement: 69.2% at ss against 25%. The array on the new extracted
-  column draws 0.522 pA at ss and 0 C where the model and the previous
-  column give 0.88 to 0.90 pA.
-- The planted faults footer_lvt, which model_agreement blocks, and
-  replica_on_writes, whose faulted run stops on a failed write-flip
+- model_agreement: 69.2% at ss against 25%. The array run measured 100 ns
+  after its guided start, while the new column's floating nodes still
+  settled at ss and 0 C.
+- The planted faults footer_lvt, which model_agreement blocked, and
+  replica_on_writes, whose faulted run stopped on a failed write-flip
   measure instead of counting bit errors.
+
+After that run, the model bench's array run was given a 1.5 us settle, and
+it then read 0.21% at ss and at most 5.30% at the five lock corners; the
+write-flip measure was made to count a write that never flips as a whole
+cycle, and the faulted active run then counted 288 bits wrong. Both were
+checked with `signoff sim` on the following commit, and CI has not run them
+yet. read_access_mismatch and the CI budget stay on signoff/pending.
 
 Where gives the corner of the worst figure, and each row runs at the corners
 that the specification names for it. The read rows print "not measured"
