@@ -246,7 +246,9 @@ read 249.3 mV of bitline split at tt and 10.9 mV on the latch at fs and 70 C,
 and four of the six read_access_mismatch samples there gave no figure: a read
 ended its wordline below half the supply or left an output bit unmoved. A
 rerun of the same tree with 100 ps breakpoints also lost three of the six,
-and one with nine discharge cells lost one. At fs the replica ends the
+one with nine discharge cells lost one, and one with eight cells, whose
+nominal read kept 114 mV on the weak cell's latch, still lost sample 5, where
+column 9 never moved its output. At fs the replica ends the
 wordline while it is still rising, so a few picoseconds of the kill's timing
 decide the split, and the read is fragile there rather than short of a
 fixed margin. That row is on signoff/pending.
