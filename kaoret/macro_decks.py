@@ -122,7 +122,8 @@ def read_access():
         deck.append(f"alter @m.{column}{device}.msky130_fd_pr__nfet_01v8[delvto] = {shift:.4f}")
     wave = ["v(xdut.wl15)", "v(xdut.se)", f"v({bitlines[30]})", f"v({bitlines[31]})", *(f"v({node})" for node in latch),
             "v(xdut.pre_n)", "v(xdut.iso)", "v(xdut.kill_n)", "v(dout15)"]
-    deck += [saved(*wave[:2], *wave[4:9], *(f"v({node})" for node in bitlines)),
+    # Save each vector once; saved() already holds every dout
+    deck += [saved(*dict.fromkeys([node for node in wave if not node.startswith("v(dout")] + [f"v({node})" for node in bitlines])),
              f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]",
              f"meas tran wordline when v(xdut.wl15)=vdd_half rise=1 td={far:g}n", "let outputs = vector(16)"]
     for bit in range(16):

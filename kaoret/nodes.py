@@ -80,15 +80,16 @@ class Netlist:
         because extraction renumbers its devices.
         """
         if not self.flat("column"):
-            width, length = _sizes(self.cells["halfcell"][1], "xpg")
-            return [(f"xcell{row}.{half}.xpg", width, length) for half in ("xleft", "xright")]
+            line = next((line.split() for line in self.cells["halfcell"][1] if line.split()[0].lower() == "xpg"), None)
+            if line is None:
+                raise KaoretError("no device xpg in the schematic halfcell")
+            return [(f"xcell{row}.{half}.xpg", *_sizes(line)) for half in ("xleft", "xright")]
         found = []
         for line in self.cells["column"][1]:
             words = line.split()
             if len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_01v8" and words[2].lower() == f"wl{row}":
                 if {words[1].lower(), words[3].lower()} & {"bl", "blb"}:
-                    sizes = dict(word.lower().split("=") for word in words[6:] if "=" in word)
-                    found.append((words[0].lower(), float(sizes["w"]), float(sizes["l"])))
+                    found.append((words[0].lower(), *_sizes(words)))
         if len(found) != 2:
             raise KaoretError(f"the extracted column has {len(found)} access devices on wl{row}, not 2")
         return found
@@ -104,14 +105,10 @@ class Netlist:
         return pairs
 
 
-def _sizes(body, name):
-    """(width, length) in um of one device line of a schematic body."""
-    for line in body:
-        words = line.split()
-        if words[0].lower() == name:
-            sizes = dict(word.lower().split("=") for word in words if "=" in word)
-            return float(sizes["w"]), float(sizes["l"])
-    raise KaoretError(f"no device {name} in the schematic")
+def _sizes(words):
+    """(width, length) in um from the parameters of one device line."""
+    sizes = dict(word.lower().split("=") for word in words if "=" in word)
+    return float(sizes["w"]), float(sizes["l"])
 
 
 @functools.cache

@@ -1,11 +1,7 @@
 """The macro with a supply source on each block's vdd."""
 
-import pathlib
-
 from kaoret import nodes
 from kaoret.errors import KaoretError
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Block of each instance, by the level that holds it
 BLOCKS = {
@@ -17,7 +13,7 @@ NAMES = ["columns", "sleep", "timing", "decoder", "controller", "test"]
 
 
 def _level(name):
-    ports, body = nodes.subcircuits((ROOT / "cells" / f"{name}.sp").read_text())[name]
+    ports, body = nodes.subcircuits((nodes.ROOT / "cells" / f"{name}.sp").read_text())[name]
     if "vdd" not in ports:
         raise KaoretError(f"cells/{name}.sp: subcircuit {name} has no vdd port")
     return ports, body

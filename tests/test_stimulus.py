@@ -1,3 +1,5 @@
+import re
+
 from kaoret import macro_decks, nodes, sleep_decks
 from kaoret.stimulus import pwl, word
 
@@ -43,7 +45,6 @@ def test_sleeping_array_connects_every_port_of_the_array():
 
 def test_sense_breakpoints_keep_clear_of_the_stimulus_corners():
     print("stimulus: every sense-enable breakpoint at least 50 ps from a clock or input corner")
-    import re
     lines = [line for line in "\n".join(macro_decks.active()).splitlines() if line.startswith("v") and "pwl(" in line]
     steps = [float(time) for time in re.findall(r"([0-9.]+)n", next(line for line in lines if line.startswith("vsense_steps")))]
     corners = {float(time) for line in lines if not line.startswith("vsense_steps") for time in re.findall(r"([0-9.]+)n", line)}
