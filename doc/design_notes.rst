@@ -713,6 +713,14 @@ Read split at the sense enable
     kill path as short as the bitline's own rise, would be needed to hold
     both.
 
+Sleeping array decks without the isolation line
+    The sleeping array's deck builder (kaoret/sleep_decks.py) wrote the
+    array's instance with a fixed list of held lines, which lacked the new
+    iso port, so every trim, retention_current, model, startup and
+    sleep_retention run of the sign-off run of f776bb3 stopped with too few
+    nodes for the array. The instance now holds iso low, open as in sleep, and
+    a unit test compares its node count with cells/array.sp's ports.
+
 Breakpoint on a stimulus corner
     The first windows of sense-enable breakpoints started 10.1 ns after each
     read's clock edge, on the corner where the next cycle's inputs finish
