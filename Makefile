@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kaoret.toml
 
-.PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset crossings mismatch sweeps datasheet clean
+.PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset read-margins supply-fast sleep-hot crossings mismatch sweeps datasheet clean
 
 # Views, then one short bench at tt
 all: views
@@ -41,9 +41,21 @@ test-en-open:
 trim-settling:
 	signoff sim records/trim_settling.toml trim_settling --corner ss --at temp=25
 
-# Sense amplifier offset over 50 mismatch samples at ss, sf and fs, 0 and 70 C
+# Sense amplifier offset over 50 mismatch samples at every lock corner, 0 and 70 C
 sense-offset:
 	signoff sim -j $(JOBS) records/sense_offset.toml sense_offset
+
+# The far row's read at every lock corner at 0 and 70 C
+read-margins: views
+	signoff sim -j $(JOBS) $(CONFIG) read_access --corner tt,ss,ff,sf,fs --at temp=0,70 --samples 0 --out build/records/read_margins
+
+# The supply current at the fast corner, 1.98 V and 0 C, where switching costs most
+supply-fast: views
+	signoff sim $(CONFIG) active --corner ff --at temp=0 --samples 0 --out build/records/supply_fast
+
+# The sleeping macro's current by block at typical and 70 C
+sleep-hot: views
+	signoff sim $(CONFIG) startup --corner tt --at temp=70 --samples 0 --out build/records/sleep_hot
 
 # Crossings of supply, temperature, process and passives, one run of each block's shortest bench
 crossings: views

@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from kaoret import macro_decks, spice, supplies
+from kaoret import macro_decks, readout, spice, supplies
+from kaoret.errors import KaoretError
 
 
 def main():
@@ -14,17 +15,22 @@ def main():
         sys.exit(f"macro: give one bench of {', '.join(macro_decks.TITLES)}")
     name = sys.argv[1]
     deck = getattr(macro_decks, name)()
-    figures = spice.run(name, spice.deck(macro_decks.TITLES[name], deck), macro_decks.FIGURES[name], minutes=50)
+    optional = macro_decks.SENSE_FIGURES if name == "read_access" else ()
+    figures = spice.run(name, spice.deck(macro_decks.TITLES[name], deck), macro_decks.FIGURES[name], minutes=50, optional=optional)
     if name == "active":
         supplies.check_sum(figures["supply_current_ua"], {block: figures[f"supply_{block}_ua"] for block in supplies.NAMES}, "uA")
+    if name == "read_access":
+        figures |= read_wave(figures)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
-    if name == "read_access":
-        write_read_wave()
 
 
-def write_read_wave():
-    """The far row's read, from 2 ns before its clock edge to 10 ns after, for the datasheet."""
+def read_wave(figures):
+    """Check the time step across the sense enable's edge, and keep the far row's read for the datasheet.
+
+    The latch split is read at that edge, so a longer step there than the breakpoints
+    allow makes it an interpolation across the latch's regeneration, and no figure is given.
+    """
     environment = spice.environment()
     folder = pathlib.Path(environment["dir"])
     table = np.loadtxt(folder / "read_wave.txt")
@@ -37,6 +43,15 @@ def write_read_wave():
         handle.write("time_ns," + ",".join(f"{name}_v" for name in macro_decks.WAVE_NAMES) + "\n")
         for row, time in zip(table[kept], time_ns[kept]):
             handle.write(f"{time - start:.4f}," + ",".join(f"{row[2 * index + 1]:.4f}" for index in range(len(macro_decks.WAVE_NAMES))) + "\n")
+    if "sense_ns" not in figures:
+        print("read_access: the sense enable never reached 0.3 V in the far read, so no split is printed", file=sys.stderr)
+        return {}
+    se = table[:, 2 * macro_decks.WAVE_NAMES.index("se") + 1]
+    step_ps = 1e3 * readout.step_across(time_ns, se, macro_decks.SENSE_LEVEL_V, start)
+    print(f"read_access: se crossed {macro_decks.SENSE_LEVEL_V:g} V {figures['sense_ns']:.3f} ns after the far read's edge, in a step of {step_ps:.1f} ps", file=sys.stderr)
+    if step_ps > 1e3 * macro_decks.SENSE_STEP_NS + 0.1:
+        raise KaoretError(f"the time step across the sense enable's edge is {step_ps:.1f} ps, over the {1e3 * macro_decks.SENSE_STEP_NS:g} ps that the latch split needs")
+    return {"sense_step_ps": step_ps}
 
 
 if __name__ == "__main__":

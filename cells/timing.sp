@@ -17,27 +17,26 @@ xmargin phase vss vss vdd vdd phase_late sky130_fd_sc_hd__dlygate4sd1_1
 
 * Wordline enable
 xwl se_pre phase phase_late vss vss vdd vdd wl_en_int sky130_fd_sc_hd__and3b_1
-xwlbuf wl_en_int vss vss vdd vdd wl_en sky130_fd_sc_hd__buf_8 $ 16 NAND4 inputs, about 75 fF, fast so that the replica leads by a little at every corner
+xwlbuf wl_en_int vss vss vdd vdd wl_en sky130_fd_sc_hd__buf_8 $ 17 NAND4 inputs, the rows' and the replica's, about 80 fF
 
 * Write enable
 xwe wl_en_int we_q vss vss vdd vdd we_en_int sky130_fd_sc_hd__and2_1
 xwebuf we_en_int vss vss vdd vdd we_en sky130_fd_sc_hd__buf_8 $ 32 write pull-downs of 1 um, about 60 fF
 
 * Replica wordline, for reads only
-* It goes through a NAND4 and an inverter like a row's, with a wordline's load, but starts
-* from wl_en_int ahead of the wl_en buffer, so that the kill lands while the split is small.
-* It is never killed.
+* A copy of a row's NAND4 and driver on the buffered wl_en, loaded as a drawn wordline,
+* so it rises with the selected row at every corner and can never lead it. It is never killed.
 xread we_q vss vss vdd vdd read sky130_fd_sc_hd__inv_1
-xrwl_nand wl_en_int read vdd vdd vss vss vdd vdd rwl_b sky130_fd_sc_hd__nand4_2
-xrwl_driver rwl_b vss vss vdd vdd rwl sky130_fd_sc_hd__inv_4
-xrwl_load rwl vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ about 46 fF, the drawn wordline's 31 fF across 16 columns and 30 more access gates
-xreplica rwl pre_n kill_n vdd vss replica_bitline
+xrwl_nand read vdd wl_en vdd vss vss vdd vdd rwl_b sky130_fd_sc_hd__nand4_2
+xrwl_driver rwl_b vss vss vdd vdd rwl sky130_fd_sc_hd__inv_8
+xrwl_load rwl vdd vss replica_row
+xreplica rwl pre_n rbl vdd vss replica_bitline
 
-* Wordline kill straight from the replica
-* The replica bitline is itself the kill line into the rows' NAND4 drivers, so a read's
-* wordline ends two gates after the replica falls. It needs no read gating, because the
-* replica stays high in every other cycle and is precharged again only after wl_en has
-* fallen.
+* Replica detector and kill line
+* The detector is the replica bitline's only load besides the bitline's own. Its buffered
+* output ends a read's wordline at the rows' NAND4 drivers and starts the sense enable.
+xdetect rbl vss vss vdd vdd replica_done sky130_fd_sc_hd__inv_1
+xkill replica_done vss vss vdd vdd kill_n sky130_fd_sc_hd__inv_4 $ 16 NAND4 inputs, about 75 fF
 
 * Sense enable after the kill
 * It trails the kill by two buffers, so the wordline has fallen and the latch's nodes have
@@ -46,7 +45,7 @@ xreplica rwl pre_n kill_n vdd vss replica_bitline
 xsense_off phase read vss vss vdd vdd sense_off sky130_fd_sc_hd__nand2_1
 xkill_late1 kill_n vss vss vdd vdd kill_late1 sky130_fd_sc_hd__buf_1
 xkill_late2 kill_late1 vss vss vdd vdd kill_late_n sky130_fd_sc_hd__buf_1
-xdetect kill_late_n se_hold sense_off vss vss vdd vdd se_pre sky130_fd_sc_hd__a21oi_2
+xsense_start kill_late_n se_hold sense_off vss vss vdd vdd se_pre sky130_fd_sc_hd__a21oi_2
 xhold se_pre vss vss vdd vdd se_hold sky130_fd_sc_hd__inv_1
 xsebuf se_pre vss vss vdd vdd se sky130_fd_sc_hd__buf_8 $ 16 sense amplifiers, about 200 fF
 

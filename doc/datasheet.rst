@@ -75,10 +75,12 @@ Accesses
 The controller registers cs, we, addr and din at the rising edge of clk while
 ready is high. A write stores din in the addressed word during the high phase.
 A read drives the addressed wordline during the high phase until a replica
-bitline, loaded as a drawn bitline and discharged by ten cells, has fallen.
-The replica bitline ends the wordline at its driver, and the sense amplifiers
-fire two buffers later on the frozen split, so a read swings its bitlines by
-a few hundred millivolts. dout changes once in the cycle and then holds until
+of the read path has tripped: a replica wordline, driven like a row's from
+the same wordline enable and loaded as a drawn wordline, discharges a replica
+bitline, loaded as a drawn bitline, through sixteen cells. Its detector ends
+the wordline at the rows' drivers, and the sense amplifiers fire two buffers
+later on the frozen split. The replica follows the cells over every corner,
+and a read swings its bitlines by about 1 to 1.5 V at tt. dout changes once in the cycle and then holds until
 the next read. The read access row of the electrical table gives the time from the
 wordline's rise to the last output bit at ss, 1.62 V and 70 C.
 
@@ -275,5 +277,6 @@ smallest kick margin being 44.6 mV with ss devices and low R and C. `make mismat
 the hold SNM over 50 fixed-seed samples at ss and fs, 1.62 V, 0 and 70 C, and
 every sample cleared the 80 mV limit by more than 280 mV (worst 369.1 mV at
 fs, 70 C). `make sense-offset` measures the sense amplifier's offset over 50
-samples at ss, sf and fs, 0 and 70 C (worst 24.8 mV, at fs and 0 C), which
-the latch's split at the sense enable must exceed by 50 mV.
+samples at every lock corner, 0 and 70 C (worst 24.8 mV, at fs and 0 C), which
+the latch's split at the sense enable must exceed by 50 mV, and `make
+read-margins` reads the far row at every lock corner at 0 and 70 C.

@@ -176,82 +176,132 @@ Footer resistance with wire resistance
 Read timing from a replica bitline
 ----------------------------------
 
-A read's wordline ends from a replica bitline in cells/replica_bitline.sp:
-16 halfcells with their wordline low and storing a 1 toward the replica, a
-bitline's precharge device, the write driver's junction and the wiring of a
-drawn bitline (about 10.7 fF), discharged by ten halfcells storing 0. The
-replica's wordline goes through a NAND4 and an inverter like a row's and
-carries a wordline's load, but starts from the unbuffered wordline enable,
-ahead of the wl_en buffer. The replica bitline is itself the kill line: it
-drives the fourth input of every row's NAND4, so the selected wordline falls
-two gates after the replica does, without passing through wl_en or the
-predecoders. A write's wordline still ends at the falling clock edge, since
-the replica only runs in reads.
+A read's wordline ends from a replica of the read path in the timing block.
+The replica wordline is driven from the rows' own wl_en, after its buffer,
+through a copy of a row's NAND4 and inv_8 driver, and carries a drawn
+wordline's load (cells/replica_row.sp): the 32 access gates of sixteen
+columns, sixteen of them the replica's discharge cells and sixteen held
+with vdd on both sides as a stored 1 holds them, and the wordline wire of
+sixteen extracted columns, 1.91 fF each. The replica bitline
+(cells/replica_bitline.sp) carries a drawn bitline's load: sixteen cells'
+junctions, the precharge, equalizer, isolation and write-driver junctions
+held off, and the 10.6 fF of wire that the extracted column gives each
+bitline. Its only other load is the detector, one inv_1, whose output an
+inv_4 buffers onto the kill line at the sixteen rows' NAND4 drivers. The
+replica wordline therefore rises with the selected row at every corner and
+can never lead it. A write's wordline still ends at the falling clock edge,
+because the replica only runs in reads.
 
-The sense enable follows the kill by two buffers and then holds itself until
-the phase ends. By then the wordline has fallen and the latch's own nodes,
-which trail the bitlines through the isolation pfets, have caught up with
-the frozen split. The isolation line rises with the sense enable and stays
-high until the precharge is on again, and it is high through every write, so
-the latch never fights a bitline while se falls and its nodes never follow a
-written bitline. The inner nodes are precharged and equalized with the
-bitlines through the open isolation devices.
+The sense enable follows the kill line by two buffers and then holds itself
+until the phase ends. By then the wordline has fallen and the latch's own
+nodes, which trail the bitlines through the isolation pfets, have caught up
+with the frozen split. The isolation line rises with the sense enable and
+stays high until the precharge is on again, and it is high through every
+write.
 
-Each read cycle carries breakpoints every 200 ps from 0.75 to 2.05 ns after
-its clock edge and from 10.15 to 10.95 ns, on a source that nothing else uses
-(kaoret/stimulus.py), so ngspice steps at 20 to 100 ps across both
-sense-enable edges while the global step limit stays at 0.5 ns. A 2 ns limit
-outside them read the supply current 4.1 uA higher at tt (129.66 against
-125.56 uA), so the 0.5 ns limit stays.
+Number of discharge cells
+    The bitline falls at about 3.5 V/ns at tt on a strong cell, and the
+    detector, the kill line, the NAND4 and the driver take about 0.45 ns
+    from the replica's trip to the wordline's fall, so the split is set by
+    that latency and k moves it little. Every k was judged by the far
+    wordline's peak at sf, 1.62 V, 0 C, where fast nfets discharge the
+    replica while slow pfets raise the wordline, and by the widest bitline
+    split at tt, which the supply current pays for. Runs of read_access
+    (``signoff sim`` at one corner, on the working tree after 15517f5 with
+    only the replica's cells changed), far cell 4 sigma weak, extracted
+    column:
 
-read_access reads the far row with the access devices of its cell in column
-15 made 4 sigma weak (delvto of 222 mV, from the kit's 55.4 mV sigma for a
-0.42 by 0.15 um nfet). It prints the widest bitline split over the 16
-columns and the weak column's latch split when se crosses half the supply,
-and the lowest bitline over both reads.
+    ==  =========================  =========================
+    k   tt, 25 C: split, latch     sf, 0 C: peak, split
+    ==  =========================  =========================
+    2                               1652.8 mV, 1578.2 mV
+    4   1551.5 mV, 838.8 mV        1645.6 mV, 1560.0 mV
+    8   1490.3 mV, 824.7 mV
+    16  1441.7 mV, 810.1 mV        1636.3 mV, 1533.1 mV
+    ==  =========================  =========================
+
+    Every k lets the far wordline reach the full supply before it falls.
+    Sixteen cells, the whole replica bitline, give the least split and so
+    the least read energy, and need no dummy access gates on the replica
+    bitline's own cells, so the replica has the fewest devices. k is 16.
+    At ss, 70 C, ff, 70 C, fs, 70 C and sf, 70 C the far wordline with
+    k = 16 peaked at 1655, 1998, 1662 and 1634 mV, every one above 100% of
+    its supply.
+
+Kill buffer
+    An inv_8 in place of the inv_4 on the kill line slowed the kill,
+    because the inv_1 detector then drives a gate twice as large: the split
+    at tt with k = 8 grew from 1490 to 1558 mV. The inv_4 stays.
+
+The supply current at tt on this read path is 137.2 uA (``signoff sim
+signoff/kaoret.toml active --corner tt`` on the working tree, extracted
+column): columns 57.14, timing with its replica 51.59, controller 20.14 and
+decoder 8.34 uA, a write 4.32 pJ and a read 5.56 pJ. Against the read that
+killed from a leading replica (125.7 uA, 211 mV of split at tt), the read
+swing costs 11.5 uA, within the 140 uA that the plan allows.
+
+The read_access bench reads the far row with the access devices of its cell
+in column 15 made 4 sigma weak (delvto of 222 mV, from the kit's 55.4 mV
+sigma for a 0.42 by 0.15 um nfet). When se crosses 0.3 V, below the tail's
+threshold at every corner, it prints the widest bitline split over the 16
+columns and the weak column's signed latch split, positive toward the
+stored data, and it prints the far wordline's peak and the lowest bitline
+over both reads. Breakpoints 20 ps apart from 1.0 to 3.2 ns after the far
+read's clock edge keep every time step across that se edge at 20 ps or
+less, and the bench refuses the split figures when the step there is
+longer. A read whose wordline never reaches half the supply, or that leaves
+an output bit on its old value, counts 20 ns of access time, a whole cycle,
+so that a broken read path gives a figure. The other macro benches place
+breakpoints 0.4 ns apart over the same window of every read, where the
+latch resolves, and none at the sense enable's fall, where nothing
+resolves.
 
 Read margins
 ------------
 
-The latch's split at the sense enable, with the far cell 4 sigma weak, must
-reach 74.8 mV, the worst sample of make sense-offset plus 50 mV, at ss, sf and
-fs at 0 and 70 C. The lock corners come from the sign-off run of f776bb3
-(``signoff run -j 6 signoff/kaoret.toml``, read_access on the extracted
-column), and sf at 70 C and fs at 0 C from single read_access runs on the tree
-of 516dbe5:
+The weak column's latch split, with the far cell 4 sigma weak, must reach
+74.8 mV, the worst sample of make sense-offset (24.8 mV at fs and 0 C) plus
+50 mV, at every lock corner at 0 and 70 C, and the far wordline must reach
+90% of its supply before the replica ends it. ``make read-margins JOBS=2``
+ran read_access at the five lock corners at both temperatures on the
+working tree after 15517f5 with the replica of sixteen cells (extracted
+column, one ngspice run a point):
 
-======  =====  ==============  ===========  ==============  =========
-Corner  Temp   Bitline split   Latch split  Lowest bitline  Margin
-======  =====  ==============  ===========  ==============  =========
-tt      25 C   211.2 mV        112.1 mV     1568.2 mV       met
-ss      0 C    646.4 mV        464.3 mV     966.8 mV        met
-ss      70 C   467.4 mV        450.3 mV     1174.2 mV       met
-sf      0 C    452.3 mV        117.8 mV     1176.1 mV       met
-sf      70 C   191.6 mV        59.8 mV      1424.4 mV       15.0 mV short
-fs      0 C    93.8 mV         54.2 mV      1428.6 mV       20.6 mV short
-fs      70 C   141.0 mV        76.4 mV      1427.5 mV       met
-ff      70 C   75.0 mV         13.2 mV      1706.1 mV       not judged
-======  =====  ==============  ===========  ==============  =========
+======  =====  ======  ==========  =========  =========  ========  ========
+Corner  Temp   Access  Wordline    Bitline    Latch      Lowest    se at
+                       peak        split      split      bitline   0.3 V
+======  =====  ======  ==========  =========  =========  ========  ========
+tt      0 C    1.12    1825.3 mV   1511.7 mV  807.6 mV   263.4 mV  1.648 ns
+tt      70 C   1.10    1828.4 mV   1320.3 mV  792.1 mV   421.2 mV  1.652 ns
+ss      0 C    1.79    1654.1 mV   1378.4 mV  664.3 mV   239.6 mV  2.653 ns
+ss      70 C   1.68    1655.3 mV   1176.2 mV  705.6 mV   425.4 mV  2.574 ns
+ff      0 C    0.79    1996.7 mV   1616.9 mV  910.1 mV   288.6 mV  1.239 ns
+ff      70 C   0.82    1996.5 mV   1453.7 mV  877.8 mV   413.6 mV  1.283 ns
+sf      0 C    1.58    1636.8 mV   1533.0 mV  621.9 mV   51.0 mV   2.247 ns
+sf      70 C   1.44    1634.0 mV   1434.4 mV  669.9 mV   161.9 mV  2.027 ns
+fs      0 C    1.32    1667.7 mV   1100.1 mV  730.8 mV   502.5 mV  2.020 ns
+fs      70 C   1.30    1661.2 mV   931.2 mV   697.3 mV   644.6 mV  2.036 ns
+======  =====  ======  ==========  =========  =========  ========  ========
 
-Every read was correct, and every one of the twelve read_access_mismatch
-samples at ss and fs, 70 C read correctly, the smallest latch split being
-35.1 mV. The split at tt is under the 250 mV that the supply current needs.
-The lowest bitline at ss and 0 C falls 153 mV below the 1120 mV floor, and
-the latch splits at sf, 70 C and fs, 0 C fall short of 74.8 mV. These three
-stay on signoff/pending, because the lead that keeps tt under 250 mV is a
-logic delay, which the Read split note below explains.
+Access is in ns, from the far wordline's rise to the last output bit, and se
+at 0.3 V is timed from the far read's clock edge. Every read was correct,
+every wordline reached its full supply, and the smallest latch split,
+621.9 mV at sf and 0 C, holds the 74.8 mV with 547 mV to spare, so no point
+misses. The sense enable crossed 0.3 V between 1.24 and 2.65 ns, inside the
+breakpoint window of 1.0 to 3.2 ns, and the step across it was at most
+10.2 ps.
 
-The CI run of a4f5274, with the breakpoints 200 ps apart instead of 100 ps,
-read 249.3 mV of bitline split at tt and 10.9 mV on the latch at fs and 70 C,
-and four of the six read_access_mismatch samples there gave no figure: a read
-ended its wordline below half the supply or left an output bit unmoved. A
-rerun of the same tree with 100 ps breakpoints also lost three of the six,
-one with nine discharge cells lost one, and one with eight cells, whose
-nominal read kept 114 mV on the weak cell's latch, still lost sample 5, where
-column 9 never moved its output. At fs the replica ends the
-wordline while it is still rising, so a few picoseconds of the kill's timing
-decide the split, and the read is fragile there rather than short of a
-fixed margin. That row is on signoff/pending.
+The latch split was checked against the far read's waveform of two of these
+runs (values.csv of read_access, every time point from 2 ns before the edge
+to 10 ns after). At ss, 70 C, se crossed 0.3 V at 2.574 ns in a step of
+9.1 ps. The latch's nodes then stood at 0.942 V (sa) and 1.648 V (sab), so
+705.6 mV toward the stored 0, as printed, and 0.1 ns earlier, with se still
+low, they stood at 0.922 and 1.621 V, so the figure is the frozen input and
+not regeneration. 0.3 ns later sa had fallen to 62 mV, and dout15 ended at
+0 V. At fs, 70 C, se crossed 0.3 V at 2.036 ns in a step of 8.9 ps, with
+sa at 0.952 V and sab at 1.649 V, 697.3 mV as printed, and sa fell to 16 mV
+0.3 ns later. At both points sa sits about 75 mV above bl15, which it
+trails through the isolation pfet.
 
 Supply current by block
 -----------------------
@@ -405,6 +455,51 @@ model moved by only 18.4%, but it missed the 25% limit at ff (38.9%), sf
 
 Simulation cost
 ---------------
+
+A whole-macro transient at tt runs about 4.3 to 5.4 Newton iterations a time
+point at about 12 ms an iteration, most of it the evaluation of the kit's
+device models, and each ngspice run also spends about 17 s reading and
+expanding the kit's model library. Runs of the decks of active, read_access
+and sleep_retention at tt (ngspice 45, one thread, ``rusage all``, the decks
+that ``signoff sim`` wrote on the working tree after 15517f5) showed where
+the time goes and what each option saves:
+
+=============================  =========  =========================================
+Change                         CPU a run  Figures
+=============================  =========  =========================================
+sleep_retention as it was      797.6 s    0 bits wrong, kick 524.67 mV, rail 511.69 mV after 2 us
+  with device bypass           643.6 s    0 bits wrong, kick 524.36 mV, rail 512.26 mV
+  bypass, trapezoidal rule     549.6 s    kick 516.62 mV, 8 mV lower; not adopted
+  no sense-enable breakpoints  775.1 s    the same; not adopted
+  trtol 10                     765.0 s    kick 524.49 mV; not adopted
+  bypass, itl4 30              649.9 s    the same as bypass alone; not adopted
+active as it was               685.1 s    137.20 uA, 0 bits wrong
+  with device bypass           555.3 s    137.25 uA, 0 bits wrong
+  bypass, 1 ns step limit      517.9 s    137.26 uA, 0 bits wrong
+=============================  =========  =========================================
+
+abstol of 1e-12 instead of 1e-15, gmin of 1e-12 instead of 1e-16, and reltol
+of 2e-3 changed neither the iteration count nor the time of the read_access
+deck, and the last moved its figures, so none was adopted. Every macro deck
+now runs with device bypass, which reuses a device's last evaluation while
+its terminals have not moved, and the active bench with a 1 ns step limit.
+The 0.5 ns limit had been kept because a 2 ns limit once read the supply
+current 4.1 uA higher; 1 ns reads it within 0.01 uA.
+
+The sense-enable breakpoints now lie only over the sense enable's rise,
+where the latch resolves, and not over its fall: 0.4 ns apart from 1.0 to
+3.2 ns after each read's edge in the macro benches, and 20 ps apart in
+read_access's far read alone, where the latch split is measured. With 20 ps
+breakpoints from 0.85 to 4.85 ns in both of its reads, a read_access run took
+160 to 190 s on a loaded machine, against about 87 s before.
+
+Runs that gate nothing left the sign-off for make targets whose results are
+recorded in Records outside CI: the active run at ff, 1.98 V, 0 C
+(``make supply-fast``), the startup run at tt and 70 C (``make sleep-hot``),
+and the read path's printed rows at the lock corners other than ss and 70 C
+(``make read-margins``). The replica fault reruns read_access at ss and
+70 C, one run of about 1.5 minutes, in place of a whole active run.
+
 
 The CI run of a4f5274 took 59.6 minutes of wall time up to the end of
 signoff/kaoret.toml and about 247 CPU minutes, over the 45-minute and
@@ -743,11 +838,35 @@ Array sleep current at ss on the new column
     five lock corners (``signoff sim -j 5 signoff/kaoret.toml model``).
 
 Write-flip measure in the replica fault
-    The planted fault replica_on_writes ends every write's wordline early, so
-    no cell flips, and the active bench's write-flip measure then fails and
-    voids the run. signoff counts a void run as no figure, not as a failure,
-    so the fault was not caught. The measure must tolerate a write that never
-    flips.
+    The planted fault replica_on_writes ended every write's wordline early, so
+    no cell flipped, and the active bench's write-flip measure then failed and
+    voided the run. signoff counts a void run as no figure, not as a failure,
+    so the fault was not caught. The measure now counts a write that never
+    flips as a whole cycle. That fault belonged to the leading replica and
+    was replaced by replica_detector_on_wordline, aimed at read_access, whose
+    access time likewise counts a read that never completes as a whole cycle.
+
+Replica that led the rows
+    The replica wordline started from wl_en_int, ahead of the rows' wl_en
+    buffer, so that the kill landed while the split was small. At fs, 1.62 V,
+    70 C the kill then reached the rows while the far wordline was still
+    rising: it peaked at 0.955 V, the weak column's latch held 10.9 mV, and
+    read_access_mismatch samples gave no figure. The split was the
+    replica's delay minus a logic lead, two delays that scale differently.
+    The replica now copies the read path from the buffered wl_en, with a
+    drawn wordline's and bitline's loads (Read timing from a replica
+    bitline), and the far wordline reaches the full supply at every lock
+    corner.
+
+Latch split read during regeneration
+    read_access read the latch split when se crossed half the supply, after
+    the tail conducts, and abs() dropped its sign. At ss, 70 C the breakpoint
+    window ended at 2.05 ns while se rose at 2.2 to 2.5 ns, so the figure was
+    interpolated over a step of 0.11 to 0.13 ns: the weak column held 264 mV
+    just before the crossing and about 450 mV was printed. The split is now
+    signed and read when se crosses 0.3 V, with breakpoints 20 ps apart over
+    the far read's sense-enable window, and the bench refuses it when the
+    step across that edge is longer.
 
 Records outside CI
 ------------------
@@ -782,15 +901,22 @@ gmin check at code 0
 Sense amplifier offset (make sense-offset, records/sense_offset.toml)
     The input split at which the latch flips, found by a 14-step bisection
     over +/-200 mV on floating 20 fF bitlines, over 50 fixed-seed mismatch
-    samples on the schematic sense amplifier, run with ``make sense-offset
-    JOBS=3`` on the sense amplifier of 2bdc93a (its isolation gates on their
-    own iso line):
+    samples on the schematic sense amplifier. ss, sf and fs were run with
+    ``make sense-offset JOBS=3`` on the sense amplifier of 2bdc93a (its
+    isolation gates on their own iso line), and tt and ff with ``signoff sim
+    -j 2 records/sense_offset.toml sense_offset --corner tt --at temp=0``
+    (and likewise at 70 C and for ff) on the tree after 15517f5, whose sense
+    amplifier is unchanged since 2bdc93a:
 
     ======  =====  ========  ========  =====================  =================
     Corner  Temp   Mean      Sigma     Worst sample           Range
     ======  =====  ========  ========  =====================  =================
+    tt      0 C    0.56 mV   9.88 mV   +24.3 mV (sample 41)   -20.9 to +24.3 mV
+    tt      70 C   0.54 mV   9.66 mV   +23.3 mV (sample 41)   -20.1 to +23.3 mV
     ss      0 C    0.55 mV   9.88 mV   +24.5 mV (sample 41)   -21.0 to +24.5 mV
     ss      70 C   0.56 mV   9.86 mV   +24.2 mV (sample 41)   -20.8 to +24.2 mV
+    ff      0 C    0.52 mV   9.77 mV   +23.4 mV (sample 41)   -20.4 to +23.4 mV
+    ff      70 C   0.49 mV   9.35 mV   +21.9 mV (sample 41)   -19.0 to +21.9 mV
     sf      0 C    0.54 mV   9.64 mV   +23.9 mV (sample 41)   -20.4 to +23.9 mV
     sf      70 C   0.54 mV   9.62 mV   +23.5 mV (sample 41)   -20.2 to +23.5 mV
     fs      0 C    0.55 mV   10.05 mV  +24.8 mV (sample 41)   -21.4 to +24.8 mV
@@ -799,7 +925,8 @@ Sense amplifier offset (make sense-offset, records/sense_offset.toml)
 
     The latch split at the sense enable must therefore reach 74.8 mV (the
     worst sample, 24.8 mV at fs and 0 C, plus 50 mV) with the weak read cell.
-    The Read path section compares it with read_access.
+    The Read margins section compares it with read_access at every lock
+    corner at 0 and 70 C.
 
 Crossings (make crossings, records/crossings.toml)
     Each block's shortest bench was run once at four crossings, with the

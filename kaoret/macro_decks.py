@@ -12,8 +12,9 @@ FIGURES = {
     "active": ["bit_errors", "supply_current_ua", "pass_errors", "reread_errors", "write_energy_pj", "read_energy_pj", "write_flip_ns"]
     + [f"supply_{name}_ua" for name in supplies.NAMES],
     "wake": ["settle_ns", "asleep_mv"],
-    "read_access": ["access_ns", "bitline_split_mv", "latch_split_mv", "lowest_bitline_mv", "bit_errors"],
+    "read_access": ["access_ns", "bit_errors", "wordline_peak_mv"],
 }
+SENSE_FIGURES = ["sense_ns", "bitline_split_mv", "latch_split_mv", "lowest_bitline_mv"]
 
 
 def active():
@@ -39,7 +40,7 @@ def active():
     flipped = [(cycle, f"xdut.xarray.xcolumn{14 + (address & 1)}." + netlist.inner("column", f"xcell{address}.q"))
                for cycle, address in zip(writes, range(16))]
     deck += ["", ".control", saved(block_currents, *(f"v({node})" for _, node in flipped)),
-             f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]"]
+             f"tran 0.1n {stimulus.end_ns():g}n 0 1n", "let vdd_half = 0.5 * v(vdd)[0]"]
     deck += ["", "* Supply current over the 32 alternating cycles, in all and by block",
              f"meas tran supply_avg avg i(vdd) from={start_ns:g}n to={stop_ns:g}n",
              "let supply_current_ua = -1e6 * supply_avg"]
@@ -90,19 +91,32 @@ def wake():
 
 WAVE_NAMES = ["wl15", "se", "bl15", "blb15", "sa15", "sab15", "pre_n", "iso", "kill_n", "dout15"]
 
+# The latch split is read when se crosses 0.3 V, below the tail's threshold at every corner,
+# so that it is the latch's input and not its regeneration. Breakpoints 20 ps apart over the
+# far read's sense-enable window keep every step across that edge short.
+SENSE_LEVEL_V = 0.3
+SENSE_STEP_NS = 0.02
+FAR_BIT = 15
+
 
 def read_stimulus():
     """Cycles of the read access bench, and the edge of the far row's read."""
     far_word = 0x5555
-    stimulus = Stimulus()
+    stimulus = Stimulus(sense_step_ns=SENSE_STEP_NS)
     stimulus.cycle()
     stimulus.cycle(cs=1, address=14, expect=far_word ^ 0xFFFF)
     far_edge = stimulus.cycle(cs=1, address=15, expect=far_word)
+    stimulus.sensed_reads = {far_edge}
     return stimulus, far_edge, far_word
 
 
 def read_access():
-    """Far row read after a row of the opposite data, so that every output bit moves."""
+    """Far row read after a row of the opposite data, so that every output bit moves.
+
+    A read whose wordline never reaches half the supply, or that leaves an output bit
+    unmoved, counts a whole cycle of access time, so that a broken read path is a figure.
+    The split figures need the sense enable, and are printed only when it fires.
+    """
     stimulus, far_edge, far_word = read_stimulus()
     netlist = nodes.simulated()
     deck = []
@@ -111,39 +125,54 @@ def read_access():
     deck += stored_pattern(lambda row: far_word if row == 15 else far_word ^ 0xFFFF)
     start = stimulus.edge_ns(stimulus.reads[0][0])
     far = stimulus.edge_ns(far_edge)
-    column = "xdut.xarray.xcolumn15."
+    end = stimulus.end_ns()
+    column = f"xdut.xarray.xcolumn{FAR_BIT}."
     latch = [column + netlist.inner("column", f"xsense.{node}") for node in ("sa", "sab")]
     bitlines = [f"xdut.xarray.{name}{bit}" for bit in range(16) for name in ("bl", "blb")]
+    # A stored 1 keeps bl high, so sa rises above sab
+    toward, away = latch if far_word >> FAR_BIT & 1 else latch[::-1]
 
     # Far cell 4 sigma weak in its access devices
     deck += ["", ".control"]
     for device, width, length in netlist.access_devices(15):
         shift = 4 * mismatch.sigma_v("sky130_fd_pr__nfet_01v8", length, width)
         deck.append(f"alter @m.{column}{device}.msky130_fd_pr__nfet_01v8[delvto] = {shift:.4f}")
-    wave = ["v(xdut.wl15)", "v(xdut.se)", f"v({bitlines[30]})", f"v({bitlines[31]})", *(f"v({node})" for node in latch),
-            "v(xdut.pre_n)", "v(xdut.iso)", "v(xdut.kill_n)", "v(dout15)"]
+    wave = ["v(xdut.wl15)", "v(xdut.se)", f"v({bitlines[2 * FAR_BIT]})", f"v({bitlines[2 * FAR_BIT + 1]})", *(f"v({node})" for node in latch),
+            "v(xdut.pre_n)", "v(xdut.iso)", "v(xdut.kill_n)", f"v(dout{FAR_BIT})"]
     # Save each vector once; saved() already holds every dout
     deck += [saved(*dict.fromkeys([node for node in wave if not node.startswith("v(dout")] + [f"v({node})" for node in bitlines])),
-             f"tran 0.1n {stimulus.end_ns():g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]",
-             f"meas tran wordline when v(xdut.wl15)=vdd_half rise=1 td={far:g}n", "let outputs = vector(16)"]
+             f"tran 0.1n {end:g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]"]
+    deck += read_checks(stimulus, name="bit_errors")
+
+    # Wordline peak, and its rise when it gets past half the supply
+    deck += ["", f"meas tran wordline_top max v(xdut.wl15) from={far:g}n to={end:g}n", "let wordline_peak_mv = 1000 * wordline_top",
+             f"let access_ns = {PERIOD_NS:g}", "let outputs = vector(16)", "let moved = wordline_top gt vdd_half"]
+    # Each output must start on the old data and end on the new one before its edge is timed
+    for bit in range(16):
+        rising = far_word >> bit & 1
+        edge, before, after = ("rise", "lt", "gt") if rising else ("fall", "gt", "lt")
+        deck += [f"meas tran old{bit} find v(dout{bit}) at={far:g}n", f"meas tran new{bit} find v(dout{bit}) at={end:g}n",
+                 f"let moved = moved * (old{bit} {before} vdd_half) * (new{bit} {after} vdd_half)"]
+    deck += ["if moved", f"meas tran wordline when v(xdut.wl15)=vdd_half rise=1 td={far:g}n"]
     for bit in range(16):
         edge = "rise" if far_word >> bit & 1 else "fall"
         deck += [f"meas tran out{bit} when v(dout{bit})=vdd_half {edge}=1 td={far:g}n", f"let outputs[{bit}] = out{bit}"]
-    deck += read_checks(stimulus, name="bit_errors")
+    deck += ["let access_ns = 1e9 * (vecmax(outputs) - wordline)", "end", "print access_ns bit_errors wordline_peak_mv"]
 
-    # Widest bitline split and the weak column's latch split when the sense enable crosses half the supply
-    deck += ["", f"meas tran sense when v(xdut.se)=vdd_half rise=1 td={far:g}n", "let splits = vector(16)"]
+    # Widest bitline split, and the weak column's signed latch split, when se crosses 0.3 V
+    deck += ["", f"meas tran se_top max v(xdut.se) from={far:g}n to={end:g}n", f"if se_top gt {SENSE_LEVEL_V:g}",
+             f"meas tran sense when v(xdut.se)={SENSE_LEVEL_V:g} rise=1 td={far:g}n", "let splits = vector(16)"]
     for bit in range(16):
         deck += [f"meas tran at_bl{bit} find v(xdut.xarray.bl{bit}) at=$&sense", f"meas tran at_blb{bit} find v(xdut.xarray.blb{bit}) at=$&sense",
                  f"let splits[{bit}] = abs(at_bl{bit} - at_blb{bit})"]
-    deck += [f"meas tran far_sa find v({latch[0]}) at=$&sense", f"meas tran far_sab find v({latch[1]}) at=$&sense",
-             "let bitline_split_mv = 1000 * vecmax(splits)", "let latch_split_mv = 1000 * abs(far_sa - far_sab)"]
+    deck += [f"meas tran latch_toward find v({toward}) at=$&sense", f"meas tran latch_away find v({away}) at=$&sense",
+             "let bitline_split_mv = 1000 * vecmax(splits)", "let latch_split_mv = 1000 * (latch_toward - latch_away)",
+             f"let sense_ns = 1e9 * sense - {far:g}"]
 
     # Lowest bitline over both reads
-    deck += ["", f"let lows = vector({len(bitlines)})"]
+    deck += [f"let lows = vector({len(bitlines)})"]
     for index, node in enumerate(bitlines):
-        deck += [f"meas tran low{index} min v({node}) from={start:g}n to={stimulus.end_ns():g}n", f"let lows[{index}] = low{index}"]
-    deck += ["let lowest_bitline_mv = 1000 * vecmin(lows)"]
-    deck += ["let access_ns = 1e9 * (vecmax(outputs) - wordline)", "print access_ns bitline_split_mv latch_split_mv lowest_bitline_mv bit_errors",
+        deck += [f"meas tran low{index} min v({node}) from={start:g}n to={end:g}n", f"let lows[{index}] = low{index}"]
+    deck += ["let lowest_bitline_mv = 1000 * vecmin(lows)", "print sense_ns bitline_split_mv latch_split_mv lowest_bitline_mv", "end",
              f"wrdata read_wave.txt {' '.join(wave)}", ".endc"]
     return deck

@@ -90,3 +90,21 @@ def check_current_agreement(i, i_low_gmin, limit_pct=2.0):
             f"({i:.6g} and {i_low_gmin:.6g}), limit {limit_pct}%"
         )
     return move
+
+
+def step_across(time, values, level, after):
+    """Width of the time step in which values first rise through level at or after the time after.
+
+    The samples are a simulator's own time points, so the step is the time between the
+    last point below the level and the first point at or above it.
+    """
+    if len(time) != len(values) or len(time) < 2:
+        raise KaoretError(f"waveform has {len(time)} times and {len(values)} values; need two or more of each, equal in number")
+    for index in range(1, len(time)):
+        _finite(time[index], "time")
+        _finite(values[index], "value")
+        if time[index] <= time[index - 1]:
+            raise KaoretError(f"time does not rise at point {index}: {time[index - 1]!r} then {time[index]!r}")
+        if time[index - 1] >= after and values[index - 1] < level <= values[index]:
+            return time[index] - time[index - 1]
+    raise KaoretError(f"the waveform never rises through {level:g} after {after:g}")

@@ -33,8 +33,8 @@ def deck(title, body, levels=LEVELS, netlist=True):
     return "\n".join(lines + body + [".end", ""])
 
 
-def run(name, text, wanted, minutes=40):
-    """Run one deck in the bench's folder and return the wanted figures that it prints.
+def run(name, text, wanted, minutes=40, optional=()):
+    """Run one deck in the bench's folder and return the wanted figures that it prints, and those of optional that it prints.
 
     Any ngspice error, a non-zero exit, or an operating point that fell back to a
     transient one fails the run.
@@ -55,10 +55,11 @@ def run(name, text, wanted, minutes=40):
         raise KaoretError(f"{name}: ngspice reported '{match.group(0).strip()}'; see {folder / (name + '.log')}")
     check_op_fallback(log)
     # Keep only the wanted names, because the kit's model warnings also read as "name = value"
-    pattern = re.compile(r"^\s*(" + "|".join(map(re.escape, wanted)) + r")\s*=")
+    pattern = re.compile(r"^\s*(" + "|".join(map(re.escape, [*wanted, *optional])) + r")\s*=")
     printed = "\n".join(line for line in done.stdout.splitlines() if pattern.match(line))
     try:
-        return require(parse_figures(printed), wanted)
+        figures = parse_figures(printed)
+        return require(figures, wanted) | {key: value for key, value in figures.items() if key in optional}
     except KaoretError as error:
         raise KaoretError(f"{name}: {error}") from None
 

@@ -6,10 +6,11 @@ from kaoret.sleep_decks import NOMINAL_CODE
 PERIOD_NS = 20.0
 EDGE_NS = 0.1
 
-# Sense-enable windows after a read's clock edge, in ns, and the step forced inside them
-SENSE_RISE_NS = (0.75, 2.05)
-SENSE_FALL_NS = (10.15, 10.95)
-SENSE_STEP_NS = 0.2
+# Sense-enable window after a read's clock edge, in ns, and the breakpoint spacing inside it
+# The window spans the sense enable's rise from the fastest lock corner (1.24 ns at ff, 0 C)
+# to the slowest (2.65 ns at ss, 0 C).
+SENSE_WINDOWS_NS = ((1.0, 3.2),)
+SENSE_STEP_NS = 0.4
 INPUTS = ["clk", "rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)] + ["trim0", "trim1", "trim2", "test_en"]
 PORTS = ("clk rst_n cs we sleep " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(16))
          + " trim0 trim1 trim2 test_en " + " ".join(f"dout{i}" for i in range(16)) + " ready vgnd_test vdd 0 vssa")
@@ -24,10 +25,13 @@ def word(address):
 class Stimulus:
     """Cycle-by-cycle pin values, turned into PWL sources behind kit buffers."""
 
-    def __init__(self, trim_code=NOMINAL_CODE):
+    def __init__(self, trim_code=NOMINAL_CODE, sense_windows_ns=SENSE_WINDOWS_NS, sense_step_ns=SENSE_STEP_NS):
         self.cycles = []
         self.trim_code = trim_code
         self.reads = []
+        self.sense_windows_ns = sense_windows_ns
+        self.sense_step_ns = sense_step_ns
+        self.sensed_reads = None
 
     def cycle(self, cs=0, we=0, sleep=0, address=0, data=0, expect=None, clock=True):
         """One clock cycle whose rising edge samples these inputs, or a cycle with the clock held low."""
@@ -66,7 +70,7 @@ class Stimulus:
         return lines + self.sense_steps()
 
     def sense_steps(self):
-        """A source on a node of its own whose corners are breakpoints around every read's sense-enable edges.
+        """A source on a node of its own whose corners are breakpoints around the sense-enable rise of every read, or of sensed_reads.
 
         The latch resolves in about 100 ps, and a coarse step across it once resolved a
         40 mV split backwards, so the steps are kept fine there and coarse elsewhere.
@@ -77,10 +81,10 @@ class Stimulus:
         """
         corners = []
         for number, pins in enumerate(self.cycles, start=1):
-            if pins["clock"] and pins["cs"] and not pins["we"] and not pins["sleep"]:
-                for start, stop in (SENSE_RISE_NS, SENSE_FALL_NS):
-                    count = round((stop - start) / SENSE_STEP_NS)
-                    corners += [self.edge_ns(number) + start + index * SENSE_STEP_NS for index in range(count + 1)]
+            if pins["clock"] and pins["cs"] and not pins["we"] and not pins["sleep"] and (self.sensed_reads is None or number in self.sensed_reads):
+                for start, stop in self.sense_windows_ns:
+                    count = round((stop - start) / self.sense_step_ns)
+                    corners += [self.edge_ns(number) + start + index * self.sense_step_ns for index in range(count + 1)]
         if not corners:
             return []
         points = " ".join(f"{time:.4f}n {index % 2}" for index, time in enumerate(corners))
@@ -103,7 +107,9 @@ def macro_lines():
     """Supplies, the macro and its output loads."""
     # Go straight to gmin stepping, because the direct Newton solution of the whole macro
     # fails after 100 iterations at every corner and costs about 50 s a run.
-    lines = [".option noopiter", "", "* Supplies, one source a block", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0"]
+    # Device bypass skips the model evaluation of a device whose terminals have not moved,
+    # which most of the macro's devices are in any time step, and saves about a fifth of a run.
+    lines = [".option noopiter bypass=1", "", "* Supplies, one source a block", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0"]
     lines += supplies.sources() + ["", "* Macro with its blocks' supplies apart"] + supplies.split_subcircuits()
     block_ports = PORTS.replace(" vdd ", " " + " ".join(f"vdd_{name}" for name in supplies.NAMES) + " ")
     lines += [f"xdut {block_ports} kaoret_split", "", "* Output loads, an inverter input and 5 fF each"]

@@ -12,6 +12,7 @@ from kaoret.readout import (
     check_rail_agreement,
     parse_figures,
     require,
+    step_across,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -200,3 +201,38 @@ def test_zero_or_garbled_current_fails(pair):
     print(f"current: unusable pair {pair}")
     with pytest.raises(KaoretError):
         check_current_agreement(*pair)
+
+
+def test_step_across_a_rising_edge():
+    print("step across: the step that holds the first rise through the level after the start")
+    time = [0.0, 1.0, 1.5, 1.52, 1.6, 3.0]
+    values = [0.0, 0.1, 0.25, 0.35, 0.9, 1.8]
+    assert step_across(time, values, 0.3, 0.0) == pytest.approx(0.02)
+    assert step_across(time, values, 1.0, 0.0) == pytest.approx(1.4)
+
+
+def test_step_across_skips_a_rise_before_the_start():
+    print("step across: an earlier read's edge is not counted")
+    time = [0.0, 0.1, 0.2, 5.0, 5.05, 6.0]
+    values = [0.0, 1.8, 0.0, 0.0, 1.8, 1.8]
+    assert step_across(time, values, 0.3, 1.0) == pytest.approx(0.05)
+
+
+def test_step_across_ignores_a_falling_edge():
+    print("step across: a falling edge through the level is not a rise")
+    time = [0.0, 1.0, 2.0, 2.5]
+    values = [1.8, 0.0, 0.2, 0.4]
+    assert step_across(time, values, 0.3, 0.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("time, values", [
+    ([0.0, 1.0, 2.0], [0.0, 0.1, 0.2]),
+    ([0.0, 1.0], [0.0]),
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 0.1, 0.5]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 0.5]),
+])
+def test_step_across_missing_or_garbled_fails(time, values):
+    print(f"step across: {len(time)} times and {len(values)} values must fail")
+    with pytest.raises(KaoretError):
+        step_across(time, values, 0.3, 0.0)

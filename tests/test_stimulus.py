@@ -1,5 +1,7 @@
 import re
 
+import pytest
+
 from kaoret import macro_decks, nodes, sleep_decks
 from kaoret.stimulus import pwl, word
 
@@ -43,9 +45,21 @@ def test_sleeping_array_connects_every_port_of_the_array():
     assert len(line.split()) - 2 == len(ports)
 
 
-def test_sense_breakpoints_keep_clear_of_the_stimulus_corners():
-    print("stimulus: every sense-enable breakpoint at least 50 ps from a clock or input corner")
-    lines = [line for line in "\n".join(macro_decks.active()).splitlines() if line.startswith("v") and "pwl(" in line]
+@pytest.mark.parametrize("bench", ["active", "read_access"])
+def test_sense_breakpoints_keep_clear_of_the_stimulus_corners(bench):
+    print(f"stimulus: every sense-enable breakpoint of {bench} at least 50 ps from a clock or input corner")
+    lines = [line for line in "\n".join(getattr(macro_decks, bench)()).splitlines() if line.startswith("v") and "pwl(" in line]
     steps = [float(time) for time in re.findall(r"([0-9.]+)n", next(line for line in lines if line.startswith("vsense_steps")))]
     corners = {float(time) for line in lines if not line.startswith("vsense_steps") for time in re.findall(r"([0-9.]+)n", line)}
     assert min(abs(step - corner) for step in steps for corner in corners) >= 0.05 - 1e-9
+
+
+def test_read_access_breakpoints_cover_the_far_sense_enable_at_20_ps():
+    print("stimulus: read_access breakpoints 20 ps apart over the far read's sense-enable window, and none elsewhere")
+    stimulus, far_edge, _ = macro_decks.read_stimulus()
+    line = next(line for line in stimulus.sources() if line.startswith("vsense_steps"))
+    steps = sorted(float(time) for time in re.findall(r"([0-9.]+)n", line))
+    far = stimulus.edge_ns(far_edge)
+    assert steps[0] == pytest.approx(far + 1.0) and steps[-1] == pytest.approx(far + 3.2)
+    assert len(steps) == 111
+    assert max(b - a for a, b in zip(steps, steps[1:])) == pytest.approx(0.02)

@@ -167,11 +167,13 @@ The drawn blocks alone (signoff/core.toml, at tt, ss and ff):
 An access takes one clock cycle of 20 ns. The controller registers cs, we,
 addr and din at the rising edge while ready is high. An access accepted while
 ready is high always completes, even when sleep is high at the same edge. A
-read's wordline ends when a replica bitline, loaded as a drawn bitline and
-discharged by ten cells from a wordline that starts a little ahead of the
-rows', has fallen: the replica bitline drives the rows' wordline drivers
-directly. The sense amplifiers fire two buffers later on the frozen split, and
-dout holds until the next read. The data-in registers load only on writes,
+read's wordline ends from a replica of the read path: a replica wordline,
+driven from the rows' own wordline enable through a copy of a row's NAND4 and
+driver and loaded as a drawn wordline, discharges a replica bitline, loaded as
+a drawn bitline, through sixteen cells. When the replica bitline falls, its
+detector drives the kill line at the rows' wordline drivers. The sense
+amplifiers fire two buffers later on the frozen split, and dout holds until
+the next read. The data-in registers load only on writes,
 through a kit clock gate.
 
 Sleep starts at the first rising edge with sleep high and cs low. The
@@ -244,7 +246,10 @@ listed in requirements.txt.
 | `make layout` | draws the column and the sleep block into build/layout |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (a record) |
 | `make mismatch` | hold SNM over 50 mismatch samples at ss and fs, 1.62 V, 0 and 70 C (a record) |
-| `make sense-offset` | the sense amplifier's offset over 50 mismatch samples at ss, sf and fs, 0 and 70 C (a record) |
+| `make sense-offset` | the sense amplifier's offset over 50 mismatch samples at every lock corner, 0 and 70 C (a record) |
+| `make read-margins` | read_access at every lock corner at 0 and 70 C: the far wordline's peak, the splits and the lowest bitline (a record) |
+| `make supply-fast` | the active bench at the fast corner, 1.98 V and 0 C, where switching costs most (a record) |
+| `make sleep-hot` | the startup bench at typical and 70 C: the sleeping macro's current by block (a record) |
 | `make records` | the open test_en and trim-step records |
 | `make sweeps` | the yield model over 0 to 70 C, every code and 10,000 mismatch samples at every process corner and both supplies (a record) |
 | `make datasheet RUN=...` | copies the datasheet's values from the last sign-off and sweeps runs into doc/values, draws doc/plots, and writes doc/electrical_table.rst and the README's tables of results from one reading of the run, each naming the run's commit and the make target |
