@@ -25,18 +25,19 @@ def currents_body(vdd, code, test_en_open=False):
 
 
 def trimmed_code(vdd, folder):
-    """The production trim's code at 25 C, read on the array at the model's pick and its two neighbours.
+    """The production trim's code at 25 C, read on the array at the codes that the model's rails place around the target.
 
     The trim bench reads all eight codes at the same points. Here the model's rails
     choose the codes to read, and the other codes are read only when those do not
     bracket the target.
     """
-    guess = model.trimmed_code(model_decks.block_records(vdd, folder / "blocks_trim", sleep_decks.TRIM_C, BENCH))
-    codes = [each for each in (guess - 1, guess, guess + 1) if each in trim.CODES]
+    corner = model_decks.block_records(vdd, folder / "blocks_trim", sleep_decks.TRIM_C, BENCH, with_snm=False)
+    rails = {each: 1000 * corner.rail(each) for each in trim.CODES}
+    codes = sleep_decks.codes_around(rails)
     sweep = sleep_decks.sweep(vdd, codes=codes)
     code = trim.pick_bracketed({each: (sweep[f"pin{each}"], sweep[f"lost{each}"] == 0) for each in codes}, supply_mv=1000 * vdd)
-    print(f"retention_current: the model picks code {guess}, and codes {codes} read "
-          + ", ".join(f"{sweep[f'pin{each}']:.1f}" for each in codes) + " mV", file=sys.stderr)
+    print("retention_current: the model's rails read " + ", ".join(f"{rails[each]:.1f}" for each in trim.CODES)
+          + f" mV, and codes {codes} read " + ", ".join(f"{sweep[f'pin{each}']:.1f}" for each in codes) + " mV", file=sys.stderr)
     if code is None:
         rest = [each for each in trim.CODES if each not in codes]
         print(f"retention_current: those codes do not bracket 300 mV, so codes {rest} are read too", file=sys.stderr)

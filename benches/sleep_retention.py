@@ -10,9 +10,9 @@ from kaoret.stimulus import Stimulus, macro_lines, read_checks, saved, stored_pa
 SLEEP_NS = 2000.0
 
 # Take the clock-stopped sleeps in long steps. Under a 0.5 ns limit they held three
-# quarters of the run's time points, while the accesses step finely on their own and
-# at the sense-enable breakpoints.
-STEP_LIMIT_NS = 10.0
+# quarters of the run's time points, and under 10 ns still 450 of 7,900, while the
+# accesses step finely on their own and at the sense-enable breakpoints.
+STEP_LIMIT_NS = 100.0
 
 
 def retention_deck():

@@ -15,7 +15,7 @@ def main():
         sys.exit(f"trim: unknown arguments {' '.join(sys.argv[1:])}")
     temperature = float(environment["temp"]) if sys.argv[1:] else sleep_decks.TRIM_C
     print(f"trim: trimming at {temperature:g} C", file=sys.stderr)
-    figures = sleep_decks.sweep(vdd, temperature)
+    figures = sleep_decks.sweep(vdd, temperature, recheck=True)
     for code in trim.CODES:
         print(f"trim: code {code} rail {figures[f'rail{code}']:.1f} mV, pin {figures[f'pin{code}']:.1f} mV, "
               f"{int(figures[f'lost{code}'])} cells lost", file=sys.stderr)
@@ -24,10 +24,15 @@ def main():
 
     # Refuse the printed rails if they move with gmin
     # Code 0 alone, far from the target, moves about 2 mV at ss and 25 C, so the check holds the printed codes.
-    low = sleep_decks.rails_at_low_gmin(vdd, {chosen, sleep_decks.NOMINAL_CODE}, temperature)
-    for code, rail in low.items():
-        print(f"trim: code {code} rail {rail:.1f} mV at gmin 1e-17", file=sys.stderr)
-        readout.check_rail_agreement(figures[f"rail{code}"], rail)
+    # The sweep deck reran the nominal code and the code whose rail lies nearest the target, and a
+    # trimmed code that the pin reading places elsewhere is rerun in a deck of its own.
+    low = {sleep_decks.NOMINAL_CODE: figures["nominal_low"], round(figures["picked_code"]): figures["picked_low"]}
+    if chosen not in low:
+        print(f"trim: the sweep reran code {round(figures['picked_code'])}, so code {chosen} is rerun alone", file=sys.stderr)
+        low |= sleep_decks.rails_at_low_gmin(vdd, {chosen}, temperature)
+    for code in sorted({chosen, sleep_decks.NOMINAL_CODE}):
+        print(f"trim: code {code} rail {low[code]:.1f} mV at gmin 1e-17", file=sys.stderr)
+        readout.check_rail_agreement(figures[f"rail{code}"], low[code])
 
     # Rails and readings of every code, for the datasheet
     with open(pathlib.Path(environment["dir"]) / "values.csv", "w") as handle:

@@ -142,9 +142,9 @@ def array_sleep(code):
 
     The window starts 1.5 us after the guided start, because at ss and 0 C the drawn
     column's floating nodes still moved the array's current by 0.3 pA at 100 ns.
-    Nothing switches, so 10 ns steps read the same as 5 ns steps.
+    Nothing switches, so the solver's error control alone sets the steps under a 100 ns limit.
     """
-    body = sleep_decks.netlist(code=code) + [".control", "save i(vvssa) v(xarray.vgnd)", "tran 10n 2000n 0 10n",
+    body = sleep_decks.netlist(code=code) + [".control", "save i(vvssa) v(xarray.vgnd)", "tran 10n 2000n 0 100n",
                                              "meas tran sleep_a avg i(vvssa) from=1500n to=2000n",
                                              "meas tran rail_v avg v(xarray.vgnd) from=1500n to=2000n",
                                              "let array_sleep_pa = 1e12 * sleep_a", "let array_rail_mv = 1000 * rail_v",

@@ -1,6 +1,9 @@
 """Sleeping array decks shared by the command benches."""
 
+import math
+
 from kaoret import nodes, spice
+from kaoret.errors import KaoretError
 from kaoret.trim import CODES
 
 ROWS = COLUMNS = 16
@@ -71,7 +74,26 @@ def set_code(code, vdd):
     return [f"alter vtrim{i}_src dc = {vdd if code >> i & 1 else 0}" for i in range(3)]
 
 
-def sweep_body(vdd, codes=CODES, low_gmin=False, temperature=TRIM_C):
+def codes_around(rails_mv, target_mv=300.0, margin_mv=5.0):
+    """Consecutive codes from the last whose rail of {code: mV} clears the target by margin_mv to the first that falls short of it by margin_mv.
+
+    Every code whose rail lies within margin_mv of the target is read with both
+    neighbours. Where no rail clears the target the codes start at 0, and where
+    none falls short they end at 7.
+    """
+    if sorted(rails_mv) != list(CODES):
+        raise KaoretError(f"rails must be given at every code 0 to 7, got {sorted(rails_mv)}")
+    for code, rail in rails_mv.items():
+        if isinstance(rail, bool) or not isinstance(rail, (int, float)) or not math.isfinite(rail):
+            raise KaoretError(f"rail at code {code} is not a finite number: {rail!r}")
+    first = max((code for code in CODES if rails_mv[code] >= target_mv + margin_mv), default=CODES.start)
+    last = min((code for code in CODES if rails_mv[code] <= target_mv - margin_mv), default=CODES.stop - 1)
+    if last < first:
+        raise KaoretError(f"rail at code {last} is under the target and at code {first} above it, but a stronger bank must lower the rail")
+    return list(range(first, last + 1))
+
+
+def sweep_body(vdd, codes=CODES, low_gmin=False, temperature=TRIM_C, recheck=False):
     """Rail and lost cells at each code at 25 C with the test buffer off.
 
     Each code starts from an operating point with the high nodes held by .ic,
@@ -80,7 +102,9 @@ def sweep_body(vdd, codes=CODES, low_gmin=False, temperature=TRIM_C):
     converge to the stored state, so the buffer's reading is taken in a deck of
     its own. The gate into the bus carries no DC current, so the pin reads the
     buffer's output for the rail's settled value. With low_gmin the codes are
-    rerun at gmin ten times lower, and only the rail is printed.
+    rerun at gmin ten times lower, and only the rail is printed. With recheck the
+    same deck then reruns the nominal code and the code of pick_lines at gmin ten
+    times lower, which saves the low-gmin deck its own parse of the array.
     """
     suffix = "_low" if low_gmin else ""
     storage = "" if low_gmin else " ".join(node for pair in cell_nodes() for node in pair)
@@ -93,9 +117,34 @@ def sweep_body(vdd, codes=CODES, low_gmin=False, temperature=TRIM_C):
         if low_gmin:
             body.append(f"print rail{code}{suffix}")
         else:
-            body += retention_count(f"lost{code}") + [f"print rail{code} lost{code}"]
+            body += retention_count(f"lost{code}") + [f"print rail{code} lost{code}", f'set rail{code}_mv = "$&rail{code}"',
+                                                      f'set lost{code}_cells = "$&lost{code}"']
         body.append("destroy all")
+    if recheck:
+        body += pick_lines(codes) + ["option gmin=1e-17"]
+        for code in codes:
+            rerun = set_code(code, vdd) + [FREE_RUN, f"meas tran rail_v{code}_low find v(xarray.vgnd) at=100n",
+                                           f"let rail{code}_low = 1000 * rail_v{code}_low"]
+            if code == NOMINAL_CODE:
+                rerun += [f"let nominal_low = rail{code}_low", "print nominal_low"]
+            rerun += [f"if $pick eq {code}", f"let picked_code = {code}", f"let picked_low = rail{code}_low", "print picked_code picked_low", "end"]
+            condition = f"if ($pick eq {code}) or ({code} eq {NOMINAL_CODE})"
+            body += [condition, *rerun, "destroy all", "end"]
     return body + [".endc"]
+
+
+def pick_lines(codes, target_mv=300.0):
+    """Control lines that set $pick to the retaining code whose rail lies nearest target_mv, or to the nominal code when none retains.
+
+    They read the rails and lost counts that the sweep keeps in the variables
+    rail<code>_mv and lost<code>_cells. The trim itself picks by the pin reading,
+    so this pick only chooses the code to rerun.
+    """
+    lines = [f"set pick = {NOMINAL_CODE}", "set pick_distance = 1e9"]
+    for code in codes:
+        lines += [f"if $lost{code}_cells eq 0", f"let distance = abs($rail{code}_mv - {target_mv:g})", "if distance lt $pick_distance",
+                  f"set pick = {code}", 'set pick_distance = "$&distance"', "end", "end"]
+    return lines
 
 
 def reading_body(rails_mv, temperature=TRIM_C):
@@ -111,11 +160,18 @@ def reading_body(rails_mv, temperature=TRIM_C):
     return body + [".endc"]
 
 
-def sweep(vdd, temperature=TRIM_C, codes=CODES, name="trim"):
-    """Rail, lost cells and pin reading of each code, at 25 C as in production unless told otherwise."""
+def sweep(vdd, temperature=TRIM_C, codes=CODES, name="trim", recheck=False):
+    """Rail, lost cells and pin reading of each code, at 25 C as in production unless told otherwise.
+
+    With recheck the figures also hold nominal_low, picked_code and picked_low from the same deck.
+    """
     codes = sorted(codes)
     names = [f"{figure}{code}" for code in codes for figure in ("rail", "lost")]
-    figures = spice.run(f"{name}_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd, codes, temperature=temperature)), names)
+    if recheck:
+        if NOMINAL_CODE not in codes:
+            raise KaoretError(f"a recheck needs the nominal code {NOMINAL_CODE} among the codes {codes}")
+        names += ["nominal_low", "picked_code", "picked_low"]
+    figures = spice.run(f"{name}_sweep", spice.deck("Kaoret trim sweep", sweep_body(vdd, codes, temperature=temperature, recheck=recheck)), names)
     rails = {code: figures[f"rail{code}"] for code in codes}
     pins = spice.run(f"{name}_reading", spice.deck("Kaoret test pin reading", reading_body(rails, temperature), levels=[]),
                      [f"pin{code}" for code in codes])
