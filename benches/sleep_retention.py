@@ -5,7 +5,7 @@ import sys
 
 from kaoret import sleep_decks, spice
 from kaoret.errors import KaoretError
-from kaoret.stimulus import Stimulus, macro_lines, read_checks, saved, stored_pattern
+from kaoret.stimulus import Stimulus, macro_lines, macro_tran, read_checks, saved, stored_pattern
 
 SLEEP_NS = 2000.0
 
@@ -33,7 +33,7 @@ def retention_deck():
             stimulus.cycle(cs=1, address=row, expect=sleep_decks.checkerboard(row, inverse))
     stimulus.cycle()
 
-    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard) + ["", ".control", saved("v(xdut.xarray.vgnd)"), f"tran 0.1n {stimulus.end_ns():g}n 0 {STEP_LIMIT_NS:g}n",
+    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard) + ["", ".control", saved("v(xdut.xarray.vgnd)"), macro_tran(0.1, stimulus.end_ns(), STEP_LIMIT_NS),
                                                        "let vdd_half = 0.5 * v(vdd)[0]"]
     for number, edge in enumerate(sleep_edges):
         start = stimulus.edge_ns(edge)

@@ -2,7 +2,7 @@
 """Sleep rail start-up"""
 
 from kaoret import sleep_decks, spice, supplies
-from kaoret.stimulus import Stimulus, macro_lines, stored_pattern
+from kaoret.stimulus import Stimulus, macro_lines, macro_tran, stored_pattern
 
 
 def entry_deck(settled_mv):
@@ -21,11 +21,13 @@ def entry_deck(settled_mv):
         stimulus.cycle(sleep=1, clock=False)
     start, end = stimulus.edge_ns(edge), stimulus.end_ns()
     window = f"from={end - 60:g}n to={end:g}n"
-    body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard)
+    # Start from the macro's operating point, going straight to gmin stepping, because the
+    # currents are leakage and nodes that nothing drives would still drift from 0 V.
+    body = [".option noopiter"] + macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard, guided=True)
     # No latch resolves here, so the step is held to 1 ns only to follow the kick
     blocks = supplies.NAMES
     body += ["", ".control", "save v(xdut.xarray.vgnd) i(vdd) i(vvssa) " + " ".join(f"i(v{name})" for name in blocks),
-             f"tran 0.02n {end:g}n 0 1n",
+             macro_tran(0.02, end, 1, guided=True),
              f"meas tran reach when v(xdut.xarray.vgnd)={0.9e-3 * settled_mv:g} rise=1 td={start:g}n",
              f"meas tran peak max v(xdut.xarray.vgnd) from={start:g}n to={end:g}n",
              f"meas tran supply_a avg i(vdd) {window}", f"meas tran array_a avg i(vvssa) {window}",

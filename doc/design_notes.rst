@@ -493,6 +493,50 @@ read_access's far read alone, where the latch split is measured. With 20 ps
 breakpoints from 0.85 to 4.85 ns in both of its reads, a read_access run took
 160 to 190 s on a loaded machine, against about 87 s before.
 
+The macro decks no longer solve an operating point. ngspice holds each node
+that .ic or .nodeset names in every iteration of an operating point by
+scanning every node of the circuit for it, so with the 544 latch nodes of
+the macro an iteration took about 240 ms against 12 ms in the transient,
+and the gmin stepping of the whole macro (129 iterations at tt) cost about
+30 s a run. A direct Newton solution reached the same state within 9 uV in
+82 iterations but took 59 s, and a gmin factor of 100 helped at four
+corners but not at ff. The decks now start the transient from initial
+conditions (uic), both nodes of every cell and output latch set by .ic and
+every other node at 0 V, and the first cycle, which holds the reset and no
+access, settles the rest. The read_access deck at ss, 70 C took 58.0 against
+89.6 CPU seconds, with access 1.6821 against 1.6823 ns, latch split 706.4
+against 705.6 mV and the same peak, bitline split and lowest bitline within
+0.1 mV. ``signoff sim`` at one corner on the working tree then gave, against
+the same benches from their operating points (with device bypass in both):
+wake at ss 80 against 121 s, settle 2.9951 against 2.9952 ns;
+sleep_retention at tt 631 s, 0 bits wrong, kick 524.43 against 524.96 mV;
+active at tt 479 against 518 s, 0 bits wrong, 136.16 against 137.26 uA, the
+columns 56.05 against 57.14 uA and the decoder 8.00 against 8.34 uA,
+because the first accesses now find the registers and the floating nodes of
+the column's periphery in another state. The unpowered test buffer's nodes,
+which nothing drives, drift up from 0 V for microseconds, so the test path's
+share of the supply current reads about 13 nA there instead of about
+0.01 nA. The startup bench reads leakage, where that drift gave the sleeping
+macro 70.4 against 27.0 nA at tt, so it alone keeps the guided operating
+point, with .nodeset on the low nodes and gmin stepping. The sleeping array's decks keep their guided operating points, which
+trim and retention_current need at picoampere currents: one costs about
+7.5 s (36 iterations at tt, 1.98 V).
+
+In the sleeping array's benches, trim reruns the nominal and the picked code
+at gmin ten times lower in its sweep's own deck, which saves a deck's parse
+(212 against 226 CPU seconds at tt, the low-gmin rails identical).
+retention_current reads the array only at the consecutive codes that the
+model's 25 C rails place around 300 mV with 5 mV to spare, which the model's
+rails matched within 0.8 mV at every lock corner in the CI data, and skips
+the hold SNM that it does not use (253 against 270 s at tt, figures
+identical). The clock-stopped sleeps of sleep_retention and the model's
+array run step under a 100 ns limit (sleep_retention 829 against 868 s at
+tt, figures identical, the rail after 2 us within 0.1 mV; model 19 against
+25 s). A 10 ns limit in startup saved nothing and moved the controller's
+sleep current by 7 to 9%, so startup keeps its 1 ns limit. Reading the idle
+current 100 ns after the footer turned on, in the sleep run, read 10% above
+idle from its own operating point, so idle keeps its own.
+
 Runs that gate nothing left the sign-off for make targets whose results are
 recorded in Records outside CI: the active run at ff, 1.98 V, 0 C
 (``make supply-fast``), the startup run at tt and 70 C (``make sleep-hot``),
@@ -526,19 +570,20 @@ time on the build machine) found where the time goes:
 - The direct Newton solution of the whole macro fails after 100 iterations
   at every corner before dynamic gmin stepping converges. Going straight to
   gmin stepping (.option noopiter) cut the operating point from 81 to 33 s
-  with the same result, which every macro deck now does. Starting from the
-  initial conditions alone (uic) saved 35 s more at tt with the same figures,
-  but it would give up the guided operating point that the latch states rely
-  on, and was not adopted.
+  with the same result, which every macro deck did until the decks started
+  from their initial conditions (above). Starting from the initial conditions
+  alone (uic) saved 35 s more at tt with the same figures, but was not
+  adopted then.
 - In sleep_retention the two 2 us clock-stopped sleeps under a 0.5 ns step
   limit held about 8,000 time points. A 20 ns limit ran the tt deck in 658
   against 1018 CPU seconds, with 0 bits wrong in both, the same rail after
   2 us (511.88 mV) and a kick peak 2.4 mV higher. The accesses step under
-  0.5 ns on the solver's error control alone, so the deck now runs with a
-  5 ns limit.
+  0.5 ns on the solver's error control alone, so the deck ran with a 5 ns
+  limit, and now runs with 100 ns (above).
 - retention_current repeated the trim bench's eight-code sweep at each of
-  its eleven points. It now reads the array at the code that the model's
-  rails pick at 25 C and at its two neighbours, and kaoret.trim accepts the
+  its eleven points. It then read the array at the code that the model's
+  rails pick at 25 C and at its two neighbours (now the codes around 300 mV,
+  above), and kaoret.trim accepts the
   pick only when those readings bracket 300 mV with the nearest code
   retaining, which proves the same code that the full sweep would give
   because a stronger code never raises the rail. Otherwise it reads every
@@ -927,6 +972,27 @@ Sense amplifier offset (make sense-offset, records/sense_offset.toml)
     worst sample, 24.8 mV at fs and 0 C, plus 50 mV) with the weak read cell.
     The Read margins section compares it with read_access at every lock
     corner at 0 and 70 C.
+
+Supply current at the fast corner (make supply-fast)
+    The active bench at ff, 1.98 V, 0 C on the working tree after 15517f5
+    with the replica of sixteen cells (extracted column and sleep block, rest
+    schematic): 156.27 uA, with the columns 64.86, timing with its replica
+    58.78, the controller 23.14 and the decoder 9.49 uA, a write 5.34 pJ and a
+    read 7.03 pJ, and 0 bits wrong. The specification's 150 uA holds at
+    typical only, and ``signoff sim`` printed this point as missed only
+    because it judged the row away from its own corner. The CI run of
+    a4f5274 read 139.41 uA there with the leading replica, whose reads
+    swung the bitlines far less.
+
+Sleeping macro at typical and 70 C (make sleep-hot)
+    The startup bench at tt, 1.8 V, 70 C on the working tree after 15517f5
+    with the replica of sixteen cells (extracted column and sleep block,
+    rest schematic), averaged over the last 60 ns with the clock stopped:
+    the macro drew 172.9 nA from vdd, the columns 163.5 nA, timing with its
+    replica 7.02 nA, the controller 1.94 nA, the decoder 0.32 nA, the sleep
+    block 0.055 nA and the test path 0.007 nA, and the array's current in
+    vssa was 0.693 nA. The rail rose to 90% of its settled 227.8 mV in
+    1.74 ns, kicked to 521.8 mV. The CI run of a4f5274 read 173.6 nA there.
 
 Crossings (make crossings, records/crossings.toml)
     Each block's shortest bench was run once at four crossings, with the

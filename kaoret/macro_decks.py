@@ -1,7 +1,7 @@
 """Decks of the macro benches, a long regular sequence of clock cycles each."""
 
 from kaoret import mismatch, nodes, supplies
-from kaoret.stimulus import PERIOD_NS, Stimulus, macro_lines, read_checks, saved, stored_pattern, word
+from kaoret.stimulus import PERIOD_NS, Stimulus, macro_lines, macro_tran, read_checks, saved, stored_pattern, word
 
 TITLES = {
     "active": "Kaoret alternating write and read at 50 MHz",
@@ -40,7 +40,7 @@ def active():
     flipped = [(cycle, f"xdut.xarray.xcolumn{14 + (address & 1)}." + netlist.inner("column", f"xcell{address}.q"))
                for cycle, address in zip(writes, range(16))]
     deck += ["", ".control", saved(block_currents, *(f"v({node})" for _, node in flipped)),
-             f"tran 0.1n {stimulus.end_ns():g}n 0 1n", "let vdd_half = 0.5 * v(vdd)[0]"]
+             macro_tran(0.1, stimulus.end_ns(), 1), "let vdd_half = 0.5 * v(vdd)[0]"]
     deck += ["", "* Supply current over the 32 alternating cycles, in all and by block",
              f"meas tran supply_avg avg i(vdd) from={start_ns:g}n to={stop_ns:g}n",
              "let supply_current_ua = -1e6 * supply_avg"]
@@ -79,7 +79,7 @@ def wake():
     for _ in range(2):
         stimulus.cycle()
     deck = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(lambda row: 0x5555 if row & 1 else 0xAAAA)
-    deck += ["", ".control", "save v(xdut.xarray.vgnd) v(clk)", f"tran 0.02n {stimulus.end_ns():g}n 0 0.2n",
+    deck += ["", ".control", "save v(xdut.xarray.vgnd) v(clk)", macro_tran(0.02, stimulus.end_ns(), 0.2),
              "", "* Last time the rail leaves the 50 mV band, from above or below",
              "let rail_size = abs(v(xdut.xarray.vgnd))",
              f"meas tran asleep find v(xdut.xarray.vgnd) at={stimulus.edge_ns(wake_edge):g}n",
@@ -141,7 +141,7 @@ def read_access():
             "v(xdut.pre_n)", "v(xdut.iso)", "v(xdut.kill_n)", f"v(dout{FAR_BIT})"]
     # Save each vector once; saved() already holds every dout
     deck += [saved(*dict.fromkeys([node for node in wave if not node.startswith("v(dout")] + [f"v({node})" for node in bitlines])),
-             f"tran 0.1n {end:g}n 0 0.5n", "let vdd_half = 0.5 * v(vdd)[0]"]
+             macro_tran(0.1, end, 0.5), "let vdd_half = 0.5 * v(vdd)[0]"]
     deck += read_checks(stimulus, name="bit_errors")
 
     # Wordline peak, and its rise when it gets past half the supply

@@ -105,11 +105,9 @@ def pwl(points):
 
 def macro_lines():
     """Supplies, the macro and its output loads."""
-    # Go straight to gmin stepping, because the direct Newton solution of the whole macro
-    # fails after 100 iterations at every corner and costs about 50 s a run.
     # Device bypass skips the model evaluation of a device whose terminals have not moved,
     # which most of the macro's devices are in any time step, and saves about a fifth of a run.
-    lines = [".option noopiter bypass=1", "", "* Supplies, one source a block", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0"]
+    lines = [".option bypass=1", "", "* Supplies, one source a block", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "vvssa vssa 0 0"]
     lines += supplies.sources() + ["", "* Macro with its blocks' supplies apart"] + supplies.split_subcircuits()
     block_ports = PORTS.replace(" vdd ", " " + " ".join(f"vdd_{name}" for name in supplies.NAMES) + " ")
     lines += [f"xdut {block_ports} kaoret_split", "", "* Output loads, an inverter input and 5 fF each"]
@@ -135,20 +133,35 @@ def read_checks(stimulus, sample_ns_after_edge=18.0, name="bit_errors", first=0,
     return lines
 
 
-def stored_pattern(word_of_row):
-    """Every cell's state at the start, high nodes by .ic and low nodes by .nodeset, with each output latch at 0.
+def stored_pattern(word_of_row, guided=False):
+    """Every cell's state at the start, and each output latch at 0, as initial conditions on both nodes of each latch.
 
-    A guided start lets the operating point converge, which it does not reliably
-    do from 256 cells and 16 latches left at their metastable points.
+    With guided, for a deck that solves an operating point, the high nodes are held by
+    .ic and the low nodes only guided by .nodeset, because an .ic on a low node would pin
+    the rail to vssa through the cell's pull-down.
     """
     netlist = nodes.simulated()
     lines = ["* Starting state"]
-    for high, low in netlist.storage("xdut.xarray.", word_of_row):
-        lines += [f".ic v({high})={{vdd}}", f".nodeset v({low})=0"]
+    pairs = list(netlist.storage("xdut.xarray.", word_of_row))
     for column in range(16):
         q, qb = (f"xdut.xarray.xcolumn{column}." + netlist.inner("column", f"xsense.{node}") for node in ("q", "qb"))
-        lines += [f".ic v({qb})={{vdd}}", f".nodeset v({q})=0"]
+        pairs.append((qb, q))
+    for high, low in pairs:
+        lines += [f".ic v({high})={{vdd}}", f".nodeset v({low})=0"] if guided else [f".ic v({high})={{vdd}} v({low})=0"]
     return lines
+
+
+def macro_tran(step_ns, stop_ns, limit_ns, guided=False):
+    """The transient of a macro deck, started from the initial conditions, or with guided from an operating point.
+
+    ngspice holds each .ic and .nodeset node in every iteration of an operating point by
+    scanning every node of the circuit, so the macro's operating point costs about 30 s of
+    gmin stepping a run. Started from the initial conditions, every other node begins at
+    0 V and settles within the first cycle, which holds the reset and no access. Nodes
+    that nothing drives, such as those of the unpowered test buffer, still drift for
+    microseconds, so a deck that reads nanoamperes of leakage starts from the operating point.
+    """
+    return f"tran {step_ns:g}n {stop_ns:g}n 0 {limit_ns:g}n" + ("" if guided else " uic")
 
 
 def saved(*extra):

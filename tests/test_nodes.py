@@ -45,11 +45,11 @@ def test_missing_net_fails():
 
 
 def test_macro_decks_name_nets_of_the_drawn_column():
-    print("nodes: every .ic and .nodeset of the macro decks names a net of the column that signoff extracts")
+    print("nodes: every initial condition of the macro decks names a net of the column that signoff extracts")
     column = nodes.simulated()
     for deck in ("active", "wake", "read_access"):
-        text = "\n".join(getattr(macro_decks, deck)())
-        names = re.findall(r"^\.(?:ic|nodeset) v\(xdut\.xarray\.xcolumn\d+\.([^)]+)\)", text, re.M)
+        lines = [line for line in getattr(macro_decks, deck)() if line.startswith((".ic", ".nodeset"))]
+        names = re.findall(r"v\(xdut\.xarray\.xcolumn\d+\.([^)]+)\)", "\n".join(lines))
         assert len(names) == 2 * (16 * 16 + 16), deck
         if column.flat("column"):
             assert set(name.lower() for name in names) <= nodes.nets(column.cells["column"][1]), deck
