@@ -522,6 +522,14 @@ point, with .nodeset on the low nodes and gmin stepping. The sleeping array's de
 trim and retention_current need at picoampere currents: one costs about
 7.5 s (36 iterations at tt, 1.98 V).
 
+The sleeping array's decks hold each cell's high node by .ic and no longer
+guide its low node by .nodeset, which the held high node makes needless and
+which halved the guided nodes that every iteration of their operating
+points pays for. ``signoff sim`` of trim on the working tree took 131.9
+against 206.7 CPU seconds at tt (both supplies), with the same trimmed codes
+at tt, ss and fs and every printed rail within 0.25 mV, and retention_current
+at fs printed the same figures with and without the low nodesets.
+
 In the sleeping array's benches, trim reruns the nominal and the picked code
 at gmin ten times lower in its sweep's own deck, which saves a deck's parse
 (212 against 226 CPU seconds at tt, the low-gmin rails identical).

@@ -52,11 +52,11 @@ def netlist(code=NOMINAL_CODE, test_en_open=False):
     lines += ["* Wordlines and enables low, bitlines precharged, isolation open as in sleep, kick line low",
               f"xarray {' '.join(['low'] * ROWS)} low low low low {' '.join(['low'] * COLUMNS)} {dout} footer_g low trim0 trim1 trim2 test_en_int test_en_b bus vdd vssa 0 array",
               "", "* Test input" + (", test_en left open" if test_en_open else ""),
-              "xtest_input test_en test_en_int test_en_b vdd 0 test_input", "", "* Stored checkerboard, low nodes guided"]
-    # A transient holds each high node by .ic; an .ic on a low node would pin the rail to vssa
-    for high, low in cell_nodes():
+              "xtest_input test_en test_en_int test_en_b vdd 0 test_input", "", "* Stored checkerboard, high nodes held"]
+    # An .ic on a low node would pin the rail to vssa, and a .nodeset there is not needed once the
+    # high node is held, while ngspice pays for every guided node in each iteration of the operating point
+    for high, _ in cell_nodes():
         lines.append(f".ic {high}={{vdd}}")
-        lines.append(f".nodeset {low}={RAIL_GUESS}")
     lines.append(f".nodeset v(xarray.vgnd)={RAIL_GUESS}")
     return lines
 
