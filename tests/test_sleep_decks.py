@@ -46,16 +46,6 @@ def test_codes_around_refuse_bad_rails():
         sleep_decks.codes_around(rails(list(reversed(TT_HIGH))))
 
 
-@pytest.fixture
-def bench_folder(tmp_path, monkeypatch):
-    (tmp_path / "header.spice").write_text("* empty header\n")
-    (tmp_path / "cells.spice").write_text("* no cells\n")
-    for name, value in (("header", tmp_path / "header.spice"), ("netlist", tmp_path / "cells.spice"), ("dir", tmp_path),
-                        ("vdd", "1.8"), ("temp", "25"), ("corner", "tt")):
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
-    return tmp_path
-
-
 def picked(rails_mv, lost):
     """The code that pick_lines sets in ngspice for rails and lost counts kept as the sweep keeps them."""
     kept = [line for code in rails_mv for line in (f'set rail{code}_mv = "{rails_mv[code]}"', f'set lost{code}_cells = "{lost[code]}"')]

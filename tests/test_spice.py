@@ -5,16 +5,6 @@ from kaoret.errors import KaoretError
 from kaoret.trim import TrimReject
 
 
-@pytest.fixture
-def bench_folder(tmp_path, monkeypatch):
-    (tmp_path / "header.spice").write_text("* empty header\n")
-    (tmp_path / "cells.spice").write_text("* no cells\n")
-    for name, value in (("header", tmp_path / "header.spice"), ("netlist", tmp_path / "cells.spice"), ("dir", tmp_path),
-                        ("vdd", "1.8"), ("temp", "25"), ("corner", "tt")):
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
-    return tmp_path
-
-
 def divider(extra=""):
     return spice.deck("divider", ["v1 top 0 1.8", "r1 top mid 3k", "r2 mid 0 1k", ".control", "op",
                                   "let mid_mv = 1000 * v(mid)", "print mid_mv", extra, ".endc"], levels=[])
