@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/kaoret.toml
 
-.PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset read-margins supply-fast sleep-hot crossings mismatch sweeps datasheet clean
+.PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset read-margins supply-fast sleep-current crossings mismatch sweeps datasheet clean
 
 # Views, then one short bench at tt
 all: views
@@ -53,9 +53,9 @@ read-margins: views
 supply-fast: views
 	signoff sim $(CONFIG) active --corner ff --at temp=0 --samples 0 --out build/records/supply_fast
 
-# The sleeping macro's current by block at typical and 70 C
-sleep-hot: views
-	signoff sim $(CONFIG) startup --corner tt --at temp=70 --samples 0 --out build/records/sleep_hot
+# The sleeping macro's current by block at typical, 25 and 70 C, and at fast, 70 C
+sleep-current: views
+	signoff sim -j $(JOBS) records/sleep_current.toml startup
 
 # Crossings of supply, temperature, process and passives, one run of each block's shortest bench
 crossings: views

@@ -14,12 +14,12 @@ def currents_body(vdd, code, test_en_open=False):
     """Idle and sleep currents in vssa, averaged over a settled window, then sleep again at gmin ten times lower."""
     body = sleep_decks.netlist(code=code, test_en_open=test_en_open) + [".control", "save i(vvssa) v(xarray.vgnd)"]
     window = "from=100n to=200n"
-    body += ["alter vfooter_g_src dc = %g" % vdd, "tran 1n 200n", f"meas tran idle_a avg i(vvssa) {window}"]
+    body += ["alter vfooter_g_src dc = %g" % vdd, "tran 1n 200n 0 10n", f"meas tran idle_a avg i(vvssa) {window}"]
     body += ["let idle_pa = 1e12 * idle_a", "print idle_pa"]
-    body += ["alter vfooter_g_src dc = 0", "tran 1n 200n", f"meas tran sleep_a avg i(vvssa) {window}",
+    body += ["alter vfooter_g_src dc = 0", "tran 1n 200n 0 10n", f"meas tran sleep_a avg i(vvssa) {window}",
              f"meas tran rail_v avg v(xarray.vgnd) {window}"]
     body += ["let sleep_pa = 1e12 * sleep_a", "let rail_mv = 1000 * rail_v", "print sleep_pa rail_mv"]
-    body += ["option gmin=1e-17", "tran 1n 200n", f"meas tran sleep_low_a avg i(vvssa) {window}",
+    body += ["option gmin=1e-17", "tran 1n 200n 0 10n", f"meas tran sleep_low_a avg i(vvssa) {window}",
              "let sleep_low_pa = 1e12 * sleep_low_a", "print sleep_low_pa", ".endc"]
     return body
 

@@ -31,7 +31,6 @@ def retention_deck():
             stimulus.cycle()
         for row in range(16):
             stimulus.cycle(cs=1, address=row, expect=sleep_decks.checkerboard(row, inverse))
-    stimulus.cycle()
 
     body = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(sleep_decks.checkerboard) + ["", ".control", saved("v(xdut.xarray.vgnd)"), macro_tran(0.1, stimulus.end_ns(), STEP_LIMIT_NS),
                                                        "let vdd_half = 0.5 * v(vdd)[0]"]

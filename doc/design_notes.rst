@@ -516,9 +516,10 @@ because the first accesses now find the registers and the floating nodes of
 the column's periphery in another state. The unpowered test buffer's nodes,
 which nothing drives, drift up from 0 V for microseconds, so the test path's
 share of the supply current reads about 13 nA there instead of about
-0.01 nA. The startup bench reads leakage, where that drift gave the sleeping
-macro 70.4 against 27.0 nA at tt, so it alone keeps the guided operating
-point, with .nodeset on the low nodes and gmin stepping. The sleeping array's decks keep their guided operating points, which
+0.01 nA. The sleeping macro's current is leakage, where that drift gave
+70.4 against 27.0 nA at tt, so the startup bench keeps the guided operating
+point, with .nodeset on the low nodes and gmin stepping, when it reads that
+current for make sleep-current. The sleeping array's decks keep their guided operating points, which
 trim and retention_current need at picoampere currents: one costs about
 7.5 s (36 iterations at tt, 1.98 V).
 
@@ -545,11 +546,19 @@ sleep current by 7 to 9%, so startup keeps its 1 ns limit. Reading the idle
 current 100 ns after the footer turned on, in the sleep run, read 10% above
 idle from its own operating point, so idle keeps its own.
 
+The wake bench steps under a 1 ns limit instead of 0.2 ns (settle 3.004
+against 2.995 ns at ss, 53 against 82 s), retention_current's three
+transients of the settled array under 10 ns instead of 1 ns (every figure at
+tt identical), and active and sleep_retention no longer end with an idle
+cycle after their last read, whose output is sampled 18 ns after its edge.
+
 Runs that gate nothing left the sign-off for make targets whose results are
 recorded in Records outside CI: the active run at ff, 1.98 V, 0 C
-(``make supply-fast``), the startup run at tt and 70 C (``make sleep-hot``),
-and the read path's printed rows at the lock corners other than ss and 70 C
-(``make read-margins``). The replica fault reruns read_access at ss and
+(``make supply-fast``), the sleeping macro's current by block, which needs
+the startup bench from an operating point (``make sleep-current``), and the
+read path's printed rows at the lock corners other than ss and 70 C
+(``make read-margins``). In CI the startup bench now times the rail's rise
+from initial conditions and prints no current. The replica fault reruns read_access at ss and
 70 C, one run of about 1.5 minutes, in place of a whole active run.
 
 
@@ -992,15 +1001,28 @@ Supply current at the fast corner (make supply-fast)
     a4f5274 read 139.41 uA there with the leading replica, whose reads
     swung the bitlines far less.
 
-Sleeping macro at typical and 70 C (make sleep-hot)
-    The startup bench at tt, 1.8 V, 70 C on the working tree after 15517f5
-    with the replica of sixteen cells (extracted column and sleep block,
-    rest schematic), averaged over the last 60 ns with the clock stopped:
-    the macro drew 172.9 nA from vdd, the columns 163.5 nA, timing with its
-    replica 7.02 nA, the controller 1.94 nA, the decoder 0.32 nA, the sleep
-    block 0.055 nA and the test path 0.007 nA, and the array's current in
-    vssa was 0.693 nA. The rail rose to 90% of its settled 227.8 mV in
-    1.74 ns, kicked to 521.8 mV. The CI run of a4f5274 read 173.6 nA there.
+Sleeping macro's current (make sleep-current, records/sleep_current.toml)
+    The startup bench from the macro's operating point, on the working tree
+    after 15517f5 with the replica of sixteen cells (extracted column and
+    sleep block, rest schematic), averaged over the last 60 ns with the clock
+    stopped, in nA:
+
+    ==========  =========  =========  =========
+    Block       tt, 25 C   tt, 70 C   ff, 70 C
+    ==========  =========  =========  =========
+    columns     19.92      163.5      1476
+    timing      5.271      7.018      8.555
+    controller  1.539      1.944      5.238
+    decoder     0.2296     0.3173     3.943
+    sleep       0.0393     0.0551     0.0580
+    test path   0.0060     0.0069     0.0500
+    macro       27.01      172.9      1493
+    array       0.2666     0.6933     2.313
+    ==========  =========  =========  =========
+
+    The last row is the array's current in vssa in the same window, which
+    still drains the kick and so bounds its settled share from above. The
+    CI run of a4f5274 read 27.31, 173.6 and 1494 nA for the macro.
 
 Crossings (make crossings, records/crossings.toml)
     Each block's shortest bench was run once at four crossings, with the

@@ -30,7 +30,6 @@ def active():
     writes, reads = range(2, 34, 2), range(3, 34, 2)
     for address in reversed(range(16)):
         stimulus.cycle(cs=1, address=address, expect=word(address))
-    stimulus.cycle()
 
     deck = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(lambda row: 0)
     block_currents = " ".join(f"i(v{name})" for name in supplies.NAMES)
@@ -79,7 +78,7 @@ def wake():
     for _ in range(2):
         stimulus.cycle()
     deck = macro_lines() + [""] + stimulus.sources() + [""] + stored_pattern(lambda row: 0x5555 if row & 1 else 0xAAAA)
-    deck += ["", ".control", "save v(xdut.xarray.vgnd) v(clk)", macro_tran(0.02, stimulus.end_ns(), 0.2),
+    deck += ["", ".control", "save v(xdut.xarray.vgnd) v(clk)", macro_tran(0.02, stimulus.end_ns(), 1),
              "", "* Last time the rail leaves the 50 mV band, from above or below",
              "let rail_size = abs(v(xdut.xarray.vgnd))",
              f"meas tran asleep find v(xdut.xarray.vgnd) at={stimulus.edge_ns(wake_edge):g}n",
@@ -149,8 +148,7 @@ def read_access():
              f"let access_ns = {PERIOD_NS:g}", "let outputs = vector(16)", "let moved = wordline_top gt vdd_half"]
     # Each output must start on the old data and end on the new one before its edge is timed
     for bit in range(16):
-        rising = far_word >> bit & 1
-        edge, before, after = ("rise", "lt", "gt") if rising else ("fall", "gt", "lt")
+        before, after = ("lt", "gt") if far_word >> bit & 1 else ("gt", "lt")
         deck += [f"meas tran old{bit} find v(dout{bit}) at={far:g}n", f"meas tran new{bit} find v(dout{bit}) at={end:g}n",
                  f"let moved = moved * (old{bit} {before} vdd_half) * (new{bit} {after} vdd_half)"]
     deck += ["if moved", f"meas tran wordline when v(xdut.wl15)=vdd_half rise=1 td={far:g}n"]

@@ -249,7 +249,7 @@ listed in requirements.txt.
 | `make sense-offset` | the sense amplifier's offset over 50 mismatch samples at every lock corner, 0 and 70 C (a record) |
 | `make read-margins` | read_access at every lock corner at 0 and 70 C: the far wordline's peak, the splits and the lowest bitline (a record) |
 | `make supply-fast` | the active bench at the fast corner, 1.98 V and 0 C, where switching costs most (a record) |
-| `make sleep-hot` | the startup bench at typical and 70 C: the sleeping macro's current by block (a record) |
+| `make sleep-current` | the startup bench from the macro's operating point at typical, 25 and 70 C, and at fast, 70 C: the sleeping macro's vdd current by block (a record) |
 | `make records` | the open test_en and trim-step records |
 | `make sweeps` | the yield model over 0 to 70 C, every code and 10,000 mismatch samples at every process corner and both supplies (a record) |
 | `make datasheet RUN=...` | copies the datasheet's values from the last sign-off and sweeps runs into doc/values, draws doc/plots, and writes doc/electrical_table.rst and the README's tables of results from one reading of the run, each naming the run's commit and the make target |
