@@ -89,7 +89,7 @@ wordline's rise to the last output bit at ss, 1.62 V and 70 C.
    A read of the far row at ss, 1.62 V and 70 C: wordline, both bitlines of
    the far column, the latch's own nodes, sense enable, pre_n and one output,
    from the read_access bench on the extracted column in the CI run of commit
-   a4f5274.
+   699487e.
 
 Sleep and wake
 --------------
@@ -139,7 +139,7 @@ never returned as a code.
 
    Reading at the test pin against the trim code at 25 C at every process
    corner and both supply ends, from the trim bench on the extracted column
-   and sleep block in the CI run of commit a4f5274, with the 250 to 350 mV
+   and sleep block in the CI run of commit 699487e, with the 250 to 350 mV
    window.
 
 Electrical characteristics
@@ -157,9 +157,11 @@ or reported figures rather than limits of the specification.
 
 .. include:: electrical_table.rst
 
-The average supply current at 50 MHz misses its 150 uA limit at tt on the
-extracted column. It is kept open with its best figure in signoff/pending
-after three recorded design attempts (doc/design_notes.rst).
+The average supply current at 50 MHz was 136.16 uA at tt in the same run,
+against 150 uA: the columns 56.05 uA, timing with its replica 51.95 uA, the
+controller 20.15 uA and the decoder 8.00 uA, with a write costing 4.32 pJ and
+a read 5.48 pJ. A read swings its bitlines by up to about 1.4 V at tt, which
+the supply current pays for.
 
 Sleep current of the whole macro
 --------------------------------
@@ -167,16 +169,17 @@ Sleep current of the whole macro
 The retention ratio judges the array's current in vssa. The macro's whole
 current from vdd in sleep, with the clock stopped, is larger, because the
 periphery (decoder, timing, sense amplifiers, write drivers, controller and
-test buffer) stays powered. The startup bench prints both, and the vdd
-current of each block, averaged over the last 60 ns of a clock-stopped sleep
-at code 0, in the CI run of commit a4f5274:
+test buffer) stays powered. `make sleep-current` runs the startup bench from
+the macro's operating point and prints both, and the vdd current of each
+block, averaged over the last 60 ns of a clock-stopped sleep at code 0. Its
+run on the tree after commit 15517f5 with the replica of sixteen cells gave:
 
 =================  ============  ===========  =======  ==========  =======  ========  ==========  =============
 Corner             Macro, vdd    Columns      Timing   Controller  Decoder  Sleep     Test path   Array, vssa
 =================  ============  ===========  =======  ==========  =======  ========  ==========  =============
-tt, 1.8 V, 25 C    27.31 nA      19.81 nA     6.04 nA  1.18 nA     0.22 nA  0.05 nA   0.007 nA    0.25 nA
-tt, 1.8 V, 70 C    173.6 nA      163.6 nA     8.10 nA  1.56 nA     0.32 nA  0.07 nA   0.012 nA    0.67 nA
-ff, 1.98 V, 70 C   1494 nA       1476 nA      9.48 nA  4.94 nA     3.94 nA  0.07 nA   0.050 nA    2.28 nA
+tt, 1.8 V, 25 C    27.01 nA      19.92 nA     5.27 nA  1.54 nA     0.23 nA  0.04 nA   0.006 nA    0.27 nA
+tt, 1.8 V, 70 C    172.9 nA      163.5 nA     7.02 nA  1.94 nA     0.32 nA  0.06 nA   0.007 nA    0.69 nA
+ff, 1.98 V, 70 C   1493 nA       1476 nA      8.56 nA  5.24 nA     3.94 nA  0.06 nA   0.050 nA    2.31 nA
 =================  ============  ===========  =======  ==========  =======  ========  ==========  =============
 
 The array's share is an upper bound, because it is averaged while the rail
@@ -189,24 +192,19 @@ Retention yield
 The yield model (kaoret/model.py) predicts the rail of each code, the sleep
 and idle currents, the retention ratio and the hold SNM from block runs of one
 cell, one bank unit, the off footer and the butterfly against the rail. In the
-CI run of commit a4f5274 the model bench compared it with the array on the
+CI run of commit 699487e the model bench compared it with the array on the
 extracted column and sleep block, at the code that the model's own trim picks
 at 25 C:
 
 ======  ====  ===========  ===========  ===========  ===========  =======
 Corner  Code  Model rail   Array rail   Model sleep  Array sleep  Error
 ======  ====  ===========  ===========  ===========  ===========  =======
-tt      1     270.6 mV     270.9 mV     16.75 pA     16.82 pA     -0.41%
-ss      0     372.2 mV     372.6 mV     0.883 pA     0.522 pA     +69.2%
+tt      1     270.6 mV     270.8 mV     16.75 pA     16.81 pA     -0.36%
+ss      0     372.2 mV     372.6 mV     0.883 pA     0.889 pA     -0.67%
 ff      1     260.2 mV     259.3 mV     491.1 pA     487.6 pA     +0.71%
-sf      0     307.4 mV     307.7 mV     4.831 pA     4.851 pA     -0.41%
+sf      0     307.4 mV     307.9 mV     4.831 pA     4.862 pA     -0.64%
 fs      0     76.1 mV      67.3 mV      3.628 pA     3.446 pA     +5.30%
 ======  ====  ===========  ===========  ===========  ===========  =======
-
-The ss row misses the 25% limit, because the array run still settled at
-100 ns after its guided start. With a 1.5 us settle the same bench reads
-0.885 pA there (0.21%), and the next CI run will carry it
-(doc/design_notes.rst).
 
 At fs and 70 C the junctions return most of the rail's current to the
 substrate, which holds the rail near 70 mV, and only the share that reaches
@@ -228,14 +226,14 @@ holds the whole record of that run.
    model (lines, schematic block runs of make sweeps on the working tree
    before commit ba18b56), with the transistor-level figures of the
    retention_current bench (markers, extracted column and sleep block, CI run
-   of commit a4f5274).
+   of commit 699487e).
 
 .. figure:: plots/hold_butterfly.png
 
    Hold butterfly of the bitcell on a 0.6 V rail at the point of the worst
    hold SNM (sf, 1.62 V, 0 C, mismatch sample 1, 334.6 mV), from the
    sleep_snm bench on the schematic halfcells in the CI run of commit
-   a4f5274.
+   699487e.
 
 Drawn blocks
 ------------

@@ -238,7 +238,10 @@ signoff/kaoret.toml active --corner tt`` on the working tree, extracted
 column): columns 57.14, timing with its replica 51.59, controller 20.14 and
 decoder 8.34 uA, a write 4.32 pJ and a read 5.56 pJ. Against the read that
 killed from a leading replica (125.7 uA, 211 mV of split at tt), the read
-swing costs 11.5 uA, within the 140 uA that the plan allows.
+swing costs 11.5 uA, within the 140 uA that the plan allows. The CI run of
+699487e, whose macro decks start from initial conditions, read 136.16 uA
+(columns 56.05, timing 51.95, controller 20.15 and decoder 8.00 uA, a write
+4.32 pJ and a read 5.48 pJ).
 
 The read_access bench reads the far row with the access devices of its cell
 in column 15 made 4 sigma weak (delvto of 222 mV, from the kit's 55.4 mV
@@ -551,6 +554,20 @@ against 2.995 ns at ss, 53 against 82 s), retention_current's three
 transients of the settled array under 10 ns instead of 1 ns (every figure at
 tt identical), and active and sleep_retention no longer end with an idle
 cycle after their last read, whose output is sampled 18 ns after its edge.
+
+Two fresh-clone CI runs measured the whole: the run of 90877f6, before the
+startup, wake, retention_current and trailing-cycle changes, took 27.1
+minutes of wall time and 153.7 CPU minutes to the end of
+signoff/kaoret.toml (it stopped there on a stale pending row), and the run of
+699487e took 28.8 minutes and 162.8 CPU minutes for the whole .ci/run. The
+cheaper startup, wake and retention_current runs saved about 4 CPU minutes,
+but active and sleep_retention took 45.6 and 63.5 minutes against 41.6 and
+57.8, because six whole-macro runs at once contend for the machine's memory
+and each ran 5 to 10% longer than alone. The CPU budget of 150 minutes is
+not met, and signoff/pending lists it. The next cut must come from those two
+benches: each access costs about 10 CPU seconds at about 5 Newton
+iterations a time point, and no option tried (above) lowers that without
+moving a figure.
 
 Runs that gate nothing left the sign-off for make targets whose results are
 recorded in Records outside CI: the active run at ff, 1.98 V, 0 C
