@@ -9,7 +9,7 @@ EDGE_NS = 0.1
 # Sense-enable window after a read's clock edge, in ns, and the breakpoint spacing inside it
 # The window spans the sense enable's rise from the fastest lock corner (1.24 ns at ff, 0 C)
 # to the slowest (2.65 ns at ss, 0 C).
-SENSE_WINDOWS_NS = ((1.0, 3.2),)
+SENSE_WINDOW_NS = (1.0, 3.2)
 SENSE_STEP_NS = 0.4
 INPUTS = ["clk", "rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)] + ["trim0", "trim1", "trim2", "test_en"]
 PORTS = ("clk rst_n cs we sleep " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(16))
@@ -25,11 +25,10 @@ def word(address):
 class Stimulus:
     """Cycle-by-cycle pin values, turned into PWL sources behind kit buffers."""
 
-    def __init__(self, trim_code=NOMINAL_CODE, sense_windows_ns=SENSE_WINDOWS_NS, sense_step_ns=SENSE_STEP_NS):
+    def __init__(self, trim_code=NOMINAL_CODE, sense_step_ns=SENSE_STEP_NS):
         self.cycles = []
         self.trim_code = trim_code
         self.reads = []
-        self.sense_windows_ns = sense_windows_ns
         self.sense_step_ns = sense_step_ns
         self.sensed_reads = None
 
@@ -75,20 +74,20 @@ class Stimulus:
         The latch resolves in about 100 ps, and a coarse step across it once resolved a
         40 mV split backwards, so the steps are kept fine there and coarse elsewhere.
         ngspice cuts the step after each breakpoint to a tenth of the gap to the next, so
-        200 ps corners give steps of 20 to 100 ps, and every extra corner costs a few steps.
+        400 ps corners give steps of 40 to 200 ps, and every extra corner costs a few steps.
         The windows keep 50 ps clear of the clock's and the inputs' own corners, because two
         breakpoints a rounding error apart stop the run with a time step too small.
         """
         corners = []
         for number, pins in enumerate(self.cycles, start=1):
             if pins["clock"] and pins["cs"] and not pins["we"] and not pins["sleep"] and (self.sensed_reads is None or number in self.sensed_reads):
-                for start, stop in self.sense_windows_ns:
-                    count = round((stop - start) / self.sense_step_ns)
-                    corners += [self.edge_ns(number) + start + index * self.sense_step_ns for index in range(count + 1)]
+                start, stop = SENSE_WINDOW_NS
+                count = round((stop - start) / self.sense_step_ns)
+                corners += [self.edge_ns(number) + start + index * self.sense_step_ns for index in range(count + 1)]
         if not corners:
             return []
         points = " ".join(f"{time:.4f}n {index % 2}" for index, time in enumerate(corners))
-        return ["", "* Breakpoints around the sense-enable edges, on a node that nothing else uses",
+        return ["", "* Breakpoints around the sense-enable rises, on a node that nothing else uses",
                 f"vsense_steps sense_steps 0 pwl(0 0 {points})", "rsense_steps sense_steps 0 1meg"]
 
 
