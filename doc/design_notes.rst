@@ -559,12 +559,15 @@ Two fresh-clone CI runs measured the whole: the run of 90877f6, before the
 startup, wake, retention_current and trailing-cycle changes, took 27.1
 minutes of wall time and 153.7 CPU minutes to the end of
 signoff/kaoret.toml (it stopped there on a stale pending row), and the run of
-699487e took 28.8 minutes and 162.8 CPU minutes for the whole .ci/run. The
+699487e took 28.8 minutes and 162.8 CPU minutes for the whole .ci/run, and
+the run of 137cb6d, whose decks differ from it only in a comment, 31.5
+minutes and 178.7 CPU minutes with every figure identical. The
 cheaper startup, wake and retention_current runs saved about 4 CPU minutes,
 but active and sleep_retention took 45.6 and 63.5 minutes against 41.6 and
 57.8, because six whole-macro runs at once contend for the machine's memory
-and each ran 5 to 10% longer than alone. The CPU budget of 150 minutes is
-not met, and signoff/pending lists it. The next cut must come from those two
+and each ran 5 to 10% longer than alone, and by up to 15% more from one CI run
+to the next. Neither the CPU budget of 150 minutes nor the 30 minutes of
+wall time is met, and signoff/pending lists them. The next cut must come from those two
 benches: each access costs about 10 CPU seconds at about 5 Newton
 iterations a time point, and no option tried (above) lowers that without
 moving a figure.
