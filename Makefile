@@ -3,6 +3,11 @@
 PYTHON ?= python3
 CONFIG := signoff/kaoret.toml
 
+# Put ngspice's heap on transparent huge pages, where the kernel grants them on request.
+# A whole-macro run spends most of its time walking gigabytes of device data, and the
+# fewer page misses cut about a tenth of its CPU time, with the same arithmetic.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 .PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset read-margins supply-fast sleep-current crossings mismatch sweeps datasheet clean
 
 # Views, then one short bench at tt

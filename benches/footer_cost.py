@@ -9,7 +9,7 @@ SHORT = ["* Footer shorted for the reference", "vfooter_short xdut.xarray.vgnd v
 
 
 def access_ns(name, extra):
-    return spice.run(name, spice.deck(f"Kaoret read access, {name}", extra + macro_decks.read_access()), ["access_ns", "bit_errors"])
+    return spice.run(name, spice.deck(f"Kaoret read access, {name}", extra + macro_decks.read_access(split=False)), ["access_ns", "bit_errors"])
 
 
 def main():

@@ -14,12 +14,15 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in macro_decks.TITLES:
         sys.exit(f"macro: give one bench of {', '.join(macro_decks.TITLES)}")
     name = sys.argv[1]
-    deck = getattr(macro_decks, name)()
-    optional = macro_decks.SENSE_FIGURES if name == "read_access" else ()
+
+    # Read the latch split in the nominal run, and time the read alone in a mismatch sample
+    split = name == "read_access" and not spice.mismatch_sample()
+    deck = macro_decks.read_access(split) if name == "read_access" else getattr(macro_decks, name)()
+    optional = macro_decks.SENSE_FIGURES if split else ()
     figures = spice.run(name, spice.deck(macro_decks.TITLES[name], deck), macro_decks.FIGURES[name], minutes=50, optional=optional)
     if name == "active":
         supplies.check_sum(figures["supply_current_ua"], {block: figures[f"supply_{block}_ua"] for block in supplies.NAMES}, "uA")
-    if name == "read_access":
+    if split:
         figures |= read_wave(figures)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")

@@ -572,6 +572,37 @@ benches: each access costs about 10 CPU seconds at about 5 Newton
 iterations a time point, and no option tried (above) lowers that without
 moving a figure.
 
+A sleep_retention run at tt, stopped at 360, 2380 and 2760 ns (ngspice's
+rusage, the deck that ``signoff sim`` wrote on the working tree of ef65435),
+put 115 CPU seconds in the reset cycle and the 16 writes, 5 s in the 2 us
+clock-stopped sleep and 180 s in the three wake cycles and the 16 reads:
+about 5 s a write and 10 s a read, at 5 Newton iterations a time point and
+16 ms an iteration, two thirds of it in the kit's device models. A read takes
+about 129 time points against 77 for a write. Without the reads'
+sense-enable breakpoints it took 107 points but more time (303 against 294 s
+to 2760 ns), and vntol of 1e-5 and 1e-4, abstol of 1e-12, rshunt, itl4 of 4,
+newtrunc and maxord of 3 changed neither the iterations a point nor the
+time. trtol of 10 took a tenth fewer points through the writes and 4.5% off
+an active run at tt (136.10 against 136.16 uA), but at ss and 70 C it moved
+the far read's sense enable 49 ps earlier and spread the mismatch samples'
+access from 1.673-1.712 ns to 1.662-1.762 ns, so it is not adopted.
+
+Each whole-macro run walks about 3 GB of the kit's expanded device data, so
+the Makefile now runs ngspice with its heap on transparent huge pages
+(``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, which takes effect where the
+kernel grants huge pages on request, as on the build machine). Run side by
+side, the reset and 16 writes of sleep_retention took 120.9 against 136.7
+CPU seconds with the same 1339 time points, and read_access at ss, 70 C
+printed the same figures with and without it.
+
+The mismatch samples of read_access judge the access time alone, so they no
+longer carry the far read's 20 ps breakpoints nor read the latch split, and
+take the 0.4 ns breakpoints of the other macro benches on both reads: a
+sample took 36 to 39 CPU seconds against 55 to 62 s with the split (and about
+90 s in CI), with access of 1.673 to 1.712 ns at ss, 70 C. The nominal run at
+ss, 70 C still prints the split with its step check, and make read-margins
+covers the other lock corners. footer_cost times its two reads the same way.
+
 Runs that gate nothing left the sign-off for make targets whose results are
 recorded in Records outside CI: the active run at ff, 1.98 V, 0 C
 (``make supply-fast``), the sleeping macro's current by block, which needs

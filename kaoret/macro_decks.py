@@ -98,25 +98,31 @@ SENSE_STEP_NS = 0.02
 FAR_BIT = 15
 
 
-def read_stimulus():
-    """Cycles of the read access bench, and the edge of the far row's read."""
+def read_stimulus(split=True):
+    """Cycles of the read access bench, and the edge of the far row's read.
+
+    With split the far read alone gets the 20 ps breakpoints that the latch split needs,
+    and without it every read gets the 0.4 ns breakpoints of the other macro benches.
+    """
     far_word = 0x5555
-    stimulus = Stimulus(sense_step_ns=SENSE_STEP_NS)
+    stimulus = Stimulus(sense_step_ns=SENSE_STEP_NS) if split else Stimulus()
     stimulus.cycle()
     stimulus.cycle(cs=1, address=14, expect=far_word ^ 0xFFFF)
     far_edge = stimulus.cycle(cs=1, address=15, expect=far_word)
-    stimulus.sensed_reads = {far_edge}
+    if split:
+        stimulus.sensed_reads = {far_edge}
     return stimulus, far_edge, far_word
 
 
-def read_access():
+def read_access(split=True):
     """Far row read after a row of the opposite data, so that every output bit moves.
 
     A read whose wordline never reaches half the supply, or that leaves an output bit
     unmoved, counts a whole cycle of access time, so that a broken read path is a figure.
-    The split figures need the sense enable, and are printed only when it fires.
+    The split figures need the sense enable, and are printed only when it fires. Without
+    split the deck times the read alone, which costs about a third less.
     """
-    stimulus, far_edge, far_word = read_stimulus()
+    stimulus, far_edge, far_word = read_stimulus(split)
     netlist = nodes.simulated()
     deck = []
     # Worst pattern in every column: the far row against the complement in every other row
@@ -139,8 +145,8 @@ def read_access():
     wave = ["v(xdut.wl15)", "v(xdut.se)", f"v({bitlines[2 * FAR_BIT]})", f"v({bitlines[2 * FAR_BIT + 1]})", *(f"v({node})" for node in latch),
             "v(xdut.pre_n)", "v(xdut.iso)", "v(xdut.kill_n)", f"v(dout{FAR_BIT})"]
     # Save each vector once; saved() already holds every dout
-    deck += [saved(*dict.fromkeys([node for node in wave if not node.startswith("v(dout")] + [f"v({node})" for node in bitlines])),
-             macro_tran(0.1, end, 0.5), "let vdd_half = 0.5 * v(vdd)[0]"]
+    probes = [node for node in wave if not node.startswith("v(dout")] + [f"v({node})" for node in bitlines]
+    deck += [saved(*dict.fromkeys(probes if split else ["v(xdut.wl15)"])), macro_tran(0.1, end, 0.5), "let vdd_half = 0.5 * v(vdd)[0]"]
     deck += read_checks(stimulus, name="bit_errors")
 
     # Wordline peak, and its rise when it gets past half the supply
@@ -156,6 +162,8 @@ def read_access():
         edge = "rise" if far_word >> bit & 1 else "fall"
         deck += [f"meas tran out{bit} when v(dout{bit})=vdd_half {edge}=1 td={far:g}n", f"let outputs[{bit}] = out{bit}"]
     deck += ["let access_ns = 1e9 * (vecmax(outputs) - wordline)", "end", "print access_ns bit_errors wordline_peak_mv"]
+    if not split:
+        return deck + [".endc"]
 
     # Widest bitline split, and the weak column's signed latch split, when se crosses 0.3 V
     deck += ["", f"meas tran se_top max v(xdut.se) from={far:g}n to={end:g}n", f"if se_top gt {SENSE_LEVEL_V:g}",

@@ -22,6 +22,11 @@ def environment():
         raise KaoretError(f"{missing} is not set; run this bench through signoff") from None
 
 
+def mismatch_sample():
+    """True in a run of one mismatch sample, where signoff sets the sample's seed."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
 def deck(title, body, levels=LEVELS, netlist=True):
     """A deck around the signoff header and netlist, with the levels above the listed cells.
 

@@ -61,3 +61,10 @@ def test_bench_main_lets_other_errors_through():
 
     with pytest.raises(KeyError):
         spice.bench_main("bench", main)
+
+
+@pytest.mark.parametrize("seed, sample", [("", False), ("7", True)])
+def test_knows_a_mismatch_sample_by_its_seed(monkeypatch, seed, sample):
+    print(f"spice: SIGNOFF_SEED={seed!r} is {'a' if sample else 'not a'} mismatch sample")
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert spice.mismatch_sample() is sample

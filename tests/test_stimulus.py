@@ -63,3 +63,16 @@ def test_read_access_breakpoints_cover_the_far_sense_enable_at_20_ps():
     assert steps[0] == pytest.approx(far + 1.0) and steps[-1] == pytest.approx(far + 3.2)
     assert len(steps) == 111
     assert max(b - a for a, b in zip(steps, steps[1:])) == pytest.approx(0.02)
+
+
+def test_a_timing_read_access_keeps_the_breakpoints_of_the_other_benches():
+    print("stimulus: without the split, both reads get 0.4 ns breakpoints and the deck reads no latch and writes no wave")
+    stimulus, far_edge, _ = macro_decks.read_stimulus(split=False)
+    line = next(line for line in stimulus.sources() if line.startswith("vsense_steps"))
+    steps = sorted(float(time) for time in re.findall(r"([0-9.]+)n", line))
+    reads = [stimulus.edge_ns(number) for number, _ in stimulus.reads]
+    assert len(steps) == 14 and all(sum(edge < step < edge + 4 for step in steps) == 7 for edge in reads)
+    assert min(b - a for a, b in zip(steps, steps[1:])) == pytest.approx(0.4)
+    deck = "\n".join(macro_decks.read_access(split=False))
+    assert "print access_ns bit_errors wordline_peak_mv" in deck
+    assert "latch_split_mv" not in deck and "wrdata" not in deck
