@@ -61,6 +61,8 @@ supply-fast: views
 # The sleeping macro's current by block at typical, 25 and 70 C, and at fast, 70 C
 sleep-current: views
 	signoff sim -j $(JOBS) records/sleep_current.toml startup
+	signoff sim -j $(JOBS) records/sleep_current.toml sleep_split
+	signoff sim -j $(JOBS) records/sleep_current.toml header_finger
 
 # Crossings of supply, temperature, process and passives, one run of each block's shortest bench
 crossings: views

@@ -2,7 +2,8 @@
 
 .subckt write_driver bl blb din we_en vdd vss
 * Data complement
-xpinv din_b din vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The pfet is high threshold because it holds the full supply in sleep whenever din is 1.
+xpinv din_b din vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xninv din_b din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Pull bl low to write a 0

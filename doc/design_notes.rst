@@ -405,6 +405,150 @@ to look if the ratio must fall further. The CI run of f4e888e, which
 probed the pull-up's channel alone, had put its share at 2% at ss and 42% at
 fs.
 
+Sleeping macro's current by device
+----------------------------------
+
+The sleeping macro drew 27.0 nA from vdd at tt, 25 C, 172.9 nA at tt, 70 C
+and 1493 nA at ff, 1.98 V, 70 C in the startup window (Records outside CI),
+almost all of it in the columns' vdd. The sleep_split bench of
+records/sleep_current.toml (``make sleep-current``, on 4316e40) finds the
+devices. It solves one extracted column alone in its sleep state at the
+settled code 0 rail (332, 228 and 330 mV), with every line that the timing
+block holds asleep held low through a kit buffer (pre_n, se, iso, we_en and
+every wordline, as a run of the sleeping timing block confirmed), the
+checkerboard in its cells and dout low, and a zero-volt source on every
+terminal of every device, so that the device currents add up to the port's.
+The extracted devices are found by their gate, bulk and diffusion nets. One
+column, in pA, with din 0 and din 1:
+
+============================  ===========  =============  ===============
+Devices                       tt, 25 C     tt, 70 C       ff, 70 C
+============================  ===========  =============  ===============
+sense inverters' pfets        422          4937           41540
+dout buffer's pfet (1.68 um)  340          4227           46040
+output latch's pfets          25           440            3920
+data inverter's pfet          0.03 / 211   0.7 / 2469     6 / 20770
+precharge                     0.84         16.4           64
+cells                         0.68         12.2           28.4
+column from vdd               789 / 1000   9634 / 12102   91602 / 112364
+sixteen columns (nA)          12.6 / 16.0  154 / 194      1466 / 1798
+============================  ===========  =============  ===============
+
+Every device that carries it is a standard-threshold pfet_01v8 off with the
+full supply across it: the sense inverters, whose inputs sa and sab both sit
+at vdd between reads, the dout buffer and the output latch on the side that
+holds 0, and the data inverter whenever din_q is 1. Such a pfet leaks about
+250 pA/um at tt, 25 C, 2.9 nA/um at tt, 70 C and 25 nA/um at ff, 70 C. The
+paths from the precharged bitlines to vss that a periphery header would not
+cut carry little: the sense amplifier's tail 0.64, 9.9 and 40.6 pA (the
+latch's nfets on, the isolation pfets open) and the write driver's stack
+0.16, 2.9 and 18 pA, about 1 nA for sixteen columns at ff. The sixteen
+columns match the startup window at 70 C (154 against 163.5 nA, 1466 against
+1476 nA) but not at 25 C (12.6 against 19.9 nA), where the window's rail
+still sat at 515 mV and fell 6.0 mV/us, so that 5.7 nA flowed through the
+0.95 pF kick capacitor from the kick line's driver, which the record had
+counted as the timing block's.
+
+The timing block alone, with its inputs as the controller holds them asleep,
+draws 106, 218 and 2034 pA at the three points. The drivers that must stay
+on through sleep (the footer gate's and the kick line's) take 14.8, 38.3
+and 269 pA of it, and the access path the rest, 1765 pA at ff, the largest
+parts in the wordline-enable, write-enable and sense-enable buffers (241 pA
+each) and the replica's wordline driver (211 pA). The kit's cells use
+high-threshold pfets, so the timing block, the decoder and the controller
+stay within a few nA at ff.
+
+The header_finger deck of the same record gives one pfet_01v8_hvt finger's
+off-current with its gate, source and n-well at vdd and its drain at 0 V or
+0.3 V. Per um of width at tt, 25 C, tt, 70 C and ff, 70 C with the drain at
+0 V, 0.42/0.15 um fingers leak 5.4, 5.9 and 27 pA, 5/0.15 um fingers 0.19,
+0.44 and 2.6 pA, and 5/0.35 um fingers 0.039, 0.12 and 0.21 pA. The n-well's
+share (gate-induced drain leakage and the junction) is over 90% at
+L = 0.35 um. A finger of 0.42 to 0.84 um leaks 1.5 to 2.3 pA at tt, 25 C,
+not the tens of pA that the review's estimate gave, and the leakage does
+rise with temperature. A header would use 5 um fingers at L = 0.35 um, about 42 pA at
+ff and 8 pA at tt, 25 C for 200 um.
+
+The column's pfets that hold the supply across them asleep are now
+pfet_01v8_hvt: the sense inverters', the set and reset gates' (which share
+the inverters' drawn row and implant), the output latch's, the dout
+buffer's and the data inverter's. An hvt pfet drove 0.73 to 0.77 of a
+standard one at ss, 1.62 V, 70 C, so the dout buffer's pfet grew from 1.68
+to 2.24 um. The precharge, equalizer, isolation and latch pfets carry the
+read's speed and see no voltage across them asleep, so they stay standard.
+One hvtp stripe covers the sense-inverter and output-latch rows, a second
+the dout buffer and an island the data inverter, and the column is 74.13 um
+tall. sleep_split on the redrawn column (working tree after 4316e40) gave one
+column, in pA, with din 0 and din 1:
+
+=========  ==================  =================  ================================
+Corner     dout 0              dout 1             Largest parts (dout 0)
+=========  ==================  =================  ================================
+tt, 25 C   10.35 / 11.79       9.33 / 10.78       output latch 4.64, inverters 2.94
+ff, 70 C   198.7 / 218.5       207.0 / 226.7      precharge 63.8, inverters 52.1
+=========  ==================  =================  ================================
+
+The precharge's share at ff is the bitlines' leakage that feeds the tail and
+the write driver's stacks. The dout 1 case ran from a copy of the deck with
+the output latch's guesses swapped. On the same tree read_access at ss,
+1.62 V, 70 C read 1.849 ns (1.682 ns before), its six mismatch samples 1.830
+to 1.915 ns and the latch split 710.0 mV, and active at tt 134.89 uA with no
+bit wrong (136.16 uA before), a read 5.39 pJ and a write 4.32 pJ.
+
+The macro_sleep bench reads the whole macro asleep from its settled state:
+an operating point with the cells' high nodes and each controller
+flip-flop's slave node held by .ic (a guide on the flip-flop's Q alone
+leaves its latch to resolve by itself), the rail guided to the settled code
+0 value, then the holds released for 10 us and the currents averaged over
+the last 9 us. The operating point alone read about 1% low, because a node
+held by .ic drops out of the current balance, and a 5 ns average read 11%
+high from the integration's noise. The bench refuses a figure unless every
+register, the footer gate, the kick line and every cell hold their intended
+state, the rail lies within 5 mV of its settled value and its charging
+current stays under 1% of the figure. On the working tree with the high
+threshold periphery it gave, in nA with the data-in registers all 0 and all
+1:
+
+===========  ===============  ===============  ===============
+Block        tt, 25 C         tt, 70 C         ff, 70 C
+===========  ===============  ===============  ===============
+macro        0.830 / 0.865    1.714 / 1.786    13.10 / 13.99
+columns      0.168 / 0.190    0.700 / 0.722    3.18 / 3.50
+controller   0.331 / 0.344    0.476 / 0.524    3.89 / 4.47
+decoder      0.221            0.317            3.94
+timing       0.108 / 0.107    0.214            2.03
+array, vssa  0.0097           0.040            0.298
+idle         0.986            2.369            18.08
+===========  ===============  ===============  ===============
+
+The same bench on the tree of 4316e40, before the cut, gave 16.68, 194.7
+and 1808 nA with data 1, 16.0 nA of it in the columns at tt, 25 C, and only
+0.11 nA in the timing block, so the record's 5.27 nA of timing current in
+its window was the kick capacitor's charge. With the periphery on high
+threshold pfets the whole macro asleep is within a tenth of each budget (10,
+40 and 100 nA), and the controller, the decoder and the timing block, which
+sleep does not touch, now carry most of it, so the macro asleep draws 0.75
+to 0.88 of its idle current. A header over the access path would save at
+most the few nA of the decoder, the timing block's access path and the
+sense amplifiers, at the cost of its area, a wake ramp and the clamps and
+isolation cells that findings 38 to 40 of the review call for, so it is not
+built. The sleep-gated device under the tail and the write enables is not
+built either: those paths carry about 1 nA for sixteen columns at ff.
+
+The read-margins and sense-offset records were run before the cut and were
+not run again. The cut leaves the latch, the isolation devices and the
+bitlines as they were, so the offset and the latch split hold, and read
+access at ss, 70 C grew by 0.17 ns, against 4.15 ns of margin to the 6 ns
+limit.
+
+wake_settled wakes the macro from the same operating point (data 1) at ss,
+1.62 V, 0 C and ff, 1.98 V, 70 C: the clock restarts, the wake edge, two
+cycles to ready, then a read of a stored word, a write and its read back.
+On the working tree it woke from 372.8 mV at ss (settled 372.5 mV) with no
+bit wrong, and with no bit wrong at ff. sleep_retention now also counts the
+dout bits that change between the sleep request and the first read after
+the wake, for both of its sleeps.
+
 Retention-yield model
 ---------------------
 
@@ -602,6 +746,14 @@ sample took 36 to 39 CPU seconds against 55 to 62 s with the split (and about
 90 s in CI), with access of 1.673 to 1.712 ns at ss, 70 C. The nominal run at
 ss, 70 C still prints the split with its step check, and make read-margins
 covers the other lock corners. footer_cost times its two reads the same way.
+
+The fresh-clone CI run of 4316e40, with both changes, took 22.3 minutes of
+wall time and 124.5 CPU minutes (122.4 user and 2.1 system), within the
+30 minutes and 150 CPU minutes, with every row's figure as before. Summed
+over each bench's runs from their folders' file times, sleep_retention took
+48.0 minutes against 64.8 in the CI run of 137cb6d, active 37.4 against
+51.6, read_access 10.4 against 19.3, trim 8.9 against 12.9 and
+retention_current 6.5 against 10.6.
 
 Runs that gate nothing left the sign-off for make targets whose results are
 recorded in Records outside CI: the active run at ff, 1.98 V, 0 C

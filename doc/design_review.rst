@@ -9,7 +9,9 @@ trim and the drawn core (findings 15 to 27). A fourth review read the plan for a
 read that stops at the sense enable and for the supply current by block
 (findings 28 to 32). A fifth review read the read path whose replica led
 the rows by a logic delay, with its far-row read at fs, 1.62 V, 70 C, and
-the plan for a replica that copies the read path (findings 33 to 36). This
+the plan for a replica that copies the read path (findings 33 to 36). A
+sixth review read the plan to cut the sleeping macro's current (findings 37
+to 41). This
 table keeps every finding, the fix that the design
 carries, and the test or run that covers it. Severity is serious where a row of the specification would be
 missed or mismeasured, and minor otherwise.
@@ -221,10 +223,12 @@ missed or mismeasured, and minor otherwise.
        picoamperes in the array, so the periphery sets the macro's sleep
        current.
      - minor
-     - startup prints the macro's vdd current with the clock stopped and the
-       array's share of it, at tt 25 and 70 C and ff 70 C.
-     - stretch rows sleep_supply, sleep_supply_hot and
-       sleep_supply_array_share
+     - macro_sleep prints the macro's vdd current asleep from its settled
+       operating point, by block and with the array's own current in vssa,
+       at tt 25 and 70 C and ff 70 C, with the data-in registers all 0 and
+       all 1.
+     - stretch rows macro_sleep_current, macro_sleep_current_hot and
+       macro_sleep_current_fast; the datasheet's sleep-current table
    * - 26
      - benches/ and scripts/ imported each other, so a change to a deck builder
        had no single home.
@@ -295,12 +299,13 @@ missed or mismeasured, and minor otherwise.
        footer-gate and kick drivers, so the kick line would sag and pull the
        sleeping rail down through the kick capacitor.
      - serious
-     - The controller and the footer and kick drivers must stay on the
-       always-on vdd, with only the access path gated. This gate is later
-       work and is not built, so the finding stays open.
-     - open: the gate's own rows when it is built; the startup bench's
-       sleeping current by block (rows sleep_columns to sleep_sleep) is its
-       starting point
+     - No block is power-gated. The split by device put the sleeping macro's
+       current in standard-threshold pfets with the supply across them, and
+       with those pfets on high threshold every block, the footer-gate and
+       kick drivers included, stays on vdd and meets the sleep budgets.
+     - macro_sleep's state check (footer gate low and kick line high asleep);
+       rows macro_sleep_current, macro_sleep_current_hot and
+       macro_sleep_current_fast
    * - 33
      - At fs, 1.62 V, 70 C the replica's kill reached the rows while the far
        wordline was still rising: it peaked at 0.955 V, the widest bitline
@@ -355,3 +360,56 @@ missed or mismeasured, and minor otherwise.
        energy (k = 16), and the latch rule is a check at every lock corner.
      - supply_current at tt with its breakdown by block and the read's
        energy; the k table in the design notes
+   * - 37
+     - A header on the periphery's supply would not cut the paths from the
+       precharged bitlines to vss: bl through the isolation pfet, the latch
+       nfet and the tail, and blb through the write driver's data and
+       enable devices whenever din_q is 1.
+     - serious
+     - No header is built. The split measured both paths through their one
+       off nfet: the tail 0.64, 9.9 and 40.6 pA a column and the write
+       driver's stack 0.16, 2.9 and 18 pA at tt 25 C, tt 70 C and ff 70 C,
+       about 1 nA for sixteen columns at ff against the 100 nA budget. A
+       sleep-gated device under the tail and the write enables is not built
+       (signoff/pending).
+     - macro_sleep with the data-in registers all 0 and all 1; the
+       sleep_split record
+   * - 38
+     - The always-on side would feed a switched rail, through the isolation
+       pfets and the latch's pfets or a clamp held against its driver, so
+       the rail would never fall.
+     - serious
+     - No switched rail exists, so nothing can feed one. The clamps and the
+       isolation cells belong to a header, which is not built
+       (signoff/pending).
+     - none while no header is built
+   * - 39
+     - dout was not held through sleep once the output latch's supply or
+       its set and reset pull-ups were gated.
+     - serious
+     - The output latch and the dout buffer stay on vdd, on high-threshold
+       pfets. set_n and reset_n are held high asleep by their se-gated
+       pfets on vdd, because the timing block, on vdd, holds se low.
+     - row sleep_dout_held (sleep_retention compares each dout bit at the
+       sleep request with the same bit at the first read after the wake)
+   * - 40
+     - A window 60 ns after the clock stops reads a sleeping macro that has
+       not settled, and a 2 us sleep wakes a rail that never fell.
+     - serious
+     - macro_sleep takes the current from the sleeping macro's operating
+       point, released for 10 us and averaged over the last 9 us, and
+       refuses a figure while the rail's charging current exceeds 1% of it.
+       wake_settled wakes the macro from that state and makes a read, a
+       write and its read back after ready.
+     - rows macro_sleep_current, macro_sleep_current_hot and
+       macro_sleep_current_fast; row wake_first_access at ss, 1.62 V, 0 C
+       and ff, 1.98 V, 70 C
+   * - 41
+     - The header's own off-current, gate-induced drain leakage of its narrow
+       pfet_01v8_hvt fingers, could exceed the 10 nA budget at tt, 25 C.
+     - serious
+     - The header_finger record measured 1.5 to 2.3 pA a finger of 0.42 to
+       0.84 um at tt, 25 C and 0.21 pA/um for 5 by 0.35 um fingers at ff,
+       70 C, so a header would cost about 8 pA at tt, 25 C. No header is
+       built.
+     - the header_finger deck of make sleep-current

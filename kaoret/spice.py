@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 
+from kaoret import nodes
 from kaoret.errors import KaoretError
 from kaoret.readout import check_op_fallback, parse_figures, require
 
@@ -34,6 +35,11 @@ def deck(title, body, levels=LEVELS, netlist=True):
     """
     env = environment()
     lines = [title, f'.include "{env["header"]}"'] + ([f'.include "{env["netlist"]}"'] if netlist else [])
+
+    # Leave out a level that the netlist already defines, such as the drawn column's extraction
+    if netlist:
+        defined = nodes.subcircuits(pathlib.Path(env["netlist"]).read_text())
+        levels = [level for level in levels if level not in defined]
     lines += [f'.include "{ROOT / "cells" / level}.sp"' for level in levels]
     return "\n".join(lines + body + [".end", ""])
 

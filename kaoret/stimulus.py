@@ -1,6 +1,7 @@
 """Clock-cycle stimulus for the macro benches."""
 
 from kaoret import nodes, supplies
+from kaoret.errors import KaoretError
 from kaoret.sleep_decks import NOMINAL_CODE
 
 PERIOD_NS = 20.0
@@ -25,12 +26,13 @@ def word(address):
 class Stimulus:
     """Cycle-by-cycle pin values, turned into PWL sources behind kit buffers."""
 
-    def __init__(self, trim_code=NOMINAL_CODE, sense_step_ns=SENSE_STEP_NS):
+    def __init__(self, trim_code=NOMINAL_CODE, sense_step_ns=SENSE_STEP_NS, asleep=False):
         self.cycles = []
         self.trim_code = trim_code
         self.reads = []
         self.sense_step_ns = sense_step_ns
         self.sensed_reads = None
+        self.asleep = asleep
 
     def cycle(self, cs=0, we=0, sleep=0, address=0, data=0, expect=None, clock=True):
         """One clock cycle whose rising edge samples these inputs, or a cycle with the clock held low."""
@@ -58,6 +60,11 @@ class Stimulus:
         for i in range(3):
             values[f"trim{i}"] = [(0.0, self.trim_code >> i & 1)]
         values["rst_n"] = [(0.0, 0), (PERIOD_NS * 0.6, 1)]
+
+        # Start a macro that an operating point has put to sleep with no reset pulse
+        if self.asleep:
+            values["rst_n"] = [(0.0, 1)]
+            values["sleep"].insert(0, (0.0, 1))
         values["clk"] = [(0.0, 0)]
         for number, pins in enumerate(self.cycles, start=1):
             if pins["clock"]:
@@ -89,6 +96,23 @@ class Stimulus:
         points = " ".join(f"{time:.4f}n {index % 2}" for index, time in enumerate(corners))
         return ["", "* Breakpoints around the sense-enable rises, on a node that nothing else uses",
                 f"vsense_steps sense_steps 0 pwl(0 0 {points})", "rsense_steps sense_steps 0 1meg"]
+
+
+def held_sources(levels):
+    """DC sources into the same kit buffers as Stimulus.sources, for a deck with no clock.
+
+    levels maps an input to a bit, or to a parameter expression that gives its level
+    as a fraction of vdd. Every other input is held at 0.
+    """
+    if unknown := sorted(set(levels) - set(INPUTS)):
+        raise KaoretError(f"no such macro input: {', '.join(unknown)}")
+    lines = ["* Input drivers, held levels into kit buffers"]
+    for name in INPUTS:
+        level = levels.get(name, 0)
+        text = f"{{vdd*({level})}}" if isinstance(level, str) else "{vdd}" if level else "0"
+        lines.append(f"v{name}_src {name}_src 0 {text}")
+        lines.append(f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
+    return lines
 
 
 def pwl(points):

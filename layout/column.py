@@ -27,6 +27,10 @@ SET_X = WIDTH - RESET_X
 QB_X = 3.6
 LINE = 0.4
 
+# High-threshold implant past its pfets' diffusion, and the dout buffer's pfet
+HVT_MARGIN = 0.18
+OUT_P_WIDTH = 2.24
+
 
 def mirror(x):
     return WIDTH - x
@@ -166,6 +170,7 @@ def draw_write_driver(cell):
     invert_n = mos(cell, "n", 2.9, -1.42, 0.42, 0.15, extend_top=0.27, extend_bottom=4.22)
     invert_p = mos(cell, "p", 2.9, -6.74, 0.84, 0.15)
     rect(cell, "nsdm", 0.375, -1.545, 3.755, -0.875)
+    rect(cell, "hvtp", 2.9 - HVT_MARGIN, -6.74 - HVT_MARGIN, invert_p["end"] + HVT_MARGIN, -6.74 + 0.84 + HVT_MARGIN)
     rect(cell, "poly", invert_n["gate"], -0.765, 3.6, -0.435)
     poly_contact(cell, 3.6, -0.6)
     via_stack(cell, 3.6, -0.6, "li", "met1")
@@ -342,6 +347,7 @@ def draw_logic(cell):
     set_latch = stack(cell, "n", mirror(2.93), n_top - 0.84, 0.84, 0.15, 0.6, 2, [True, False, True], extend_top=1.36)
     rect(cell, "psdm", 1.475, p_top - 0.42 - 0.125, mirror(1.475), p_top + 0.125)
     rect(cell, "nwell", 0, p_top - 0.42 - 0.18, WIDTH, -13.45 + 0.18)
+    rect(cell, "hvtp", 0, p_top - 0.42 - HVT_MARGIN, WIDTH, -13.45 + HVT_MARGIN)
     for x in (reset_latch_p["contacts"][0], reset_latch_p["contacts"][2], set_latch_p["contacts"][0], set_latch_p["contacts"][2]):
         supply(cell, x, reset_latch_p["li"][1], vdd)
     supply(cell, reset_latch["contacts"][2], reset_latch["li"][0], vss)
@@ -376,9 +382,10 @@ def draw_logic(cell):
     via_stack(cell, VSS_X, vss, "li", "met2")
 
     # Place output inverter
-    n_top, pad, p_top, vdd_low = -19.55, -20.85, -21.25, -23.55
+    n_top, pad, p_top = -19.55, -20.85, -21.25
+    vdd_low = -23.55 - (OUT_P_WIDTH - 1.68)
     out_n = mos(cell, "n", 2.9, n_top - 0.84, 0.84, 0.15, extend_bottom=0.73)
-    out_p = mos(cell, "p", 2.9, p_top - 1.68, 1.68, 0.15)
+    out_p = mos(cell, "p", 2.9, p_top - OUT_P_WIDTH, OUT_P_WIDTH, 0.15)
 
     # Feed its gate from qb
     pad_x = 3.455
@@ -403,6 +410,7 @@ def draw_logic(cell):
     via_stack(cell, CENTRE, vdd_low, "li", "met1")
     via_stack(cell, VDD_LOW_X, vdd_low, "met1", "met2")
     rect(cell, "nwell", 0, vdd_low - 0.4, WIDTH, p_top + 0.18)
+    rect(cell, "hvtp", 0, vdd_low - 0.4, WIDTH, p_top + HVT_MARGIN)
     rect(cell, "met2", VDD_LOW_X - LINE / 2, vdd_low, VDD_LOW_X + LINE / 2, -4.9)
     return vdd_low - 0.4
 

@@ -68,3 +68,10 @@ def test_knows_a_mismatch_sample_by_its_seed(monkeypatch, seed, sample):
     print(f"spice: SIGNOFF_SEED={seed!r} is {'a' if sample else 'not a'} mismatch sample")
     monkeypatch.setenv("SIGNOFF_SEED", seed)
     assert spice.mismatch_sample() is sample
+
+
+def test_leaves_out_a_level_that_the_netlist_defines(bench_folder):
+    print("spice: with the extracted column in the netlist, the deck does not include cells/column.sp after it")
+    (bench_folder / "cells.spice").write_text(".subckt column a b\nr1 a b 1k\n.ends column\n")
+    text = spice.deck("levels", ["v1 a 0 1"])
+    assert "cells/column.sp" not in text and "cells/array.sp" in text and "cells/kaoret.sp" in text
