@@ -89,7 +89,7 @@ wordline's rise to the last output bit at ss, 1.62 V and 70 C.
    A read of the far row at ss, 1.62 V and 70 C: wordline, both bitlines of
    the far column, the latch's own nodes, sense enable, pre_n and one output,
    from the read_access bench on the extracted column in the CI run of commit
-   137cb6d.
+   8759e74.
 
 Sleep and wake
 --------------
@@ -139,7 +139,7 @@ never returned as a code.
 
    Reading at the test pin against the trim code at 25 C at every process
    corner and both supply ends, from the trim bench on the extracted column
-   and sleep block in the CI run of commit 137cb6d, with the 250 to 350 mV
+   and sleep block in the CI run of commit 8759e74, with the 250 to 350 mV
    window.
 
 Electrical characteristics
@@ -157,34 +157,39 @@ or reported figures rather than limits of the specification.
 
 .. include:: electrical_table.rst
 
-The average supply current at 50 MHz was 136.16 uA at tt in the same run,
-against 150 uA: the columns 56.05 uA, timing with its replica 51.95 uA, the
-controller 20.15 uA and the decoder 8.00 uA, with a write costing 4.32 pJ and
-a read 5.48 pJ. A read swings its bitlines by up to about 1.4 V at tt, which
+The average supply current at 50 MHz was 134.88 uA at tt in the same run,
+against 150 uA: the columns 54.88 uA, timing with its replica 51.82 uA, the
+controller 20.13 uA and the decoder 8.05 uA, with a write costing 4.32 pJ and
+a read 5.39 pJ. A read swings its bitlines by up to about 1.4 V at tt, which
 the supply current pays for.
 
 Sleep current of the whole macro
 --------------------------------
 
-The retention ratio judges the array's current in vssa. The macro's whole
-current from vdd in sleep, with the clock stopped, is larger, because the
-periphery (decoder, timing, sense amplifiers, write drivers, controller and
-test buffer) stays powered. `make sleep-current` runs the startup bench from
-the macro's operating point and prints both, and the vdd current of each
-block, averaged over the last 60 ns of a clock-stopped sleep at code 0. Its
-run on the tree after commit 15517f5 with the replica of sixteen cells gave:
+The retention ratio judges the array's current in vssa. The patch's battery
+sees the whole macro's current from vdd, with the periphery (decoder,
+timing, sense amplifiers, write drivers, controller and test buffer) still
+powered. The periphery's pfets that hold the supply across them in sleep
+are high-threshold devices, so the whole macro asleep draws under 1 nA at
+tt, 25 C and 14 nA at ff, 70 C. The macro_sleep bench takes it from the sleeping
+macro's settled operating point, with the clock stopped, the footer off and
+the bank at code 0, for the data-in registers all 0 and all 1. In the CI run
+of commit 8759e74, with data 1, the larger:
 
-=================  ============  ===========  =======  ==========  =======  ========  ==========  =============
-Corner             Macro, vdd    Columns      Timing   Controller  Decoder  Sleep     Test path   Array, vssa
-=================  ============  ===========  =======  ==========  =======  ========  ==========  =============
-tt, 1.8 V, 25 C    27.01 nA      19.92 nA     5.27 nA  1.54 nA     0.23 nA  0.04 nA   0.006 nA    0.27 nA
-tt, 1.8 V, 70 C    172.9 nA      163.5 nA     7.02 nA  1.94 nA     0.32 nA  0.06 nA   0.007 nA    0.69 nA
-ff, 1.98 V, 70 C   1493 nA       1476 nA      8.56 nA  5.24 nA     3.94 nA  0.06 nA   0.050 nA    2.31 nA
-=================  ============  ===========  =======  ==========  =======  ========  ==========  =============
+================  ==========  ========  ==========  ========  ========  ===========  ========  =====
+Corner            Macro, vdd  Columns   Controller  Decoder   Timing    Array, vssa  Idle      Ratio
+================  ==========  ========  ==========  ========  ========  ===========  ========  =====
+tt, 1.8 V, 25 C   0.865 nA    0.190 nA  0.344 nA    0.221 nA  0.107 nA  0.010 nA     0.986 nA  0.88
+tt, 1.8 V, 70 C   1.786 nA    0.722 nA  0.524 nA    0.317 nA  0.214 nA  0.040 nA     2.369 nA  0.75
+ff, 1.98 V, 70 C  13.99 nA    3.50 nA   4.47 nA     3.94 nA   2.03 nA   0.30 nA      18.08 nA  0.77
+================  ==========  ========  ==========  ========  ========  ===========  ========  =====
 
-The array's share is an upper bound, because it is averaged while the rail
-still drains the kick's charge. The periphery sets the macro's sleep current,
-and a power gate on it is later work.
+The project holds these to 10, 40 and 100 nA. Idle is the same macro awake
+with the clock stopped and the footer on, and the ratio is sleep over idle:
+the periphery, which sleep does not touch, now carries most of the current.
+dout holds its last read through sleep and wake, and the first accesses
+after ready pass when the macro wakes from its settled sleep at ss, 1.62 V,
+0 C and at ff, 1.98 V, 70 C.
 
 Retention yield
 ---------------
@@ -192,17 +197,17 @@ Retention yield
 The yield model (kaoret/model.py) predicts the rail of each code, the sleep
 and idle currents, the retention ratio and the hold SNM from block runs of one
 cell, one bank unit, the off footer and the butterfly against the rail. In the
-CI run of commit 137cb6d the model bench compared it with the array on the
+CI run of commit 8759e74 the model bench compared it with the array on the
 extracted column and sleep block, at the code that the model's own trim picks
 at 25 C:
 
 ======  ====  ===========  ===========  ===========  ===========  =======
 Corner  Code  Model rail   Array rail   Model sleep  Array sleep  Error
 ======  ====  ===========  ===========  ===========  ===========  =======
-tt      1     270.6 mV     270.8 mV     16.75 pA     16.81 pA     -0.36%
-ss      0     372.2 mV     372.6 mV     0.883 pA     0.889 pA     -0.67%
+tt      1     270.6 mV     270.9 mV     16.75 pA     16.83 pA     -0.48%
+ss      0     372.2 mV     372.5 mV     0.883 pA     0.888 pA     -0.52%
 ff      1     260.2 mV     259.3 mV     491.1 pA     487.6 pA     +0.71%
-sf      0     307.4 mV     307.9 mV     4.831 pA     4.862 pA     -0.64%
+sf      0     307.4 mV     307.4 mV     4.831 pA     4.833 pA     -0.05%
 fs      0     76.1 mV      67.3 mV      3.628 pA     3.446 pA     +5.30%
 ======  ====  ===========  ===========  ===========  ===========  =======
 
@@ -226,14 +231,14 @@ holds the whole record of that run.
    model (lines, schematic block runs of make sweeps on the working tree
    before commit ba18b56), with the transistor-level figures of the
    retention_current bench (markers, extracted column and sleep block, CI run
-   of commit 137cb6d).
+   of commit 8759e74).
 
 .. figure:: plots/hold_butterfly.png
 
    Hold butterfly of the bitcell on a 0.6 V rail at the point of the worst
    hold SNM (sf, 1.62 V, 0 C, mismatch sample 1, 334.6 mV), from the
    sleep_snm bench on the schematic halfcells in the CI run of commit
-   137cb6d.
+   8759e74.
 
 Drawn blocks
 ------------

@@ -755,6 +755,11 @@ over each bench's runs from their folders' file times, sleep_retention took
 51.6, read_access 10.4 against 19.3, trim 8.9 against 12.9 and
 retention_current 6.5 against 10.6.
 
+The CI run of 8759e74 added the sleep-current benches (macro_sleep, 5.7
+minutes over its three runs, and wake_settled, 3.1 minutes over two) and the
+high-threshold periphery, and took 24.3 minutes of wall time and 139.3 CPU
+minutes.
+
 Runs that gate nothing left the sign-off for make targets whose results are
 recorded in Records outside CI: the active run at ff, 1.98 V, 0 C
 (``make supply-fast``), the sleeping macro's current by block, which needs
@@ -1225,7 +1230,10 @@ Sleeping macro's current (make sleep-current, records/sleep_current.toml)
 
     The last row is the array's current in vssa in the same window, which
     still drains the kick and so bounds its settled share from above. The
-    CI run of a4f5274 read 27.31, 173.6 and 1494 nA for the macro.
+    CI run of a4f5274 read 27.31, 173.6 and 1494 nA for the macro. These
+    window figures predate the high-threshold periphery, and the timing
+    block's share carries the kick capacitor's charge, so the settled
+    figures are macro_sleep's (Sleeping macro's current by device).
 
 Crossings (make crossings, records/crossings.toml)
     Each block's shortest bench was run once at four crossings, with the
