@@ -137,10 +137,7 @@ def state_lines(state, pairs):
     lines += [f"let level_{net}_{state} = v({path})[$&last]" for net, path in flops.items()]
 
     # Count the cells whose high node no longer clears the low one by half the cell's supply
-    lines += [f"let margin = 0.5 * (supply_v_{state} - v({RAIL})[$&last])", f"let lost_{state} = 0"]
-    terms = [f"(v({high})[$&last] - v({low})[$&last] lt margin)" for high, low in pairs]
-    for first in range(0, len(terms), 16):
-        lines.append(f"let lost_{state} = lost_{state} + " + " + ".join(terms[first:first + 16]))
+    lines += sleep_decks.retention_count(f"lost_{state}", [(f"v({high})", f"v({low})") for high, low in pairs], RAIL)
     return lines + ["print " + " ".join(f"{name}_{state}" for name in figure_names())]
 
 

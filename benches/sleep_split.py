@@ -5,6 +5,7 @@ import sys
 
 from kaoret import nodes, sleep_decks, spice
 from kaoret.errors import KaoretError
+from kaoret.stimulus import driver
 
 ROWS = 16
 DATA = (0, 1)
@@ -110,8 +111,7 @@ def column_body(netlist, rail_v, probes):
     for data in DATA:
         lines += [f"vdd{data} vdd{data} 0 {{vdd}}", f"vvss{data} vss{data} 0 0", f"vvgnd{data} vgnd{data} 0 {rail_v:.6f}"]
     lines += ["", "* Held lines through kit buffers"]
-    for name, level in (("low", "0"), ("high", "{vdd}")):
-        lines += [f"v{name}_src {name}_src 0 {level}", f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2"]
+    lines += driver("low", "0") + driver("high", "{vdd}")
     lines += ["", "* Wordlines, pre_n, se, iso and we_en low as the sleeping timing holds them, din at each value"]
     for data in DATA:
         din = "high" if data else "low"
@@ -258,8 +258,7 @@ def split_timing():
     lines, instances = split_timing_lines(netlist)
     ports = netlist.cells["timing"][0]
     body = lines + ["", "* Supplies", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", "", "* Controller outputs held asleep through kit buffers"]
-    for name, level in (("low", "0"), ("high", "{vdd}")):
-        body += [f"v{name}_src {name}_src 0 {level}", f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2"]
+    body += driver("low", "0") + driver("high", "{vdd}")
     body += ["", "* One timing block for each we_q"]
     for data in DATA:
         nets = {port: (("high" if SLEEP_INPUTS[port] else "low") if port in SLEEP_INPUTS else f"{port}{data}") for port in ports}

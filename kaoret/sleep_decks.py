@@ -61,10 +61,13 @@ def netlist(code=NOMINAL_CODE, test_en_open=False):
     return lines
 
 
-def retention_count(name="lost"):
-    """Control lines that count the cells whose high node no longer clears the low one by half the cell's supply, at the run's last point."""
-    lines = [f"let {name} = 0", "let last = length(time) - 1", "let margin = 0.5 * (v(vdd)[$&last] - v(xarray.vgnd)[$&last])"]
-    terms = [f"({high}[$&last] - {low}[$&last] lt margin)" for high, low in cell_nodes()]
+def retention_count(name="lost", pairs=None, rail="xarray.vgnd"):
+    """Control lines that count the cells whose high node no longer clears the low one by half the cell's supply, at the run's last point.
+
+    pairs are (high, low) vectors, by default those of the sleeping array's checkerboard.
+    """
+    lines = [f"let {name} = 0", "let last = length(time) - 1", f"let margin = 0.5 * (v(vdd)[$&last] - v({rail})[$&last])"]
+    terms = [f"({high}[$&last] - {low}[$&last] lt margin)" for high, low in (cell_nodes() if pairs is None else pairs)]
     for start in range(0, len(terms), 16):
         lines.append(f"let {name} = {name} + " + " + ".join(terms[start:start + 16]))
     return lines

@@ -38,8 +38,7 @@ def deck(title, body, levels=LEVELS, netlist=True):
 
     # Leave out a level that the netlist already defines, such as the drawn column's extraction
     if netlist:
-        defined = nodes.subcircuits(pathlib.Path(env["netlist"]).read_text())
-        levels = [level for level in levels if level not in defined]
+        levels = [level for level in levels if level not in nodes.simulated().cells]
     lines += [f'.include "{ROOT / "cells" / level}.sp"' for level in levels]
     return "\n".join(lines + body + [".end", ""])
 

@@ -71,8 +71,7 @@ class Stimulus:
                 values["clk"] += [(self.edge_ns(number), 1), (self.edge_ns(number) + PERIOD_NS / 2, 0)]
         lines = ["* Input drivers, 100 ps edges into kit buffers"]
         for name in INPUTS:
-            lines.append(f"v{name}_src {name}_src 0 pwl({pwl(values[name])})")
-            lines.append(f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
+            lines += driver(name, f"pwl({pwl(values[name])})")
         return lines + self.sense_steps()
 
     def sense_steps(self):
@@ -109,10 +108,13 @@ def held_sources(levels):
     lines = ["* Input drivers, held levels into kit buffers"]
     for name in INPUTS:
         level = levels.get(name, 0)
-        text = f"{{vdd*({level})}}" if isinstance(level, str) else "{vdd}" if level else "0"
-        lines.append(f"v{name}_src {name}_src 0 {text}")
-        lines.append(f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
+        lines += driver(name, f"{{vdd*({level})}}" if isinstance(level, str) else "{vdd}" if level else "0")
     return lines
+
+
+def driver(name, source):
+    """A bench source and the sky130_fd_sc_hd__buf_2 on the bench supply that drives node name from it."""
+    return [f"v{name}_src {name}_src 0 {source}", f"x{name}_drive {name}_src 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2"]
 
 
 def pwl(points):
