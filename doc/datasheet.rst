@@ -89,7 +89,7 @@ wordline's rise to the last output bit at ss, 1.62 V and 70 C.
    A read of the far row at ss, 1.62 V and 70 C: wordline, both bitlines of
    the far column, the latch's own nodes, sense enable, pre_n and one output,
    from the read_access bench on the extracted column in the CI run of commit
-   8759e74.
+   2645a02.
 
 Sleep and wake
 --------------
@@ -139,7 +139,7 @@ never returned as a code.
 
    Reading at the test pin against the trim code at 25 C at every process
    corner and both supply ends, from the trim bench on the extracted column
-   and sleep block in the CI run of commit 8759e74, with the 250 to 350 mV
+   and sleep block in the CI run of commit 2645a02, with the 250 to 350 mV
    window.
 
 Electrical characteristics
@@ -174,7 +174,7 @@ are high-threshold devices, so the whole macro asleep draws under 1 nA at
 tt, 25 C and 14 nA at ff, 70 C. The macro_sleep bench takes it from the sleeping
 macro's settled operating point, with the clock stopped, the footer off and
 the bank at code 0, for the data-in registers all 0 and all 1. In the CI run
-of commit 8759e74, with data 1, the larger:
+of commit 2645a02, with data 1, the larger:
 
 ================  ==========  ========  ==========  ========  ========  ===========  ========  =====
 Corner            Macro, vdd  Columns   Controller  Decoder   Timing    Array, vssa  Idle      Ratio
@@ -197,7 +197,7 @@ Retention yield
 The yield model (kaoret/model.py) predicts the rail of each code, the sleep
 and idle currents, the retention ratio and the hold SNM from block runs of one
 cell, one bank unit, the off footer and the butterfly against the rail. In the
-CI run of commit 8759e74 the model bench compared it with the array on the
+CI run of commit 2645a02 the model bench compared it with the array on the
 extracted column and sleep block, at the code that the model's own trim picks
 at 25 C:
 
@@ -231,14 +231,14 @@ holds the whole record of that run.
    model (lines, schematic block runs of make sweeps on the working tree
    before commit ba18b56), with the transistor-level figures of the
    retention_current bench (markers, extracted column and sleep block, CI run
-   of commit 8759e74).
+   of commit 2645a02).
 
 .. figure:: plots/hold_butterfly.png
 
    Hold butterfly of the bitcell on a 0.6 V rail at the point of the worst
    hold SNM (sf, 1.62 V, 0 C, mismatch sample 1, 334.6 mV), from the
    sleep_snm bench on the schematic halfcells in the CI run of commit
-   8759e74.
+   2645a02.
 
 Drawn blocks
 ------------

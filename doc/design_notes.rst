@@ -759,6 +759,8 @@ The CI run of 8759e74 added the sleep-current benches (macro_sleep, 5.7
 minutes over its three runs, and wake_settled, 3.1 minutes over two) and the
 high-threshold periphery, and took 24.3 minutes of wall time and 139.3 CPU
 minutes.
+The CI run of 2645a02, whose decks differ from it only in macro_sleep's count
+of lost cells, took 23.5 minutes and 134.2 CPU minutes with the same figures.
 
 Runs that gate nothing left the sign-off for make targets whose results are
 recorded in Records outside CI: the active run at ff, 1.98 V, 0 C
@@ -1137,6 +1139,20 @@ Latch split read during regeneration
     signed and read when se crosses 0.3 V, with breakpoints 20 ps apart over
     the far read's sense-enable window, and the bench refuses it when the
     step across that edge is longer.
+
+Wake settle read across the first accesses
+    The first cut of wake_settled timed the rail's last exit from its 50 mV
+    band over the whole run, and read 102 ns at ss and ff. The reads and the
+    write after ready lift the rail above 50 mV while the cells discharge the
+    bitlines through the footer, so the figure measured an access and not the
+    wake. wake_settled now gives only the bits wrong and the rail at the wake
+    edge, and the wake_settle row keeps its own bench, which makes no access.
+
+Sleeping column split released from .ic
+    sleep_split first held the cells by .ic and released them in a
+    transient, which stopped at its first time point on the zero-volt probes
+    around every device. The column's deck now solves an operating point
+    guided by .nodeset on both nodes of each cell and of the output latch.
 
 Records outside CI
 ------------------
