@@ -112,8 +112,10 @@ Production trim
 ---------------
 
 The bank's code is set once per part at 25 C, with the macro asleep and the
-clock stopped. Drive trim[2:0] from fuses or a register that holds it through
-sleep.
+clock stopped. Run it at the supply that the part will use, because a code
+trimmed at 1.8 V and held fails the 250 to 350 mV window at 1.62 V and at 1.98
+V at some process corners. Drive trim[2:0] from fuses or a register that holds
+it through sleep.
 
 1. Write a pattern, enter sleep and raise test_en.
 2. Step the code from 0 to 7 in ascending order.
@@ -157,11 +159,12 @@ or reported figures rather than limits of the specification.
 
 .. include:: electrical_table.rst
 
-The average supply current at 50 MHz was 134.88 uA at tt in the same run,
-against 150 uA: the columns 54.88 uA, timing with its replica 51.82 uA, the
-controller 20.13 uA and the decoder 8.05 uA, with a write costing 4.32 pJ and
-a read 5.39 pJ. A read swings its bitlines by up to about 1.4 V at tt, which
-the supply current pays for.
+The average supply current at 50 MHz, with each of the 16 words written with
+its own value and then read back (din at 0 during reads), was 134.88 uA at tt
+in the same run, against 150 uA: the columns 54.88 uA, timing with its replica
+51.82 uA, the controller 20.13 uA and the decoder 8.05 uA, with a write
+costing 4.32 pJ and a read 5.39 pJ. A read swings its bitlines by up to about
+1.4 V at tt, which the supply current pays for.
 
 Sleep current of the whole macro
 --------------------------------

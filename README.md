@@ -58,19 +58,20 @@ high-threshold pfets): the weak column's latch split was at
 least 621.9 mV, against the 74.8 mV that the worst sense offset needs, and
 every far wordline reached its full supply.
 
-Source says where each figure comes from. Every bench that simulates the
-array or the macro uses the extracted netlists of the drawn column and sleep
-block, with the rest of the macro (decoder, timing with its replica, test
-buffer, test input and the controller as kit cells) simulated from its
-schematic, which is why signoff's status reads "schematic" for them. The
-model row compares the yield model, fitted on schematic block runs, with the
-array on the extracted column and sleep block. The supply current at tt is
-134.88 uA against 150 uA, split by block into the array's columns
-(54.88 uA), timing with its replica (51.82 uA), the controller (20.13 uA),
-the decoder (8.05 uA), and the sleep block and test path (under 0.02 uA
-each), and a write cost 4.32 pJ and a read 5.39 pJ. The test path's
-0.013 uA is the drift of the unpowered test buffer's nodes, which the macro
-benches start at 0 V (doc/design_notes.rst, Simulation cost).
+Source says where each figure comes from. Every bench that simulates the array
+or the macro uses the extracted netlists of the drawn column and sleep block,
+with the rest of the macro (decoder, timing with its replica, test buffer,
+test input and the controller as kit cells) simulated from its schematic,
+which is why signoff's status reads "schematic" for them. The model row
+compares the yield model, fitted on schematic block runs, with the array on
+the extracted column and sleep block. The supply current at tt, with each of
+the 16 words written with its own value and then read back (din at 0 during
+reads), is 134.88 uA against 150 uA, split by block into the array's columns
+(54.88 uA), timing with its replica (51.82 uA), the controller (20.13 uA), the
+decoder (8.05 uA), and the sleep block and test path (under 0.02 uA each), and
+a write cost 4.32 pJ and a read 5.39 pJ. The test path's 0.013 uA is the drift
+of the unpowered test buffer's nodes, which the macro benches start at 0 V
+(doc/design_notes.rst, Simulation cost).
 
 The whole macro asleep, from its settled operating point with the data-in
 registers all 0 and all 1 (macro_sleep, the same CI run), drew at most
@@ -182,17 +183,17 @@ buffer and the data inverter) are high-threshold devices, so the periphery
 leaks nanoamperes rather than microamperes, and dout holds its last read
 through sleep and wake.
 
-Production trim runs at 25 C with the macro asleep. Raise test_en, step the
-code from 0 to 7, and read vgnd_test with a voltmeter of 1 Mohm and 10 pF. The
-rail settles with a time constant of tens of milliseconds at a slow part, so
-accept a reading only when two taken 100 ms apart agree within 2 mV. Keep the
-code nearest 300 mV among those that retain the pattern. A part whose best
-retaining code reads outside 250 to 350 mV is a reject. `kaoret.trim`
-implements this procedure. It takes the part's supply as a required argument,
-and refuses a sweep that is not eight codes read in millivolts, with readings
-between 0 and the supply that fall as the code rises, or whose span over the
-eight codes is under 40 mV, far below the 121 mV that the bank spans at its
-narrowest corner and supply.
+Production trim runs at 25 C, at the supply that the part will use, with the
+macro asleep. Raise test_en, step the code from 0 to 7, and read vgnd_test
+with a voltmeter of 1 Mohm and 10 pF. The rail settles with a time constant of
+tens of milliseconds at a slow part, so accept a reading only when two taken
+100 ms apart agree within 2 mV. Keep the code nearest 300 mV among those that
+retain the pattern. A part whose best retaining code reads outside 250 to 350
+mV is a reject. `kaoret.trim` implements this procedure. It takes the part's
+supply as a required argument, and refuses a sweep that is not eight codes
+read in millivolts, with readings between 0 and the supply that fall as the
+code rises, or whose span over the eight codes is under 40 mV, far below the
+121 mV that the bank spans at its narrowest corner and supply.
 
 ## Drawn core
 
