@@ -8,14 +8,14 @@ CONFIG := signoff/kaoret.toml
 # fewer page misses cut about a tenth of its CPU time, with the same arithmetic.
 export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
-.PHONY: all views layout extracted check test signoff records test-en-open trim-settling sense-offset read-margins supply-fast sleep-current crossings mismatch sweeps datasheet clean
+.PHONY: all views layout extracted kitcells check test signoff records test-en-open trim-settling sense-offset read-margins supply-fast sleep-current crossings mismatch sweeps datasheet clean
 
 # Views, then one short bench at tt
 all: views
 	signoff sim $(CONFIG) test_buffer --corner tt
 
 # Build every view from source
-views: build/rtl/kaoret_ctrl.sp extracted
+views: build/rtl/kaoret_ctrl.sp extracted kitcells
 
 build/rtl/kaoret_ctrl.sp: rtl/kaoret_ctrl.sv scripts/ctrl_to_spice.py
 	$(PYTHON) scripts/ctrl_to_spice.py
@@ -23,6 +23,10 @@ build/rtl/kaoret_ctrl.sp: rtl/kaoret_ctrl.sv scripts/ctrl_to_spice.py
 # Extract the drawn blocks as the sign-off simulates them, for the benches' node names
 extracted: layout
 	signoff extract $(CONFIG) column sleep
+
+# Extract the kit cells that the macro uses, with their coupling tied to ground, into build/kitcells
+kitcells:
+	$(PYTHON) scripts/kit_views.py
 
 # Unit tests, then the whole sign-off
 check: views test signoff

@@ -19,8 +19,8 @@ RAIL_LIMIT_MV = 5.0
 RAIL_PF = 3.1
 CREEP_LIMIT = 0.01
 
-# Lines that the timing block holds, with the register that sets each one
-DRIVEN = {"footer_g": ("xdut.footer_g", "footer_en"), "kick_line": ("xdut.kick_line", "kick")}
+# Lines that the timing block holds, with the role of the state that sets each one
+DRIVEN = {"footer_g": ("xdut.footer_g", "awake"), "kick_line": ("xdut.kick_line", "asleep")}
 
 # Release the .ic holds and average from 1 to 10 us
 # The operating point alone reads about 1% low, because each node held by .ic drops out of
@@ -33,19 +33,23 @@ WINDOW_NS = (1000, 10000)
 # Slave latch node of each kit flip-flop, and whether it holds Q (True) or its inverse
 # Q is an inverter outside the loop, so a guide on Q alone would leave the latch to resolve
 # by itself in the first gmin step. The .ic goes on the slave node, which gmin stepping holds.
-SLAVES = {"sky130_fd_sc_hd__dfrtp_1": ("a_1283_21#", False), "sky130_fd_sc_hd__dfstp_1": ("a_1032_413#", True)}
+SLAVES = {"sky130_fd_sc_hd__dfrtp_1": ("a_1283_21", False)}
 
 # Controller registers by their nets in cells/kaoret_ctrl.sp, after a write of the data to word 0
-# The role asleep is the one-hot ASLEEP state (state2), and awake is AWAKE (state0).
-ROLES = {"state0": "awake", "state1": 0, "state2": "asleep", "state3": 0, "ready": "awake", "footer_en": "awake",
-         "kick": "asleep", "access": 0, "we_q": 1, **{f"addr_q{bit}": 0 for bit in range(4)}, **{f"din_q{bit}": "data" for bit in range(16)}}
+# The sequencer's state is Gray-coded, ASLEEP being 01 and AWAKE 00.
+ROLES = {"state0": "asleep", "state1": 0, "access": 0, "we_q": 1, **{f"addr_q{bit}": 0 for bit in range(4)},
+         **{f"din_q{bit}": "data" for bit in range(16)}}
 EXPRESSIONS = {"asleep": "asleep", "awake": "1-asleep", "data": "data"}
+
+
+def role_bit(role, asleep, data):
+    """The bit that a role takes in a state."""
+    return int({"asleep": asleep, "awake": 1 - asleep, "data": data}.get(role, role))
 
 
 def registers(asleep, data):
     """Intended Q of every controller register."""
-    values = {"asleep": asleep, "awake": 1 - asleep, "data": data}
-    return {net: int(values.get(role, role)) for net, role in ROLES.items()}
+    return {net: role_bit(role, asleep, data) for net, role in ROLES.items()}
 
 
 def flip_flops():
@@ -227,7 +231,7 @@ def check_state(figures, asleep, data, settled_mv):
     supply = figures["supply_v"]
     intended = registers(asleep, data)
     levels = {net: (figures[f"level_{net}"], bit) for net, bit in intended.items()}
-    levels |= {line: (figures[f"{line}_v"], intended[net]) for line, (_, net) in DRIVEN.items()}
+    levels |= {line: (figures[f"{line}_v"], role_bit(role, asleep, data)) for line, (_, role) in DRIVEN.items()}
     wrong = [f"{name} {value:.3f} V" for name, (value, bit) in levels.items() if ((value < 0.9 * supply) if bit else (value > 0.1 * supply))]
     if figures["lost"] != 0:
         wrong.append(f"{figures['lost']:g} cells off the checkerboard")

@@ -17,17 +17,17 @@ xmargin phase vss vss vdd vdd phase_late sky130_fd_sc_hd__dlygate4sd1_1
 
 * Wordline enable
 xwl se_pre phase phase_late vss vss vdd vdd wl_en_int sky130_fd_sc_hd__and3b_1
-xwlbuf wl_en_int vss vss vdd vdd wl_en sky130_fd_sc_hd__buf_8 $ 17 NAND4 inputs, the rows' and the replica's, about 80 fF
+xwlbuf wl_en_int vss vss vdd vdd wl_en sky130_fd_sc_hd__buf_4 $ 17 NAND4 inputs, the rows' and the replica's, about 45 fF
 
 * Write enable
 xwe wl_en_int we_q vss vss vdd vdd we_en_int sky130_fd_sc_hd__and2_1
-xwebuf we_en_int vss vss vdd vdd we_en sky130_fd_sc_hd__buf_8 $ 32 write pull-downs of 1 um, about 60 fF
+xwebuf we_en_int vss vss vdd vdd we_en sky130_fd_sc_hd__buf_4 $ 32 write pull-downs of 1 um, about 60 fF
 
 * Replica wordline, for reads only
 * A copy of a row's NAND4 and driver on the buffered wl_en, loaded as a drawn wordline,
 * so it rises with the selected row at every corner and can never lead it. It is never killed.
 xread we_q vss vss vdd vdd read sky130_fd_sc_hd__inv_1
-xrwl_nand read vdd wl_en vdd vss vss vdd vdd rwl_b sky130_fd_sc_hd__nand4_2
+xrwl_nand read vdd wl_en vdd vss vss vdd vdd rwl_b sky130_fd_sc_hd__nand4_1
 xrwl_driver rwl_b vss vss vdd vdd rwl sky130_fd_sc_hd__inv_8
 xrwl_load rwl vdd vss replica_row
 xreplica rwl pre_n rbl vdd vss replica_bitline
@@ -36,7 +36,7 @@ xreplica rwl pre_n rbl vdd vss replica_bitline
 * The detector is the replica bitline's only load besides the bitline's own. Its buffered
 * output ends a read's wordline at the rows' NAND4 drivers and starts the sense enable.
 xdetect rbl vss vss vdd vdd replica_done sky130_fd_sc_hd__inv_1
-xkill replica_done vss vss vdd vdd kill_n sky130_fd_sc_hd__inv_4 $ 16 NAND4 inputs, about 75 fF
+xkill replica_done vss vss vdd vdd kill_n sky130_fd_sc_hd__inv_2 $ 16 NAND4 inputs, about 40 fF
 
 * Sense enable after the kill
 * It trails the kill by two buffers, so the wordline has fallen and the latch's nodes have

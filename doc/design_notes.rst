@@ -187,7 +187,7 @@ sixteen extracted columns, 1.91 fF each. The replica bitline
 junctions, the precharge, equalizer, isolation and write-driver junctions
 held off, and the 10.6 fF of wire that the extracted column gives each
 bitline. Its only other load is the detector, one inv_1, whose output an
-inv_4 buffers onto the kill line at the sixteen rows' NAND4 drivers. The
+inv_2 buffers onto the kill line at the sixteen rows' NAND4 drivers. The
 replica wordline therefore rises with the selected row at every corner and
 can never lead it. A write's wordline still ends at the falling clock edge,
 because the replica only runs in reads.
@@ -229,19 +229,13 @@ Number of discharge cells
     its supply.
 
 Kill buffer
-    An inv_8 in place of the inv_4 on the kill line slowed the kill,
+    An inv_8 in place of an inv_4 on the kill line slowed the kill,
     because the inv_1 detector then drives a gate twice as large: the split
-    at tt with k = 8 grew from 1490 to 1558 mV. The inv_4 stays.
-
-The supply current at tt on this read path is 137.2 uA (``signoff sim
-signoff/kaoret.toml active --corner tt`` on the working tree, extracted
-column): columns 57.14, timing with its replica 51.59, controller 20.14 and
-decoder 8.34 uA, a write 4.32 pJ and a read 5.56 pJ. Against the read that
-killed from a leading replica (125.7 uA, 211 mV of split at tt), the read
-swing costs 11.5 uA, within the 140 uA that the plan allows. The CI run of
-699487e, whose macro decks start from initial conditions, read 136.16 uA
-(columns 56.05, timing 51.95, controller 20.15 and decoder 8.00 uA, a write
-4.32 pJ and a read 5.48 pJ).
+    at tt with k = 8 grew from 1490 to 1558 mV. The kill line now carries
+    the rows' NAND4_1 inputs, about 40 fF, and an inv_2 drives it. An inv_4
+    there gave the same split at tt, 70 C (1453 against 1458 mV) and 0.8 uA
+    more supply current at tt (``signoff sim`` of read_access and active on
+    the working tree).
 
 The read_access bench reads the far row with the access devices of its cell
 in column 15 made 4 sigma weak (delvto of 222 mV, from the kit's 55.4 mV
@@ -249,7 +243,7 @@ sigma for a 0.42 by 0.15 um nfet). When se crosses 0.3 V, below the tail's
 threshold at every corner, it prints the widest bitline split over the 16
 columns and the weak column's signed latch split, positive toward the
 stored data, and it prints the far wordline's peak and the lowest bitline
-over both reads. Breakpoints 20 ps apart from 1.0 to 3.2 ns after the far
+over both reads. Breakpoints 20 ps apart from 1.2 to 4.0 ns after the far
 read's clock edge keep every time step across that se edge at 20 ps or
 less, and the bench refuses the split figures when the step there is
 longer. A read whose wordline never reaches half the supply, or that leaves
@@ -265,46 +259,47 @@ Read margins
 The weak column's latch split, with the far cell 4 sigma weak, must reach
 74.8 mV, the worst sample of make sense-offset (24.8 mV at fs and 0 C) plus
 50 mV, at every lock corner at 0 and 70 C, and the far wordline must reach
-90% of its supply before the replica ends it. ``make read-margins JOBS=2``
+90% of its supply before the replica ends it. ``make read-margins JOBS=3``
 ran read_access at the five lock corners at both temperatures on the
-working tree after 15517f5 with the replica of sixteen cells (extracted
-column, one ngspice run a point):
+working tree before the CI run of this build (extracted column and sleep
+block and extracted kit cells, one ngspice run a point):
 
 ======  =====  ======  ==========  =========  =========  ========  ========
 Corner  Temp   Access  Wordline    Bitline    Latch      Lowest    se at
                        peak        split      split      bitline   0.3 V
 ======  =====  ======  ==========  =========  =========  ========  ========
-tt      0 C    1.12    1825.3 mV   1511.7 mV  807.6 mV   263.4 mV  1.648 ns
-tt      70 C   1.10    1828.4 mV   1320.3 mV  792.1 mV   421.2 mV  1.652 ns
-ss      0 C    1.79    1654.1 mV   1378.4 mV  664.3 mV   239.6 mV  2.653 ns
-ss      70 C   1.68    1655.3 mV   1176.2 mV  705.6 mV   425.4 mV  2.574 ns
-ff      0 C    0.79    1996.7 mV   1616.9 mV  910.1 mV   288.6 mV  1.239 ns
-ff      70 C   0.82    1996.5 mV   1453.7 mV  877.8 mV   413.6 mV  1.283 ns
-sf      0 C    1.58    1636.8 mV   1533.0 mV  621.9 mV   51.0 mV   2.247 ns
-sf      70 C   1.44    1634.0 mV   1434.4 mV  669.9 mV   161.9 mV  2.027 ns
-fs      0 C    1.32    1667.7 mV   1100.1 mV  730.8 mV   502.5 mV  2.020 ns
-fs      70 C   1.30    1661.2 mV   931.2 mV   697.3 mV   644.6 mV  2.036 ns
+tt      0 C    1.32    1804.8 mV   1624.9 mV  837.4 mV   149.5 mV  2.189 ns
+tt      70 C   1.29    1809.0 mV   1461.8 mV  846.8 mV   279.7 mV  2.180 ns
+ss      0 C    2.15    1628.1 mV   1510.1 mV  692.0 mV   94.1 mV   3.516 ns
+ss      70 C   2.04    1633.7 mV   1359.8 mV  749.8 mV   243.8 mV  3.431 ns
+ff      0 C    0.92    1979.4 mV   1705.5 mV  940.0 mV   204.1 mV  1.599 ns
+ff      70 C   0.94    1981.9 mV   1552.8 mV  920.9 mV   323.4 mV  1.662 ns
+sf      0 C    1.88    1622.7 mV   1572.8 mV  649.3 mV   26.8 mV   2.875 ns
+sf      70 C   1.70    1618.3 mV   1496.4 mV  703.3 mV   91.2 mV   2.687 ns
+fs      0 C    1.55    1643.7 mV   1304.6 mV  778.6 mV   303.5 mV  2.727 ns
+fs      70 C   1.53    1640.4 mV   1101.9 mV  776.0 mV   479.5 mV  2.735 ns
 ======  =====  ======  ==========  =========  =========  ========  ========
 
 Access is in ns, from the far wordline's rise to the last output bit, and se
 at 0.3 V is timed from the far read's clock edge. Every read was correct,
 every wordline reached its full supply, and the smallest latch split,
-621.9 mV at sf and 0 C, holds the 74.8 mV with 547 mV to spare, so no point
-misses. The sense enable crossed 0.3 V between 1.24 and 2.65 ns, inside the
-breakpoint window of 1.0 to 3.2 ns, and the step across it was at most
-10.2 ps.
+649.3 mV at sf and 0 C, holds the 74.8 mV with 574 mV to spare, so no point
+misses. The sense enable crossed 0.3 V between 1.60 and 3.52 ns, inside the
+breakpoint window of 1.2 to 4.0 ns, and the step across it was at most
+10.2 ps. At tt the far wordline rose 1.42 ns after the clock edge, the kill
+line fell 0.21 ns later and the wordline 0.29 to 0.31 ns after that, through
+the row's NAND4 and inv_8.
 
 The latch split was checked against the far read's waveform of two of these
 runs (values.csv of read_access, every time point from 2 ns before the edge
-to 10 ns after). At ss, 70 C, se crossed 0.3 V at 2.574 ns in a step of
-9.1 ps. The latch's nodes then stood at 0.942 V (sa) and 1.648 V (sab), so
-705.6 mV toward the stored 0, as printed, and 0.1 ns earlier, with se still
-low, they stood at 0.922 and 1.621 V, so the figure is the frozen input and
-not regeneration. 0.3 ns later sa had fallen to 62 mV, and dout15 ended at
-0 V. At fs, 70 C, se crossed 0.3 V at 2.036 ns in a step of 8.9 ps, with
-sa at 0.952 V and sab at 1.649 V, 697.3 mV as printed, and sa fell to 16 mV
-0.3 ns later. At both points sa sits about 75 mV above bl15, which it
-trails through the isolation pfet.
+to 10 ns after). At ss, 70 C, se crossed 0.3 V at 3.431 ns in a step of
+10.2 ps. The latch's nodes then stood at 0.891 V (sa) and 1.641 V (sab), so
+749.8 mV toward the stored 0, as printed, and 0.1 ns earlier, with se still
+low, they stood at 0.870 and 1.615 V, so the figure is the frozen input and
+not regeneration. 0.3 ns later sa had fallen to 68 mV, and dout15 ended at
+0 V. At fs, 70 C, se crossed 0.3 V at 2.735 ns in a step of 8.8 ps, with
+sa at 0.865 V and sab at 1.641 V, and sa fell to 17 mV 0.3 ns later. At ss,
+70 C sa sits 183 mV above bl15, which it trails through the isolation pfet.
 
 Supply current by block
 -----------------------
@@ -315,56 +310,67 @@ timing with its replica, the decoder, the controller and the test path. The
 blocks must sum to the macro's supply current within 1%, or the bench
 refuses to print. The energy of a write and of a read is the charge drawn
 from vdd between one rising clock edge and the next, times vdd, averaged
-over the 16 writes and 16 reads.
+over the 16 writes and 16 reads. Each of the 16 words is written with its
+own value and then read back, with din at 0 during reads.
 
-The build of 1c4a409, before the read stopped at the sense enable, gave at
-tt, 1.8 V and 25 C on the extracted column (``signoff sim
-signoff/kaoret.toml active --corner tt`` with only the supplies split):
+Every kit cell that the benches simulate is the kit's own cell layout,
+extracted by Magic, so its devices carry their drain and source junctions
+and the cell its own wiring (scripts/kit_views.py and cells/kit_cells.toml),
+and each net of the controller carries an estimated wire load of 0.7 fF and
+0.9 fF for each cell pin that it reaches. That estimate is a fit to the
+routed controller's nets as OpenRCX extracts them in the flow bench: 1.6 fF
+for one load, 3.5 fF for two, 4.0 fF for four and 6.2 fF for seven, in the
+mean. The kit's plain netlists of the same cells carry neither, and a
+deck that simulates any kit cell without junction areas now stops.
 
-==========  ===========
-Block       Current
-==========  ===========
-columns     86.83 uA
-timing      38.17 uA
-controller  25.77 uA
-decoder     5.88 uA
-sleep       0.00 uA
-test path   0.00 uA
-total       156.64 uA
-==========  ===========
+Magic also extracts the coupling between a cell's nets, and with it in the
+macro ngspice needed about 34 Newton iterations a time point against 5.5
+with the plain cells. 100 ns of the active deck at tt took 512 s against 42 s, and
+the active bench ran past its 50 minutes. Neither a lower abstol or gmin, nor
+device bypass off, a tighter trtol, the trapezoidal rule or a 0.1 ns step
+limit brought it back, while the junctions alone and the capacitance to the
+rails alone ran as fast as the plain cells. scripts/kit_views.py therefore
+ties each capacitor between two signal nets to VGND at both ends, so each
+net keeps the whole of its wiring, and this view runs as fast as the plain
+cells. It misses the doubled charge of two coupled nets that switch in
+opposite directions. Over the same 100 ns it read 154.6 uA against 159.6 uA
+with the coupling (the controller 42.7 against 46.6 uA).
 
-A write cost 5.68 pJ and a read 5.60 pJ. The read cost as much as the
-write, because the bitlines of a read swung nearly as far.
+`signoff sim signoff/kaoret.toml active --corner tt` on the working tree
+gave, on each view and build:
 
-The sign-off run of f776bb3, with the read that stops at the sense enable,
-the isolation off through writes, the clock-gated data-in registers and
-1 um write pull-downs, gave at the same point:
+==========  ===========  ===========  ===========
+Block       Plain cells  Extracted    This build
+==========  ===========  ===========  ===========
+columns     54.88 uA     56.70 uA     55.99 uA
+timing      51.82 uA     57.78 uA     49.72 uA
+controller  20.13 uA     37.79 uA     32.23 uA
+decoder     8.05 uA      9.83 uA      8.46 uA
+total       134.88 uA    162.12 uA    146.41 uA
+==========  ===========  ===========  ===========
 
-==========  ===========  ===========
-Block       1c4a409      f776bb3
-==========  ===========  ===========
-columns     86.83 uA     47.05 uA
-timing      38.17 uA     50.91 uA
-controller  25.77 uA     20.01 uA
-decoder     5.88 uA      7.57 uA
-sleep       0.00 uA      0.00 uA
-test path   0.00 uA      0.00 uA
-total       156.64 uA    125.54 uA
-==========  ===========  ===========
+The first column is the CI run of 2645a02 on the kit's plain netlists, the
+second the same build on the extracted kit cells, and the third the build
+that this note describes, with the controller's wire loads. A write costs
+4.90 pJ and a read 5.64 pJ in the third. Per flip-flop the controller drew
+about 1.05 uA for each one that its clock runs every cycle, whatever its
+data, and about 1.1 uA for each data-in register, whose clock runs on
+writes alone while its master latch follows the din bus. Its sequencer had
+seven such flip-flops (a one-hot state, ready, footer_en and kick). It now
+keeps a Gray-coded state of two flip-flops on a clock gate that runs only
+while a sleep is requested or under way, and ready, footer_en and kick are
+each one kit gate of the state, which one step of the sequence never
+glitches, because each step flips one bit. In timing, the wl_en buffer
+drove 17 NAND4_2 inputs every cycle and the kill line 16 every read, and the
+row NANDs are now NAND4_1 (5.7 uA less at tt, 152.91 against 147.21 uA with
+everything else the same). The wl_en and write-enable buffers are buf_4
+rather than buf_8.
 
-A write now costs 4.29 pJ and a read 4.75 pJ. The columns saved 39.8 uA, the
-read's swing and the write's isolated latch nodes. The controller saved
-5.8 uA with the gated registers. The timing block grew by 12.7 uA: the
-replica bitline with ten discharge cells and the kill line of 16 NAND4
-inputs swing fully in every read, and the wl_en line now drives 16 NAND4_2
-inputs through a buf_8. The decoder's inv_8 drivers add 1.7 uA. These are
-the places to look for the next cut.
-
-The CI run of a4f5274 gave 125.66 uA at tt (columns 46.81, timing 50.71,
-decoder 8.02, controller 20.11 uA), a write 4.29 pJ and a read 4.76 pJ, and
-139.41 uA at ff, 1.98 V and 0 C. The figure moved by up to 4 uA between runs
-that differed only in where the time steps fell (125.5 to 129.7 uA at tt), so
-the average current carries that much numerical spread at a 0.5 ns limit.
+The extracted kit cells slow the timing path. At ss, 1.62 V, 0 C the sense
+enable crossed 0.3 V 3.56 ns after the clock edge, against 2.65 ns on the
+plain cells, and the read's bitlines swing further before the wordline
+falls (the widest split at tt, 70 C is 1.46 V against 1.32 V). The
+sense-enable breakpoints now span 1.2 to 4.0 ns after each read's edge.
 
 Sleep current by device class
 -----------------------------
@@ -634,8 +640,8 @@ The 0.5 ns limit had been kept because a 2 ns limit once read the supply
 current 4.1 uA higher; 1 ns reads it within 0.01 uA.
 
 The sense-enable breakpoints now lie only over the sense enable's rise,
-where the latch resolves, and not over its fall: 0.4 ns apart from 1.0 to
-3.2 ns after each read's edge in the macro benches, and 20 ps apart in
+where the latch resolves, and not over its fall: 0.4 ns apart from 1.2 to
+4.0 ns after each read's edge in the macro benches, and 20 ps apart in
 read_access's far read alone, where the latch split is measured. With 20 ps
 breakpoints from 0.85 to 4.85 ns in both of its reads, a read_access run took
 160 to 190 s on a loaded machine, against about 87 s before.
@@ -1153,6 +1159,30 @@ Sleeping column split released from .ic
     transient, which stopped at its first time point on the zero-volt probes
     around every device. The column's deck now solves an operating point
     guided by .nodeset on both nodes of each cell and of the output latch.
+
+Supply current on the kit's plain cells
+    The supply current row passed at 134.88 uA with every kit standard
+    cell simulated from the kit's plain netlist, which gives its devices no
+    junction areas and the cell no wiring. With the cells extracted from the
+    kit's layouts the same build drew 162.12 uA at tt (the controller 37.79
+    against 20.13 uA, timing 57.78 against 51.82 uA). Every bench now takes
+    the kit cells' extracted views and refuses plain ones. A Gray-coded
+    sequencer on a gated clock and buf_4 drivers on wl_en and the write
+    enable read 152.91 uA with the rows' NAND4_2 kept, and 146.41 uA with
+    NAND4_1 rows.
+
+Extracted kit cells that did not converge
+    The first active run on the kit cells as Magic extracts them ran past
+    its 50 minutes at tt. The coupling capacitors between the cells' signal
+    nets took ngspice to about 34 Newton iterations a time point, against
+    5.5 with the plain cells. scripts/kit_views.py now ties each of them to
+    ground at both ends (Supply current by block).
+
+Sense enable outside its breakpoints
+    With the extracted kit cells the sense enable crossed 0.3 V at 3.52 ns
+    after the clock edge at ss, 1.62 V, 0 C, past the breakpoint window of
+    1.0 to 3.2 ns, and read_access refused its latch split for a time step
+    of 118 ps there. The window is now 1.2 to 4.0 ns.
 
 Records outside CI
 ------------------

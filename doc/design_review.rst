@@ -11,7 +11,8 @@ read that stops at the sense enable and for the supply current by block
 the rows by a logic delay, with its far-row read at fs, 1.62 V, 70 C, and
 the plan for a replica that copies the read path (findings 33 to 36). A
 sixth review read the plan to cut the sleeping macro's current (findings 37
-to 41). This
+to 41). Finding 42 came from a run of the active bench on the extracted kit
+cells. This
 table keeps every finding, the fix that the design
 carries, and the test or run that covers it. Severity is serious where a row of the specification would be
 missed or mismeasured, and minor otherwise.
@@ -413,3 +414,11 @@ missed or mismeasured, and minor otherwise.
        70 C, so a header would cost about 8 pA at tt, 25 C. No header is
        built.
      - the header_finger deck of make sleep-current
+   * - 42
+     - Every kit standard cell ran from the kit's plain netlist, without
+       junctions or wiring, so the supply current at tt read 134.88 uA
+       where the extracted cells draw 162.12 uA.
+     - serious
+     - Extracted kit cells in every bench; a Gray-coded, clock-gated
+       sequencer and NAND4_1 rows.
+     - row supply_current

@@ -12,10 +12,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "kaoret.toml"
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
 _ENDS = re.compile(r"^\s*\.ends\b", re.I)
+KIT_CELL_PREFIX = "sky130_fd_sc_hd__"
 
 
 def subcircuits(text):
-    """{name: (ports, body lines)} of every subcircuit in a netlist, with continuation lines joined."""
+    """{name: (ports, body lines)} of every subcircuit in a netlist, with continuation lines joined.
+
+    A subcircuit defined twice keeps its first definition, which is the one that ngspice simulates.
+    """
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -25,9 +29,11 @@ def subcircuits(text):
     found, current = {}, None
     for line in lines:
         if match := _SUBCKT.match(line):
-            current = match.group(1).lower()
+            # Keep the first definition, as ngspice does
+            name = match.group(1).lower()
             ports = [word for word in match.group(2).split() if "=" not in word]
-            found[current] = (ports, [])
+            current = None if name in found else name
+            found.setdefault(name, (ports, []))
         elif _ENDS.match(line):
             current = None
         elif current and line.strip() and not line.lstrip().startswith("*"):
@@ -58,6 +64,16 @@ class Netlist:
     def __init__(self, text):
         self.cells = subcircuits(text)
         self._nets = {}
+
+    def kit_cells_without_junctions(self):
+        """Kit standard cells whose simulated definition has a device without drain and source areas and perimeters."""
+        found = []
+        for name, (_, body) in self.cells.items():
+            if name.startswith(KIT_CELL_PREFIX):
+                devices = [line.lower().split() for line in body if re.search(r"\bsky130_fd_pr__", line)]
+                if not devices or any(not {"ad", "as", "pd", "ps"} <= {word.split("=")[0] for word in words if "=" in word} for words in devices):
+                    found.append(name)
+        return sorted(found)
 
     def flat(self, cell):
         return cell in self.cells and is_flat(self.cells[cell][1])

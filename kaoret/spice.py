@@ -38,7 +38,12 @@ def deck(title, body, levels=LEVELS, netlist=True):
 
     # Leave out a level that the netlist already defines, such as the drawn column's extraction
     if netlist:
-        levels = [level for level in levels if level not in nodes.simulated().cells]
+        simulated = nodes.simulated()
+        levels = [level for level in levels if level not in simulated.cells]
+
+        # Refuse kit cells without junctions, as the kit's plain netlists give them
+        if plain := simulated.kit_cells_without_junctions():
+            raise KaoretError(f"the netlist simulates {', '.join(plain)} without junction areas; list each in cells/kit_cells.toml and in the bench's cells")
     lines += [f'.include "{ROOT / "cells" / level}.sp"' for level in levels]
     return "\n".join(lines + body + [".end", ""])
 

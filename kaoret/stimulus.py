@@ -8,9 +8,9 @@ PERIOD_NS = 20.0
 EDGE_NS = 0.1
 
 # Sense-enable window after a read's clock edge, in ns, and the breakpoint spacing inside it
-# The window spans the sense enable's rise from the fastest lock corner (1.24 ns at ff, 0 C)
-# to the slowest (2.65 ns at ss, 0 C).
-SENSE_WINDOW_NS = (1.0, 3.2)
+# The window spans the sense enable's rise from the fastest lock corner (1.60 ns at ff, 0 C)
+# to the slowest (3.56 ns at ss, 0 C), with about 0.4 ns to spare at each end.
+SENSE_WINDOW_NS = (1.2, 4.0)
 SENSE_STEP_NS = 0.4
 INPUTS = ["clk", "rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)] + ["trim0", "trim1", "trim2", "test_en"]
 PORTS = ("clk rst_n cs we sleep " + " ".join(f"addr{i}" for i in range(4)) + " " + " ".join(f"din{i}" for i in range(16))

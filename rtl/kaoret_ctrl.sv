@@ -17,17 +17,20 @@ module kaoret_ctrl (
     output logic        kick
 );
 
+    // Gray-coded, so that each step flips one bit and the decoded outputs never glitch
     typedef enum logic [1:0] {
-        AWAKE       = 2'd0,
-        ASLEEP      = 2'd1,
-        WAKE_FIRST  = 2'd2,
-        WAKE_SECOND = 2'd3
+        AWAKE       = 2'b00,
+        ASLEEP      = 2'b01,
+        WAKE_FIRST  = 2'b11,
+        WAKE_SECOND = 2'b10
     } state_t;
 
-    state_t state;
+    (* fsm_encoding = "none" *) state_t state;
     logic   accept;
     logic   write_accept;
     logic   data_clk;
+    logic   state_busy;
+    logic   state_clk;
 
     // An access accepted with sleep high still completes, and sleep waits for an edge with cs low.
     assign accept = ready & cs;
@@ -62,40 +65,48 @@ module kaoret_ctrl (
         else        din_q <= din;
     end
 
+    // Clock the sequencer only while a sleep is requested or under way
+    // The latch opens while clk is low, so sleep must settle before the rising edge.
+    assign state_busy = sleep | (state != AWAKE);
+
+    sky130_fd_sc_hd__dlclkp_1 state_gate (
+        .CLK (clk),
+        .GATE(state_busy),
+        .GCLK(state_clk)
+    );
+
     // Sequence sleep and wake
     // The wake count runs to its end whatever sleep does, and sleep is sampled again once ready is high.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge state_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= AWAKE;
-            ready     <= 1'b1;
-            footer_en <= 1'b1;
-            kick      <= 1'b0;
+            state <= AWAKE;
         end else begin
             case (state)
-                AWAKE: begin
-                    if (sleep && !cs) begin
-                        state     <= ASLEEP;
-                        ready     <= 1'b0;
-                        footer_en <= 1'b0;
-                        kick      <= 1'b1;
-                    end
-                end
-                ASLEEP: begin
-                    if (!sleep) begin
-                        state     <= WAKE_FIRST;
-                        footer_en <= 1'b1;
-                        kick      <= 1'b0;
-                    end
-                end
-                WAKE_FIRST: begin
-                    state <= WAKE_SECOND;
-                end
-                default: begin
-                    state <= AWAKE;
-                    ready <= 1'b1;
-                end
+                AWAKE:       if (sleep && !cs) state <= ASLEEP;
+                ASLEEP:      if (!sleep) state <= WAKE_FIRST;
+                WAKE_FIRST:  state <= WAKE_SECOND;
+                default:     state <= AWAKE;
             endcase
         end
     end
+
+    // Decode the outputs, each in one kit gate
+    sky130_fd_sc_hd__nor2_1 ready_gate (
+        .A(state[1]),
+        .B(state[0]),
+        .Y(ready)
+    );
+
+    sky130_fd_sc_hd__nor2b_1 kick_gate (
+        .A  (state[1]),
+        .B_N(state[0]),
+        .Y  (kick)
+    );
+
+    sky130_fd_sc_hd__nand2b_1 footer_gate (
+        .A_N(state[1]),
+        .B  (state[0]),
+        .Y  (footer_en)
+    );
 
 endmodule

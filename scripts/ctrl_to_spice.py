@@ -24,6 +24,12 @@ DONT_USE = ["*probe*", "*lpflow*", "*clkdly*", "*dlygate*", "*dlymetal*"]
 
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
 
+# Estimated wire load of each net, in fF, from the number of cell pins that it reaches
+# A fit to the routed controller's nets as OpenRCX extracts them in the flow bench: 1.6 fF
+# for one load, 4 fF for four and about 6 fF for seven.
+WIRE_BASE_FF = 0.7
+WIRE_PER_LOAD_FF = 0.9
+
 EXPECTED_PORTS = (["clk", "rst_n", "cs", "we", "sleep"] + [f"addr{i}" for i in range(4)] + [f"din{i}" for i in range(16)]
                   + ["ready", "access", "we_q"] + [f"addr_q{i}" for i in range(4)] + [f"din_q{i}" for i in range(16)]
                   + ["footer_en", "kick", "vdd", "vss"])
@@ -169,7 +175,7 @@ def to_spice(module, pin_orders, top, header):
                 claim(bit, bit_name if not entry.get("hide_name") else f"n{bit}", f"net {bit_name}")
 
     # Write one line per cell in the kit's pin order
-    lines = []
+    lines, loads = [], {}
     for instance, cell in sorted(module["cells"].items(), key=lambda item: natural_key(clean_name(item[0]))):
         kind = cell["type"]
         if not kind.startswith(CELL_PREFIX) or kind not in pin_orders:
@@ -196,8 +202,17 @@ def to_spice(module, pin_orders, top, header):
             else:
                 raise ConversionError(f"input {pin} of {instance} ({kind}) is not connected")
         lines.append(f"x{clean_name(instance)} {' '.join(words)} {kind}")
+        for pin, net in zip(pin_orders[kind], words):
+            if pin not in SUPPLIES and not net.endswith("_open") and directions.get(pin) != "output":
+                loads[net] = loads.get(net, 0) + 1
     if not lines:
         raise ConversionError(f"module {top} has no cells")
+
+    # Add each net's estimated wire
+    lines.append("* Estimated wire loads")
+    for net in sorted(set(nets.values()), key=natural_key):
+        farads = WIRE_BASE_FF + WIRE_PER_LOAD_FF * loads.get(net, 0)
+        lines.append(f"cwire_{net} {net} vss {farads:.2f}f")
 
     text = [*header, "", f".subckt {top} " + " ".join(ports[:12])]
     text += ["+ " + " ".join(ports[start:start + 12]) for start in range(12, len(ports), 12)]

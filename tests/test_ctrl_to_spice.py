@@ -111,6 +111,16 @@ def test_instances_sorted_by_number():
     assert names == ["x_2_", "x_9_", "x_10_", "xu_tie_cell"]
 
 
+def test_wire_load_follows_the_loads_of_each_net():
+    print("ctrl_to_spice: 0.7 fF a net and 0.9 fF a load, clk on two flops, an output port on none")
+    text, _ = convert(tiny_module())
+    wires = {words[1]: words[3] for words in (line.split() for line in text.splitlines()) if words and words[0].startswith("cwire_")}
+    assert wires["clk"] == "2.50f"
+    assert wires["rst_n"] == "1.60f" and wires["d0"] == "1.60f" and wires["tie_hi"] == "1.60f"
+    assert wires["q0"] == "0.70f"
+    assert all(line.split()[2] == "vss" for line in text.splitlines() if line.startswith("cwire_"))
+
+
 def test_rejects_unmapped_cell():
     print("errors: an unmapped Yosys cell")
     module = tiny_module()
@@ -166,15 +176,16 @@ def test_committed_copy_has_macro_ports():
     assert subckt.split()[2:] == ctrl_to_spice.EXPECTED_PORTS
 
 
-def test_committed_copy_gates_the_data_clock():
-    print("committed copy: din_q flops on the clock gate's output, the rest on clk")
+def test_committed_copy_gates_the_data_and_state_clocks():
+    print("committed copy: din_q flops on the write gate's clock, the state on the sequencer gate's, the rest on clk")
     text = (ROOT / "cells" / "kaoret_ctrl.sp").read_text()
     instances = [line.split() for line in text.splitlines() if line.startswith("x")]
-    gates = [words for words in instances if words[-1].startswith("sky130_fd_sc_hd__dlclkp_")]
-    assert len(gates) == 1
-    assert gates[0][1] == "clk"
-    gated_clock = gates[0][-2]
+    gates = {words[2]: words for words in instances if words[-1].startswith("sky130_fd_sc_hd__dlclkp_")}
+    assert sorted(gates) == ["state_busy", "write_accept"]
+    assert all(words[1] == "clk" for words in gates.values())
     flops = {words[-2]: words[1] for words in instances if words[-1].startswith("sky130_fd_sc_hd__df")}
     for bit in range(16):
-        assert flops[f"din_q{bit}"] == gated_clock
+        assert flops[f"din_q{bit}"] == gates["write_accept"][-2]
+    assert flops["state0"] == flops["state1"] == gates["state_busy"][-2]
     assert flops["addr_q0"] == flops["we_q"] == flops["access"] == "clk"
+    assert len(flops) == 24

@@ -47,16 +47,18 @@ def test_deck_guides_the_registers_of_each_state(bench_folder, asleep, data):
         q = evaluate(nodesets[path], asleep, data)
         slave = evaluate(ics[f"xdut.xctrl.{instance}.{macro_sleep.SLAVES[cell][0]}"], asleep, data)
         assert q == pytest.approx(1.8 * intended[net])
-        assert slave == pytest.approx(q if cell.endswith("dfstp_1") else 1.8 - q)
+        assert slave == pytest.approx(1.8 - q)
         checked += 1
-    assert checked == 29
+    assert checked == 24
 
 
 def test_sleep_and_idle_states_are_the_intended_ones():
-    print("macro sleep: asleep ready, footer_en and state0 low, kick and state2 high; idle the reverse; din_q follows the data")
+    print("macro sleep: asleep state 01 with the footer gate low and the kick line high; idle state 00 the reverse; din_q follows the data")
     sleep, idle = macro_sleep.registers(1, 1), macro_sleep.registers(0, 0)
-    assert [sleep[net] for net in ("ready", "footer_en", "state0", "kick", "state2", "state1", "state3", "access")] == [0, 0, 0, 1, 1, 0, 0, 0]
-    assert [idle[net] for net in ("ready", "footer_en", "state0", "kick", "state2", "state1", "state3", "access")] == [1, 1, 1, 0, 0, 0, 0, 0]
+    assert [sleep[net] for net in ("state0", "state1", "access", "we_q")] == [1, 0, 0, 1]
+    assert [idle[net] for net in ("state0", "state1", "access", "we_q")] == [0, 0, 0, 1]
+    assert [macro_sleep.role_bit(role, 1, 1) for _, role in macro_sleep.DRIVEN.values()] == [0, 1]
+    assert [macro_sleep.role_bit(role, 0, 0) for _, role in macro_sleep.DRIVEN.values()] == [1, 0]
     assert all(sleep[f"din_q{bit}"] == 1 and idle[f"din_q{bit}"] == 0 for bit in range(16))
 
 
@@ -122,7 +124,7 @@ def test_wrong_state_fails(bench_folder):
         macro_sleep.check_state(state(1, 0, SETTLED_MV + 6), 1, 0, SETTLED_MV)
     with pytest.raises(KaoretError, match="rail 426.10 mV"):
         macro_sleep.check_state(state(1, 0, SETTLED_MV - 6), 1, 0, SETTLED_MV)
-    with pytest.raises(KaoretError, match="ready 0.000 V"):
+    with pytest.raises(KaoretError, match="state0 1.800 V, footer_g 0.000 V, kick_line 1.800 V"):
         macro_sleep.check_state(state(1, 0, 0.0), 0, 0, SETTLED_MV)
 
 
@@ -154,13 +156,12 @@ def kit_cell(name, nodes_inside):
 
 def test_slave_nodes_are_held_against_the_simulated_kit_cells():
     print("macro sleep: the slave nodes must exist in the simulated flip-flops, and a missing cell or node fails")
-    good = kit_cell("sky130_fd_sc_hd__dfrtp_1", "a_1270_413# a_1283_21#") + kit_cell("sky130_fd_sc_hd__dfstp_1", "a_562_413# a_1032_413#")
+    good = kit_cell("sky130_fd_sc_hd__dfrtp_1", "a_1270_413 a_1283_21")
     macro_sleep.check_slaves(nodes.Netlist(good))
-    renamed = kit_cell("sky130_fd_sc_hd__dfrtp_1", "a_1270_413# a_1283_22#") + kit_cell("sky130_fd_sc_hd__dfstp_1", "a_562_413# a_1032_413#")
-    with pytest.raises(KaoretError, match="dfrtp_1 of the simulated netlist has no node a_1283_21#"):
-        macro_sleep.check_slaves(nodes.Netlist(renamed))
-    with pytest.raises(KaoretError, match="has no sky130_fd_sc_hd__dfstp_1"):
-        macro_sleep.check_slaves(nodes.Netlist(kit_cell("sky130_fd_sc_hd__dfrtp_1", "a_1270_413# a_1283_21#")))
+    with pytest.raises(KaoretError, match="dfrtp_1 of the simulated netlist has no node a_1283_21"):
+        macro_sleep.check_slaves(nodes.Netlist(kit_cell("sky130_fd_sc_hd__dfrtp_1", "a_1270_413 a_1283_22")))
+    with pytest.raises(KaoretError, match="the simulated netlist has no sky130_fd_sc_hd__dfrtp_1"):
+        macro_sleep.check_slaves(nodes.Netlist(kit_cell("sky130_fd_sc_hd__dfstp_1", "a_562_413 a_1032_413")))
 
 
 def test_held_sources_take_bits_and_expressions():

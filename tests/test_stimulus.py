@@ -60,8 +60,8 @@ def test_read_access_breakpoints_cover_the_far_sense_enable_at_20_ps():
     line = next(line for line in stimulus.sources() if line.startswith("vsense_steps"))
     steps = sorted(float(time) for time in re.findall(r"([0-9.]+)n", line))
     far = stimulus.edge_ns(far_edge)
-    assert steps[0] == pytest.approx(far + 1.0) and steps[-1] == pytest.approx(far + 3.2)
-    assert len(steps) == 111
+    assert steps[0] == pytest.approx(far + 1.2) and steps[-1] == pytest.approx(far + 4.0)
+    assert len(steps) == 141
     assert max(b - a for a, b in zip(steps, steps[1:])) == pytest.approx(0.02)
 
 
@@ -71,7 +71,7 @@ def test_a_timing_read_access_keeps_the_breakpoints_of_the_other_benches():
     line = next(line for line in stimulus.sources() if line.startswith("vsense_steps"))
     steps = sorted(float(time) for time in re.findall(r"([0-9.]+)n", line))
     reads = [stimulus.edge_ns(number) for number, _ in stimulus.reads]
-    assert len(steps) == 14 and all(sum(edge < step < edge + 4 for step in steps) == 7 for edge in reads)
+    assert len(steps) == 16 and all(sum(edge < step < edge + 4.1 for step in steps) == 8 for edge in reads)
     assert min(b - a for a, b in zip(steps, steps[1:])) == pytest.approx(0.4)
     deck = "\n".join(macro_decks.read_access(split=False))
     assert "print access_ns bit_errors wordline_peak_mv" in deck
