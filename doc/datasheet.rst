@@ -11,7 +11,8 @@ leakage. The clock may stop in sleep.
 
 Every figure in this datasheet names the run that made it and says whether it
 comes from the yield model, from the schematic, or from the extracted column
-and sleep block (with the rest of the macro simulated from its schematic).
+and sleep block (with the rest of the macro simulated from its schematic,
+each kit standard cell from the kit's cell layout as Magic extracts it).
 
 Pins
 ----

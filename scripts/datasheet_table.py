@@ -31,7 +31,7 @@ SOURCE_OF_ROW = {
     "flow_setup_slack": "routed controller",
     "flow_hold_slack": "routed controller",
 }
-MACRO_SOURCE = "extracted column and sleep block, rest schematic"
+MACRO_SOURCE = "extracted column, sleep block and kit cells, rest schematic"
 BLOCK_SOURCE = "extracted block alone"
 
 # Lines that enclose the README's generated tables

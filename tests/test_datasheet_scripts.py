@@ -101,7 +101,7 @@ vgnd_trimmed,tt temp=25 vdd=1.62,272.97,mV,schematic
 vgnd_trimmed,ff temp=25 vdd=1.98,319.86,mV,schematic
 """
 
-MACRO = "extracted column and sleep block, rest schematic"
+MACRO = "extracted column, sleep block and kit cells, rest schematic"
 
 EXPECTED_ROWS = [
     ["Bits lost over a checkerboard and its inverse", "at most 0", "0", "bits", "tt", "met on the schematic", MACRO],
@@ -392,7 +392,7 @@ def test_readme_tables_come_from_the_same_rows(tmp_path):
     table = [line for line in lines if line.startswith("| ")]
     assert table[0] == "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |"
     assert table[3] == ("| Read access with the footer \\| without it | at most 10 | 0.138 | % | ss temp=70 | 0.138 | 0.138 "
-                        "| met on the schematic (stretch) | extracted column and sleep block, rest schematic |")
+                        "| met on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |")
     assert table[-1].endswith("| met | extracted block alone |")
     assert [row[0] for row in rst_rows(out)[1:]] == [line.split(" | ")[0][2:].replace("\\", "") for line in table[1:6]]
 

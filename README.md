@@ -168,7 +168,8 @@ a drawn bitline, through sixteen cells. When the replica bitline falls, its
 detector drives the kill line at the rows' wordline drivers. The sense
 amplifiers fire two buffers later on the frozen split, and dout holds until
 the next read. The data-in registers load only on writes,
-through a kit clock gate.
+through a kit clock gate, and the sleep sequencer's two state registers
+are clocked only while a sleep is requested or under way.
 
 Sleep starts at the first rising edge with sleep high and cs low. The
 controller drops ready and turns the footer off, and about 1 ns later the kick
@@ -201,6 +202,10 @@ The column and the sleep block are drawn by short klayout.db scripts in
 layout/, with the kit's logic rules, and every bench that uses them simulates
 their extracted netlists (capacitance only). The rest of the macro is
 simulated from its schematics, with the controller mapped to kit cells.
+Every kit standard cell is the kit's own cell layout as Magic extracts it,
+with the capacitance between two of its signal nets tied to ground at both
+ends (`make kitcells`, doc/design_notes.rst, Supply current by block), and
+each net of the controller carries an estimated wire load.
 
 | Block | Size | Picture |
 |---|---|---|
@@ -241,9 +246,10 @@ listed in requirements.txt.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view (the controller's gate-level SPICE, the drawn blocks' GDS and their extraction) and runs the test buffer's bench at tt, a run of about a second |
+| `make` | builds every view (the controller's gate-level SPICE, the drawn blocks' GDS and their extraction, the kit cells' extraction) and runs the test buffer's bench at tt, a run of about a second |
 | `make check` | builds the views, runs the unit tests with `python3 -m pytest -q tests`, and runs `signoff run` whole on signoff/kaoret.toml and signoff/core.toml |
 | `make layout` | draws the column and the sleep block into build/layout |
+| `make kitcells` | extracts every kit cell that the macro uses from the kit's layouts into build/kitcells |
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (a record) |
 | `make mismatch` | hold SNM over 50 mismatch samples at ss and fs, 1.62 V, 0 and 70 C (a record) |
 | `make sense-offset` | the sense amplifier's offset over 50 mismatch samples at every lock corner, 0 and 70 C (a record) |
