@@ -44,14 +44,14 @@ signoff:
 # Records kept outside CI
 records: test-en-open trim-settling
 
-test-en-open:
+test-en-open: views
 	signoff sim records/test_en_open.toml retention_current --corner tt
 
-trim-settling:
+trim-settling: views
 	signoff sim records/trim_settling.toml trim_settling --corner ss --at temp=25
 
 # Sense amplifier offset over 50 mismatch samples at every lock corner, 0 and 70 C
-sense-offset:
+sense-offset: views
 	signoff sim -j $(JOBS) records/sense_offset.toml sense_offset
 
 # The far row's read at every lock corner at 0 and 70 C

@@ -207,9 +207,9 @@ Number of discharge cells
     wordline's peak at sf, 1.62 V, 0 C, where fast nfets discharge the
     replica while slow pfets raise the wordline, and by the widest bitline
     split at tt, which the supply current pays for. Runs of read_access
-    (``signoff sim`` at one corner, on the working tree after 15517f5 with
-    only the replica's cells changed), far cell 4 sigma weak, extracted
-    column:
+    (``signoff sim`` at one corner on the kit's plain cell netlists, on the
+    working tree after 15517f5 with only the replica's cells changed), far
+    cell 4 sigma weak, extracted column:
 
     ==  =========================  =========================
     k   tt, 25 C: split, latch     sf, 0 C: peak, split
@@ -414,11 +414,10 @@ fs.
 Sleeping macro's current by device
 ----------------------------------
 
-The sleeping macro drew 27.0 nA from vdd at tt, 25 C, 172.9 nA at tt, 70 C
-and 1493 nA at ff, 1.98 V, 70 C in the startup window (Records outside CI),
-almost all of it in the columns' vdd. The sleep_split bench of
-records/sleep_current.toml (``make sleep-current``, on 4316e40) finds the
-devices. It solves one extracted column alone in its sleep state at the
+With standard-threshold pfets in its periphery the sleeping macro drew
+most of its current in the columns' vdd. The sleep_split bench of
+records/sleep_current.toml (``make sleep-current``, on 4316e40, with the
+kit's plain cell netlists) finds the devices. It solves one extracted column alone in its sleep state at the
 settled code 0 rail (332, 228 and 330 mV), with every line that the timing
 block holds asleep held low through a kit buffer (pre_n, se, iso, we_en and
 every wordline, as a run of the sleeping timing block confirmed), the
@@ -448,19 +447,14 @@ holds 0, and the data inverter whenever din_q is 1. Such a pfet leaks about
 paths from the precharged bitlines to vss that a periphery header would not
 cut carry little: the sense amplifier's tail 0.64, 9.9 and 40.6 pA (the
 latch's nfets on, the isolation pfets open) and the write driver's stack
-0.16, 2.9 and 18 pA, about 1 nA for sixteen columns at ff. The sixteen
-columns match the startup window at 70 C (154 against 163.5 nA, 1466 against
-1476 nA) but not at 25 C (12.6 against 19.9 nA), where the window's rail
-still sat at 515 mV and fell 6.0 mV/us, so that 5.7 nA flowed through the
-0.95 pF kick capacitor from the kick line's driver, which the record had
-counted as the timing block's.
+0.16, 2.9 and 18 pA, about 1 nA for sixteen columns at ff.
 
-The timing block alone, with its inputs as the controller holds them asleep,
-draws 106, 218 and 2034 pA at the three points. The drivers that must stay
-on through sleep (the footer gate's and the kick line's) take 14.8, 38.3
-and 269 pA of it, and the access path the rest, 1765 pA at ff, the largest
-parts in the wordline-enable, write-enable and sense-enable buffers (241 pA
-each) and the replica's wordline driver (211 pA). The kit's cells use
+The timing block alone, with its inputs as the controller holds them asleep
+and its kit cells extracted, draws 92.4 pA at tt, 25 C and 1759 pA at ff,
+70 C (sleep_split on the working tree before the CI run of this build; its
+tt, 70 C point did not converge, Records outside CI). The drivers that must
+stay on through sleep (the footer gate's and the kick line's) take 14.6 and
+270 pA of it, and the access path the rest. The kit's cells use
 high-threshold pfets, so the timing block, the decoder and the controller
 stay within a few nA at ff.
 
@@ -496,10 +490,7 @@ ff, 70 C   198.7 / 218.5       207.0 / 226.7      precharge 63.8, inverters 52.1
 
 The precharge's share at ff is the bitlines' leakage that feeds the tail and
 the write driver's stacks. The dout 1 case ran from a copy of the deck with
-the output latch's guesses swapped. On the same tree read_access at ss,
-1.62 V, 70 C read 1.849 ns (1.682 ns before), its six mismatch samples 1.830
-to 1.915 ns and the latch split 710.0 mV, and active at tt 134.89 uA with no
-bit wrong (136.16 uA before), a read 5.39 pJ and a write 4.32 pJ.
+the output latch's guesses swapped.
 
 The macro_sleep bench reads the whole macro asleep from its settled state:
 an operating point with the cells' high nodes and each controller
@@ -609,11 +600,13 @@ model moved by only 18.4%, but it missed the 25% limit at ff (38.9%), sf
 Simulation cost
 ---------------
 
-A whole-macro transient at tt runs about 4.3 to 5.4 Newton iterations a time
-point at about 12 ms an iteration, most of it the evaluation of the kit's
-device models, and each ngspice run also spends about 17 s reading and
-expanding the kit's model library. Runs of the decks of active, read_access
-and sleep_retention at tt (ngspice 45, one thread, ``rusage all``, the decks
+The runs of this section used the kit's plain cell netlists, as every bench
+did before the kit cells were extracted (Supply current by block). A whole-
+macro transient at tt runs about 4.3 to 5.4 Newton iterations a time point
+at about 12 ms an iteration, most of it the evaluation of the kit's device
+models, and each ngspice run also spends about 17 s reading and expanding
+the kit's model library. Runs of the decks of active, read_access and
+sleep_retention at tt (ngspice 45, one thread, ``rusage all``, the decks
 that ``signoff sim`` wrote on the working tree after 15517f5) showed where
 the time goes and what each option saves:
 
@@ -1245,41 +1238,41 @@ Sense amplifier offset (make sense-offset, records/sense_offset.toml)
     corner at 0 and 70 C.
 
 Supply current at the fast corner (make supply-fast)
-    The active bench at ff, 1.98 V, 0 C on the working tree after 15517f5
-    with the replica of sixteen cells (extracted column and sleep block, rest
-    schematic): 156.27 uA, with the columns 64.86, timing with its replica
-    58.78, the controller 23.14 and the decoder 9.49 uA, a write 5.34 pJ and a
-    read 7.03 pJ, and 0 bits wrong. The specification's 150 uA holds at
+    The active bench at ff, 1.98 V, 0 C on the working tree before the CI
+    run of this build (extracted column, sleep block and kit cells, rest
+    schematic): 165.90 uA, with the columns 63.12, timing with its replica
+    56.24, the controller 36.76 and the decoder 9.77 uA, a write 6.06 pJ and
+    a read 7.08 pJ, and 0 bits wrong. The specification's 150 uA holds at
     typical only, and ``signoff sim`` printed this point as missed only
-    because it judged the row away from its own corner. The CI run of
-    a4f5274 read 139.41 uA there with the leading replica, whose reads
-    swung the bitlines far less.
+    because it judged the row away from its own corner.
 
 Sleeping macro's current (make sleep-current, records/sleep_current.toml)
     The startup bench from the macro's operating point, on the working tree
-    after 15517f5 with the replica of sixteen cells (extracted column and
-    sleep block, rest schematic), averaged over the last 60 ns with the clock
+    before the CI run of this build (extracted column, sleep block and kit
+    cells, rest schematic), averaged over the last 60 ns with the clock
     stopped, in nA:
 
     ==========  =========  =========  =========
     Block       tt, 25 C   tt, 70 C   ff, 70 C
     ==========  =========  =========  =========
-    columns     19.92      163.5      1476
-    timing      5.271      7.018      8.555
-    controller  1.539      1.944      5.238
-    decoder     0.2296     0.3173     3.943
-    sleep       0.0393     0.0551     0.0580
-    test path   0.0060     0.0069     0.0500
-    macro       27.01      172.9      1493
-    array       0.2666     0.6933     2.313
+    columns     7.487      10.07      13.18
+    timing      5.254      6.975      8.295
+    controller  1.740      2.171      4.984
+    decoder     0.2203     0.3168     3.932
+    sleep       0.0396     0.0520     0.0580
+    test path   0.0075     0.0164     0.0503
+    macro       14.75      19.60      30.50
+    array       0.267      0.696      2.317
     ==========  =========  =========  =========
 
     The last row is the array's current in vssa in the same window, which
     still drains the kick and so bounds its settled share from above. The
-    CI run of a4f5274 read 27.31, 173.6 and 1494 nA for the macro. These
-    window figures predate the high-threshold periphery, and the timing
-    block's share carries the kick capacitor's charge, so the settled
-    figures are macro_sleep's (Sleeping macro's current by device).
+    window still carries the charge of the rail, the kick capacitor and the
+    nodes that the stopped clock left, so the settled figures are
+    macro_sleep's (Sleeping macro's current by device). In the same run
+    sleep_split solved the column alone at tt, 25 C and ff, 70 C, but at tt,
+    70 C its operating point stopped with a time step too small at the din
+    driver's kit buffer, now extracted, so that point gave no figure.
 
 Crossings (make crossings, records/crossings.toml)
     Each block's shortest bench was run once at four crossings, with the

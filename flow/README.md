@@ -59,8 +59,8 @@ whose figures the top-level README gives, read:
 | Figure | Value | Where |
 |---|---|---|
 | route_violations | 0 | final detailed route |
-| setup_slack_ns | 11.06 | slow, sleep to footer_en |
-| hold_slack_ns | 0.16 | slow, removal of rst_n at addr_q[0] |
+| setup_slack_ns | 11.06 | slow, sleep to the sequencer's clock gate |
+| hold_slack_ns | 0.24 | fast, we_q to itself |
 
 The route violations are counted in the detailed router's report of its last
 pass (5_route_drc.rpt).
