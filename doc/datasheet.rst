@@ -81,7 +81,7 @@ the same wordline enable and loaded as a drawn wordline, discharges a replica
 bitline, loaded as a drawn bitline, through sixteen cells. Its detector ends
 the wordline at the rows' drivers, and the sense amplifiers fire two buffers
 later on the frozen split. The replica follows the cells over every corner,
-and a read swings its bitlines by about 1 to 1.5 V at tt. dout changes once in the cycle and then holds until
+and a read swings its bitlines by about 1.5 to 1.6 V at tt. dout changes once in the cycle and then holds until
 the next read. The read access row of the electrical table gives the time from the
 wordline's rise to the last output bit at ss, 1.62 V and 70 C.
 
@@ -90,7 +90,7 @@ wordline's rise to the last output bit at ss, 1.62 V and 70 C.
    A read of the far row at ss, 1.62 V and 70 C: wordline, both bitlines of
    the far column, the latch's own nodes, sense enable, pre_n and one output,
    from the read_access bench on the extracted column in the CI run of commit
-   2645a02.
+   ba831bd.
 
 Sleep and wake
 --------------
@@ -142,7 +142,7 @@ never returned as a code.
 
    Reading at the test pin against the trim code at 25 C at every process
    corner and both supply ends, from the trim bench on the extracted column
-   and sleep block in the CI run of commit 2645a02, with the 250 to 350 mV
+   and sleep block in the CI run of commit ba831bd, with the 250 to 350 mV
    window.
 
 Electrical characteristics
@@ -161,11 +161,14 @@ or reported figures rather than limits of the specification.
 .. include:: electrical_table.rst
 
 The average supply current at 50 MHz, with each of the 16 words written with
-its own value and then read back (din at 0 during reads), was 134.88 uA at tt
-in the same run, against 150 uA: the columns 54.88 uA, timing with its replica
-51.82 uA, the controller 20.13 uA and the decoder 8.05 uA, with a write
-costing 4.32 pJ and a read 5.39 pJ. A read swings its bitlines by up to about
-1.4 V at tt, which the supply current pays for.
+its own value and then read back (din at 0 during reads), was 146.11 uA at tt
+in the same run, against 150 uA: the columns 55.24 uA, timing with its replica
+50.37 uA, the controller 32.23 uA and the decoder 8.26 uA, with a write
+costing 4.90 pJ and a read 5.62 pJ. The kit cells carry their junctions and
+wiring, with the capacitance between two of a cell's signal nets tied to
+ground, which read the current about 3% low where both views could be run.
+A read swings its bitlines by up to about 1.6 V at tt, which the supply
+current pays for.
 
 Sleep current of the whole macro
 --------------------------------
@@ -175,17 +178,17 @@ sees the whole macro's current from vdd, with the periphery (decoder,
 timing, sense amplifiers, write drivers, controller and test buffer) still
 powered. The periphery's pfets that hold the supply across them in sleep
 are high-threshold devices, so the whole macro asleep draws under 1 nA at
-tt, 25 C and 14 nA at ff, 70 C. The macro_sleep bench takes it from the sleeping
+tt, 25 C and 13 nA at ff, 70 C. The macro_sleep bench takes it from the sleeping
 macro's settled operating point, with the clock stopped, the footer off and
 the bank at code 0, for the data-in registers all 0 and all 1. In the CI run
-of commit 2645a02, with data 1, the larger:
+of commit ba831bd, with data 1, the larger:
 
 ================  ==========  ========  ==========  ========  ========  ===========  ========  =====
 Corner            Macro, vdd  Columns   Controller  Decoder   Timing    Array, vssa  Idle      Ratio
 ================  ==========  ========  ==========  ========  ========  ===========  ========  =====
-tt, 1.8 V, 25 C   0.865 nA    0.190 nA  0.344 nA    0.221 nA  0.107 nA  0.010 nA     0.986 nA  0.88
-tt, 1.8 V, 70 C   1.786 nA    0.722 nA  0.524 nA    0.317 nA  0.214 nA  0.040 nA     2.369 nA  0.75
-ff, 1.98 V, 70 C  13.99 nA    3.50 nA   4.47 nA     3.94 nA   2.03 nA   0.30 nA      18.08 nA  0.77
+tt, 1.8 V, 25 C   0.785 nA    0.191 nA  0.279 nA    0.218 nA  0.094 nA  0.010 nA     0.908 nA  0.86
+tt, 1.8 V, 70 C   1.691 nA    0.722 nA  0.453 nA    0.318 nA  0.190 nA  0.040 nA     2.276 nA  0.74
+ff, 1.98 V, 70 C  13.11 nA    3.50 nA   3.87 nA     3.93 nA   1.77 nA   0.30 nA      17.04 nA  0.77
 ================  ==========  ========  ==========  ========  ========  ===========  ========  =====
 
 The project holds these to 10, 40 and 100 nA. Idle is the same macro awake
@@ -201,17 +204,17 @@ Retention yield
 The yield model (kaoret/model.py) predicts the rail of each code, the sleep
 and idle currents, the retention ratio and the hold SNM from block runs of one
 cell, one bank unit, the off footer and the butterfly against the rail. In the
-CI run of commit 2645a02 the model bench compared it with the array on the
+CI run of commit ba831bd the model bench compared it with the array on the
 extracted column and sleep block, at the code that the model's own trim picks
 at 25 C:
 
 ======  ====  ===========  ===========  ===========  ===========  =======
 Corner  Code  Model rail   Array rail   Model sleep  Array sleep  Error
 ======  ====  ===========  ===========  ===========  ===========  =======
-tt      1     270.6 mV     270.9 mV     16.75 pA     16.83 pA     -0.48%
-ss      0     372.2 mV     372.5 mV     0.883 pA     0.888 pA     -0.52%
+tt      1     270.6 mV     270.8 mV     16.75 pA     16.81 pA     -0.33%
+ss      0     372.2 mV     372.6 mV     0.883 pA     0.889 pA     -0.59%
 ff      1     260.2 mV     259.3 mV     491.1 pA     487.6 pA     +0.71%
-sf      0     307.4 mV     307.4 mV     4.831 pA     4.833 pA     -0.05%
+sf      0     307.4 mV     307.4 mV     4.831 pA     4.835 pA     -0.08%
 fs      0     76.1 mV      67.3 mV      3.628 pA     3.446 pA     +5.30%
 ======  ====  ===========  ===========  ===========  ===========  =======
 
@@ -235,14 +238,14 @@ holds the whole record of that run.
    model (lines, schematic block runs of make sweeps on the working tree
    before commit ba18b56), with the transistor-level figures of the
    retention_current bench (markers, extracted column and sleep block, CI run
-   of commit 2645a02).
+   of commit ba831bd).
 
 .. figure:: plots/hold_butterfly.png
 
    Hold butterfly of the bitcell on a 0.6 V rail at the point of the worst
    hold SNM (sf, 1.62 V, 0 C, mismatch sample 1, 334.6 mV), from the
    sleep_snm bench on the schematic halfcells in the CI run of commit
-   2645a02.
+   ba831bd.
 
 Drawn blocks
 ------------
@@ -278,12 +281,12 @@ Records outside CI
 These runs are kept outside CI, and doc/design_notes.rst gives each one in
 full. `make crossings` runs each block's shortest bench where process, supply,
 temperature and the passives cross (slow and cold, fast and hot at 1.62 V, ss
-devices with low R and C, ff devices with high R and C), and in its run on
-the working tree before commit ba18b56 every figure met its limit, the
-smallest kick margin being 44.6 mV with ss devices and low R and C. `make mismatch` runs
-the hold SNM over 50 fixed-seed samples at ss and fs, 1.62 V, 0 and 70 C, and
-every sample cleared the 80 mV limit by more than 280 mV (worst 369.1 mV at
-fs, 70 C). `make sense-offset` measures the sense amplifier's offset over 50
-samples at every lock corner, 0 and 70 C (worst 24.8 mV, at fs and 0 C), which
-the latch's split at the sense enable must exceed by 50 mV, and `make
-read-margins` reads the far row at every lock corner at 0 and 70 C.
+devices with low R and C, ff devices with high R and C), and in its run on the
+working tree after the CI run of commit ba831bd every figure met its limit,
+the smallest kick margin being 51.8 mV with ss devices and low R and C. `make
+mismatch` runs the hold SNM over 50 fixed-seed samples at ss and fs, 1.62 V, 0
+and 70 C, and every sample cleared the 80 mV limit by more than 280 mV (worst
+369.1 mV at fs, 70 C). `make sense-offset` measures the sense amplifier's
+offset over 50 samples at every lock corner, 0 and 70 C (worst 24.8 mV, at fs
+and 0 C), which the latch's split at the sense enable must exceed by 50 mV,
+and `make read-margins` reads the far row at every lock corner at 0 and 70 C.

@@ -334,7 +334,11 @@ ties each capacitor between two signal nets to VGND at both ends, so each
 net keeps the whole of its wiring, and this view runs as fast as the plain
 cells. It misses the doubled charge of two coupled nets that switch in
 opposite directions. Over the same 100 ns it read 154.6 uA against 159.6 uA
-with the coupling (the controller 42.7 against 46.6 uA).
+with the coupling (the controller 42.7 against 46.6 uA), 3.1% less, on the
+build before the cut. On the build that this note describes, 200 ns of the
+coupled view stopped at 35 ns with a time step too small at a flip-flop's
+node between its stacked reset devices, so no coupled figure exists for it,
+and the supply current carries about 3% of uncertainty from the view.
 
 `signoff sim signoff/kaoret.toml active --corner tt` on the working tree
 gave, on each view and build:
@@ -351,7 +355,10 @@ total       134.88 uA    162.12 uA    146.41 uA
 
 The first column is the CI run of 2645a02 on the kit's plain netlists, the
 second the same build on the extracted kit cells, and the third the build
-that this note describes, with the controller's wire loads. A write costs
+that this note describes, with the controller's wire loads. The CI run of
+ba831bd, with the sense-enable breakpoints of 1.2 to 4.0 ns, read 146.11 uA (the
+columns 55.24, timing 50.37, the controller 32.23 and the decoder
+8.26 uA, a write 4.90 pJ and a read 5.62 pJ). A write costs
 4.90 pJ and a read 5.64 pJ in the third. Per flip-flop the controller drew
 about 1.05 uA for each one that its clock runs every cycle, whatever its
 data, and about 1.1 uA for each data-in register, whose clock runs on
@@ -502,49 +509,44 @@ held by .ic drops out of the current balance, and a 5 ns average read 11%
 high from the integration's noise. The bench refuses a figure unless every
 register, the footer gate, the kick line and every cell hold their intended
 state, the rail lies within 5 mV of its settled value and its charging
-current stays under 1% of the figure. On the working tree with the high
-threshold periphery it gave, in nA with the data-in registers all 0 and all
-1:
+current stays under 1% of the figure. In the CI run of ba831bd it gave, in
+nA with the data-in registers all 0 and all 1:
 
 ===========  ===============  ===============  ===============
 Block        tt, 25 C         tt, 70 C         ff, 70 C
 ===========  ===============  ===============  ===============
-macro        0.830 / 0.865    1.714 / 1.786    13.10 / 13.99
-columns      0.168 / 0.190    0.700 / 0.722    3.18 / 3.50
-controller   0.331 / 0.344    0.476 / 0.524    3.89 / 4.47
-decoder      0.221            0.317            3.94
-timing       0.108 / 0.107    0.214            2.03
+macro        0.749 / 0.785    1.620 / 1.691    12.22 / 13.11
+columns      0.168 / 0.191    0.700 / 0.722    3.18 / 3.50
+controller   0.266 / 0.279    0.405 / 0.453    3.29 / 3.87
+decoder      0.218            0.318            3.93
+timing       0.094            0.190            1.77
 array, vssa  0.0097           0.040            0.298
-idle         0.986            2.369            18.08
+idle         0.908            2.276            17.04
 ===========  ===============  ===============  ===============
 
-The same bench on the tree of 4316e40, before the cut, gave 16.68, 194.7
-and 1808 nA with data 1, 16.0 nA of it in the columns at tt, 25 C, and only
-0.11 nA in the timing block, so the record's 5.27 nA of timing current in
-its window was the kick capacitor's charge. With the periphery on high
-threshold pfets the whole macro asleep is within a tenth of each budget (10,
-40 and 100 nA), and the controller, the decoder and the timing block, which
-sleep does not touch, now carry most of it, so the macro asleep draws 0.75
-to 0.88 of its idle current. A header over the access path would save at
-most the few nA of the decoder, the timing block's access path and the
-sense amplifiers, at the cost of its area, a wake ramp and the clamps and
-isolation cells that findings 38 to 40 of the review call for, so it is not
-built. The sleep-gated device under the tail and the write enables is not
-built either: those paths carry about 1 nA for sixteen columns at ff.
+With the periphery on high-threshold pfets the whole macro asleep is within
+a tenth of each budget (10, 40 and 100 nA), and the controller, the decoder
+and the timing block, which sleep does not touch, carry most of it, so the
+macro asleep draws 0.74 to 0.86 of its idle current. A header over the
+access path would save at most the few nA of the decoder, the timing
+block's access path and the sense amplifiers, at the cost of its area, a
+wake ramp and the clamps and isolation cells that findings 38 to 40 of the
+review call for, so it is not built. The sleep-gated device under the tail
+and the write enables is not built either: those paths carry about 1 nA for
+sixteen columns at ff.
 
-The read-margins and sense-offset records were run before the cut and were
-not run again. The cut leaves the latch, the isolation devices and the
-bitlines as they were, so the offset and the latch split hold, and read
-access at ss, 70 C grew by 0.17 ns, against 4.15 ns of margin to the 6 ns
-limit.
+The sense-offset record was run before the column's high-threshold pfets
+and was not run again. Those pfets leave the latch, the isolation devices
+and the bitlines as they were, so the offset holds. make read-margins was
+run again on this build (Read margins).
 
 wake_settled wakes the macro from the same operating point (data 1) at ss,
 1.62 V, 0 C and ff, 1.98 V, 70 C: the clock restarts, the wake edge, two
 cycles to ready, then a read of a stored word, a write and its read back.
-On the working tree it woke from 372.8 mV at ss (settled 372.5 mV) with no
-bit wrong, and with no bit wrong at ff. sleep_retention now also counts the
-dout bits that change between the sleep request and the first read after
-the wake, for both of its sleeps.
+In the CI run of ba831bd it woke from 372.35 mV at ss (settled 372.60 mV)
+and from 330.09 mV at ff (settled 330.28 mV), with no bit wrong at either.
+sleep_retention also counts the dout bits that change between the sleep
+request and the first read after the wake, for both of its sleeps.
 
 Retention-yield model
 ---------------------
@@ -760,6 +762,16 @@ high-threshold periphery, and took 24.3 minutes of wall time and 139.3 CPU
 minutes.
 The CI run of 2645a02, whose decks differ from it only in macro_sleep's count
 of lost cells, took 23.5 minutes and 134.2 CPU minutes with the same figures.
+
+With every kit cell extracted, the CI run of ba831bd took 33.3 minutes of
+wall time and 188.1 CPU minutes (185.3 user and 2.7 system), over the 30
+minutes and 150 CPU minutes, and signoff/pending lists the miss. Summed
+over each bench's runs from their folders' file times, sleep_retention took
+79.6 minutes against 52.3 in the CI run of 2645a02, active 54.4 against
+38.0 and read_access 11.8 against 8.8. Over the first 100 ns of the active deck the extracted cells
+took as many iterations as the plain ones, so the extra time lies in the
+later cycles, and where it goes was not traced. No run left the sign-off
+for it.
 
 Runs that gate nothing left the sign-off for make targets whose results are
 recorded in Records outside CI: the active run at ff, 1.98 V, 0 C
@@ -1177,6 +1189,13 @@ Sense enable outside its breakpoints
     1.0 to 3.2 ns, and read_access refused its latch split for a time step
     of 118 ps there. The window is now 1.2 to 4.0 ns.
 
+Planted fault out of its context
+    The first CI run of this build ended SIGNOFF FAIL, because the replica
+    detector's planted fault still carried the kill buffer's old line as
+    its context and no longer applied to cells/timing.sp. The patch now
+    carries the inv_2 line, and read_access at ss, 70 C with it applied
+    gives 20 ns of access and 16 bits wrong.
+
 Records outside CI
 ------------------
 
@@ -1276,12 +1295,11 @@ Sleeping macro's current (make sleep-current, records/sleep_current.toml)
 
 Crossings (make crossings, records/crossings.toml)
     Each block's shortest bench was run once at four crossings, with the
-    drawn column and sleep block extracted: slow and cold (ss, 1.62 V, 0 C,
-    high R and C), fast and hot at low supply (ff, 1.62 V, 70 C, low R and
-    C), ss devices with low R and C (1.62 V, 0 C) and ff devices with high R
-    and C (1.98 V, 70 C). This run used the final design (the replica with a
-    wordline's load and the 17 by 24 um kick capacitor) on the working tree
-    before the CI run of this commit. trim ran at each crossing's own
+    drawn column and sleep block and every kit cell extracted: slow and cold
+    (ss, 1.62 V, 0 C, high R and C), fast and hot at low supply (ff, 1.62 V,
+    70 C, low R and C), ss devices with low R and C (1.62 V, 0 C) and ff
+    devices with high R and C (1.98 V, 70 C). The run was made on the
+    working tree after the CI run of ba831bd. trim ran at each crossing's own
     temperature, a stress case against the 25 C window.
 
     ============================  =========  =========  =========  =========
@@ -1291,23 +1309,20 @@ Crossings (make crossings, records/crossings.toml)
     test_buffer, PM (deg)         76.43      72.93      73.36      77.16
     sleep_snm (mV)                457.45     431.48     457.45     570.64
     sleep_block, footer (ohm)     135.49     131.06     135.49     110.22
-    sleep_block, bank ratio       24.01      18.29      24.01      18.31
-    column_read, split (mV)       1639.2     1616.9     1639.2     1982.9
-    startup, settle (us)          0.00306    0.00214    0.00316    0.00154
-    startup, kick margin (mV)     121.7      142.3      44.6       296.1
-    trim, pin (mV) and code       300.9, 2   293.5, 0   300.9, 2   330.9, 0
-    trim, largest step (mV)       51.1       65.0       51.1       71.0
-    wake, settle (ns)             2.987      2.577      2.824      2.159
-    read_access (ns)              1.536      0.834      1.340      0.651
-    read_access, split (mV)       1455.8     1198.9     1242.6     1603.9
+    sleep_block, bank ratio       24.01      18.27      24.01      18.29
+    column_read, split (mV)       1656.0     1640.3     1656.0     2009.9
+    startup, settle (us)          0.00447    0.00302    0.00454    0.00213
+    startup, kick margin (mV)     127.2      147.4      51.8       303.0
+    trim, pin (mV) and code       301.2, 2   293.5, 0   301.2, 2   330.8, 0
+    trim, largest step (mV)       50.7       65.0       50.7       70.9
+    wake, settle (ns)             4.373      3.520      4.184      2.855
+    read_access (ns)              2.155      1.316      2.136      0.946
+    read_access, split (mV)       1510.1     1388.7     1507.9     1556.9
     read_access, bits wrong       0          0          0          0
     ============================  =========  =========  =========  =========
 
-    Every figure met its limit. The earlier run, with the 17 by 17 um kick
-    and the replica without a wordline's load, gave no start-up figure with
-    ss devices and low R and C, where the kick landed 54 mV below the settled
-    rail. The wider kick now lands 44.6 mV above it there, the smallest margin
-    of the four.
+    Every figure met its limit. The smallest kick margin is 51.8 mV, with
+    ss devices and low R and C.
 
 Hold SNM over 50 samples (make mismatch, records/mismatch.toml)
     The sleep_snm bench (schematic halfcells on a 0.6 V rail) over 50

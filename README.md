@@ -36,96 +36,103 @@ array then draws a fraction of its idle leakage.
 
 ## Results
 
-The tables below hold the results of the CI run of commit 2645a02 on
-2026-12-26, and `make datasheet` rewrites them, with doc/electrical_table.rst,
+The tables below hold the results of the CI run of commit ba831bd on
+2026-12-27, and `make datasheet` rewrites them, with doc/electrical_table.rst,
 from a later run. That run was `.ci/run` in a fresh clone placed beside
 ../shared, with an empty HOME, so the lock comparison ran (LOCK PASS). The unit
-tests passed (269), signoff/kaoret.toml ended SIGNOFF PASS with every row met
+tests passed (275), signoff/kaoret.toml ended SIGNOFF PASS with every row met
 at its corners and the three planted faults caught, and signoff/core.toml
-ended SIGNOFF PASS with its three planted faults caught. The run took 23.5
-minutes of wall time and 134.2 CPU minutes on 8 cores, within the 30 minutes
+ended SIGNOFF PASS with its three planted faults caught. The run took 33.3
+minutes of wall time and 188.1 CPU minutes on 8 cores, over the 30 minutes
 and the 150 CPU minutes that a two-core machine needs (Building and
 sign-off). Only SIGNOFF PASS is signed off, and signoff/pending lists what
-that run left open: the missed stretch retention ratio at tt, 70 C and two
-parts of the sleep-current work that are not built.
+that run left open: the missed stretch retention ratio at tt, 70 C, two parts
+of the sleep-current work that are not built, and the CI time.
 
 Where gives the corner of the worst figure, and each row runs at the corners
 that the specification names for it. The read path's printed rows (the far
 wordline's peak, the splits and the lowest bitline) run at ss and 70 C in
 CI, and `make read-margins` prints them at every lock corner at 0 and 70 C
-(doc/design_notes.rst, Read margins, a record run before the periphery's
-high-threshold pfets): the weak column's latch split was at
-least 621.9 mV, against the 74.8 mV that the worst sense offset needs, and
-every far wordline reached its full supply.
+(doc/design_notes.rst, Read margins, a record run on the working tree before
+that CI run): the weak column's latch split was at least 649.3 mV, against
+the 74.8 mV that the worst sense offset needs, and every far wordline
+reached its full supply.
 
 Source says where each figure comes from. Every bench that simulates the array
 or the macro uses the extracted netlists of the drawn column and sleep block,
 with the rest of the macro (decoder, timing with its replica, test buffer,
 test input and the controller as kit cells) simulated from its schematic,
-which is why signoff's status reads "schematic" for them. The model row
-compares the yield model, fitted on schematic block runs, with the array on
-the extracted column and sleep block. The supply current at tt, with each of
-the 16 words written with its own value and then read back (din at 0 during
-reads), is 134.88 uA against 150 uA, split by block into the array's columns
-(54.88 uA), timing with its replica (51.82 uA), the controller (20.13 uA), the
-decoder (8.05 uA), and the sleep block and test path (under 0.02 uA each), and
-a write cost 4.32 pJ and a read 5.39 pJ. The test path's 0.013 uA is the drift
-of the unpowered test buffer's nodes, which the macro benches start at 0 V
-(doc/design_notes.rst, Simulation cost).
+which is why signoff's status reads "schematic" for them. Every kit standard
+cell in those benches is the kit's own cell layout as Magic extracts it, with
+its junctions and its wiring, and each net of the controller carries an
+estimated wire load. The model row compares the yield model, fitted on
+schematic block runs, with the array on the extracted column and sleep
+block. The supply current at tt, with each of the 16 words written with its
+own value and then read back (din at 0 during reads), is 146.11 uA against
+150 uA, split by block into the array's columns (55.24 uA), timing with its
+replica (50.37 uA), the controller (32.23 uA), the decoder (8.26 uA), and the
+sleep block and test path (under 0.02 uA each), and a write cost 4.90 pJ and
+a read 5.62 pJ. The kit cells' capacitance between two signal nets is tied to
+ground at both ends, because with it coupled ngspice did not converge in the
+macro, and over 100 ns where both views ran that view read the supply
+current about 3% below the coupled one (doc/design_notes.rst, Supply current
+by block), so the figure carries about that much uncertainty. The test path's
+0.013 uA is the drift of the unpowered test buffer's nodes, which the macro
+benches start at 0 V (doc/design_notes.rst, Simulation cost).
 
 The whole macro asleep, from its settled operating point with the data-in
 registers all 0 and all 1 (macro_sleep, the same CI run), drew at most
-0.865 nA from vdd at tt, 25 C, 1.786 nA at tt, 70 C and 13.99 nA at ff,
+0.785 nA from vdd at tt, 25 C, 1.691 nA at tt, 70 C and 13.11 nA at ff,
 1.98 V, 70 C, against the project's 10, 40 and 100 nA, beside 0.010, 0.040
 and 0.30 nA in the array's own return (vssa). Its split by block is in
 doc/datasheet.rst, with the same tables and the datasheet's plots.
 
-<!-- generated by scripts/datasheet_table.py from spec/table.md and spec/values.csv of the CI run of commit 2645a02, by make datasheet; do not edit -->
+<!-- generated by scripts/datasheet_table.py from spec/table.md and spec/values.csv of the CI run of commit ba831bd, by make datasheet; do not edit -->
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Bits lost over a checkerboard and its inverse, each written, slept 2 us from the settled virtual ground, woken and read | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column and sleep block, rest schematic |
-| Bits read wrong over 16 alternating writes and reads at 50 MHz | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column and sleep block, rest schematic |
-| Bits read wrong over 16 alternating writes and reads at 50 MHz, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column and sleep block, rest schematic |
-| Array retention current in sleep over idle current with the footer on, at 70 C and both supply ends, after trim at 25 C | at most 0.25 | 0.2155 |  | fs temp=70 vdd=1.98 | 0.02199 | 0.2155 | met on the schematic | extracted column and sleep block, rest schematic |
-| Stretch retention ratio at typical and 70 C | at most 0.1 | 0.1085 |  | tt temp=70 | 0.1085 | 0.1085 | missed on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Bits lost over a checkerboard and its inverse, each written, slept 2 us from the settled virtual ground, woken and read | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
+| Bits read wrong over 16 alternating writes and reads at 50 MHz | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
+| Bits read wrong over 16 alternating writes and reads at 50 MHz, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
+| Array retention current in sleep over idle current with the footer on, at 70 C and both supply ends, after trim at 25 C | at most 0.25 | 0.2155 |  | fs temp=70 vdd=1.98 | 0.02199 | 0.2155 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
+| Stretch retention ratio at typical and 70 C | at most 0.1 | 0.1085 |  | tt temp=70 | 0.1085 | 0.1085 | missed on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
 | Hold SNM of a bitcell at the highest virtual ground of sleep at code 0, every mismatch sample, at 1.62 V, 0 C and 70 C | at least 80 | 334.6 | mV | sf temp=0 vdd=1.62 sample 1 | 334.6 | 457 | met on the schematic | schematic halfcells |
-| Virtual ground read at the test pin after the production trim at 25 C, at both supply ends | at least 250, at most 350 | 273.19 | mV | tt temp=25 vdd=1.62 | 273.19 | 319.82 | met on the schematic | extracted column and sleep block, rest schematic |
-| Virtual ground at the nominal code before trim at 25 C, at both supply ends, reported for its spread, with no limit | no limit | 215.13 | mV | tt temp=25 vdd=1.62 | 215.13 | 400.07 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Virtual ground within 50 mV of ground after the wake clock edge | at most 20 | 3.004 | ns | ss | 3.004 | 3.004 | met on the schematic | extracted column and sleep block, rest schematic |
-| Read access from wordline rise to valid output | at most 6 | 1.849 | ns | ss temp=70 | 1.849 | 1.849 | met on the schematic | extracted column and sleep block, rest schematic |
-| Read access over a fixed-seed mismatch run at 70 C | at most 6 | 1.9145 | ns | ss temp=70 sample 4 | 1.3811 | 1.9145 | met on the schematic | extracted column and sleep block, rest schematic |
-| Read access with the footer against the same column with its footer shorted | at most 10 | 0.332 | % | ss temp=70 | 0.332 | 0.332 | met on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Whole macro's average supply current at 50 MHz, alternating write and read | at most 150 | 134.89 | uA | tt | 134.89 | 134.89 | met on the schematic | extracted column and sleep block, rest schematic |
-| Virtual ground from sleep entry at code 0 to 90% of its settled value, within half an ECG sample period | at most 2000 | 0.0030103 | us | sf | 0.0014905 | 0.0030103 | met on the schematic | extracted column and sleep block, rest schematic |
+| Virtual ground read at the test pin after the production trim at 25 C, run at the part's own supply, at both supply ends | at least 250, at most 350 | 273.15 | mV | tt temp=25 vdd=1.62 | 273.15 | 319.84 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
+| Virtual ground at the nominal code before trim at 25 C, at both supply ends, reported for its spread, with no limit | no limit | 215.12 | mV | tt temp=25 vdd=1.62 | 215.12 | 400.08 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Virtual ground within 50 mV of ground after the wake clock edge | at most 20 | 4.3733 | ns | ss | 4.3733 | 4.3733 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
+| Read access from wordline rise to valid output | at most 6 | 2.0408 | ns | ss temp=70 | 2.0408 | 2.0408 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
+| Read access over a fixed-seed mismatch run at 70 C | at most 6 | 2.1778 | ns | ss temp=70 sample 1 | 1.4917 | 2.1778 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
+| Read access with the footer against the same column with its footer shorted | at most 10 | 0.334 | % | ss temp=70 | 0.334 | 0.334 | met on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Whole macro's average supply current at 50 MHz, alternating write and read | at most 150 | 146.11 | uA | tt | 146.11 | 146.11 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
+| Virtual ground from sleep entry at code 0 to 90% of its settled value, within half an ECG sample period | at most 2000 | 0.0044692 | us | ss | 0.0021466 | 0.0044692 | met on the schematic | extracted column, sleep block and kit cells, rest schematic |
 | Phase margin of the virtual-ground test buffer driving the test pin and the tester's load | at least 60 | 74.072 | deg | ff | 74.072 | 76.426 | met on the schematic | schematic test buffer |
-| Retention current of the yield model against the transistor-level array at the trimmed code | at most 25 | 5.3 | % | fs | 0.05 | 5.3 | met on the schematic | model from schematic blocks, against the extracted array |
+| Retention current of the yield model against the transistor-level array at the trimmed code | at most 25 | 5.3 | % | fs | 0.083 | 5.3 | met on the schematic | model from schematic blocks, against the extracted array |
 | Failed checks of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Router violations of the placed and routed controller | at most 0 | 0 |  | tt | 0 | 0 | met | routed controller |
-| Worst setup slack of the routed controller at 50 MHz, slow and fast corners, 5% derate | at least 0 | 10.976 | ns | tt | 10.976 | 10.976 | met | routed controller |
-| Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 0.1937 | ns | tt | 0.1937 | 0.1937 | met | routed controller |
-| Peak of the far row's wordline in its read | no limit | 1655 | mV | ss temp=70 | 1655 | 1655 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Widest bitline split of a read when the sense enable crosses 0.3 V | no limit | 1181.3 | mV | ss temp=70 | 1181.3 | 1181.3 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Signed split of the weak far cell's latch when the sense enable crosses 0.3 V, positive toward the stored data | no limit | 710.02 | mV | ss temp=70 | 710.02 | 710.02 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Lowest bitline voltage over the two reads of read_access | no limit | 421.82 | mV | ss temp=70 | 421.82 | 421.82 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Array with its sixteen columns, share of the supply current | no limit | 54.883 | uA | tt | 54.883 | 54.883 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Timing with its replica, share of the supply current | no limit | 51.822 | uA | tt | 51.822 | 51.822 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Row decoder, share of the supply current | no limit | 8.0479 | uA | tt | 8.0479 | 8.0479 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Controller, share of the supply current | no limit | 20.129 | uA | tt | 20.129 | 20.129 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Test input and buffer, share of the supply current | no limit | 0.013135 | uA | tt | 0.013135 | 0.013135 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Sleep block, share of the supply current | no limit | -0.0021131 | uA | tt | -0.0021131 | -0.0021131 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Energy of a write cycle from vdd | no limit | 4.3176 | pJ | tt | 4.3176 | 4.3176 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Energy of a read cycle from vdd | no limit | 5.3946 | pJ | tt | 5.3946 | 5.3946 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Slowest cell flip of the 16 writes, from the clock edge | no limit | 1.3936 | ns | tt | 1.0572 | 2.2467 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Whole macro's vdd current asleep in its settled state (operating point, clock stopped, footer off, code 0), the larger of data-in registers all 0 and all 1, typical and 25 C | at most 10 | 0.8652 | nA | tt | 0.8652 | 0.8652 | met on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Whole macro's vdd current asleep in its settled state (operating point, clock stopped, footer off, code 0), the larger of data-in registers all 0 and all 1, typical and 70 C | at most 40 | 1.786 | nA | tt temp=70 | 1.786 | 1.786 | met on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Whole macro's vdd current asleep in its settled state (operating point, clock stopped, footer off, code 0), the larger of data-in registers all 0 and all 1, fast corner | at most 100 | 13.99 | nA | ff | 13.99 | 13.99 | met on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Whole macro's settled vdd current asleep, the larger of data-in registers all 0 and all 1, over its current awake and idle with the clock stopped and the same data, typical and 25 C | no limit | 0.8777 |  | tt | 0.8777 | 0.8777 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Whole macro's settled vdd current asleep, the larger of data-in registers all 0 and all 1, over its current awake and idle with the clock stopped and the same data, typical and 70 C | no limit | 0.7537 |  | tt temp=70 | 0.7537 | 0.7537 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Whole macro's settled vdd current asleep, the larger of data-in registers all 0 and all 1, over its current awake and idle with the clock stopped and the same data, fast corner | no limit | 0.7737 |  | ff | 0.7737 | 0.7737 | measured on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Bits wrong in a read, a write and its read back, the first accesses after ready, woken from the sleeping macro's settled state | at most 0 | 0 | bits | ss | 0 | 0 | met on the schematic (stretch) | extracted column and sleep block, rest schematic |
-| Output bits that change between the sleep request and the first read after the wake, over both sleeps of data_retention | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic (stretch) | extracted column and sleep block, rest schematic |
+| Worst setup slack of the routed controller at 50 MHz, slow and fast corners, 5% derate | at least 0 | 11.059 | ns | tt | 11.059 | 11.059 | met | routed controller |
+| Worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 0.2369 | ns | tt | 0.2369 | 0.2369 | met | routed controller |
+| Peak of the far row's wordline in its read | no limit | 1633.7 | mV | ss temp=70 | 1633.7 | 1633.7 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Widest bitline split of a read when the sense enable crosses 0.3 V | no limit | 1359.8 | mV | ss temp=70 | 1359.8 | 1359.8 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Signed split of the weak far cell's latch when the sense enable crosses 0.3 V, positive toward the stored data | no limit | 749.82 | mV | ss temp=70 | 749.82 | 749.82 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Lowest bitline voltage over the two reads of read_access | no limit | 243.82 | mV | ss temp=70 | 243.82 | 243.82 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Array with its sixteen columns, share of the supply current | no limit | 55.238 | uA | tt | 55.238 | 55.238 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Timing with its replica, share of the supply current | no limit | 50.37 | uA | tt | 50.37 | 50.37 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Row decoder, share of the supply current | no limit | 8.2554 | uA | tt | 8.2554 | 8.2554 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Controller, share of the supply current | no limit | 32.229 | uA | tt | 32.229 | 32.229 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Test input and buffer, share of the supply current | no limit | 0.013212 | uA | tt | 0.013212 | 0.013212 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Sleep block, share of the supply current | no limit | 0.0015142 | uA | tt | 0.0015142 | 0.0015142 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Energy of a write cycle from vdd | no limit | 4.9005 | pJ | tt | 4.9005 | 4.9005 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Energy of a read cycle from vdd | no limit | 5.6192 | pJ | tt | 5.6192 | 5.6192 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Slowest cell flip of the 16 writes, from the clock edge | no limit | 1.936 | ns | tt | 1.4075 | 3.2662 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Whole macro's vdd current asleep in its settled state (operating point, clock stopped, footer off, code 0), the larger of data-in registers all 0 and all 1, typical and 25 C | at most 10 | 0.7851 | nA | tt | 0.7851 | 0.7851 | met on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Whole macro's vdd current asleep in its settled state (operating point, clock stopped, footer off, code 0), the larger of data-in registers all 0 and all 1, typical and 70 C | at most 40 | 1.691 | nA | tt temp=70 | 1.691 | 1.691 | met on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Whole macro's vdd current asleep in its settled state (operating point, clock stopped, footer off, code 0), the larger of data-in registers all 0 and all 1, fast corner | at most 100 | 13.11 | nA | ff | 13.11 | 13.11 | met on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Whole macro's settled vdd current asleep, the larger of data-in registers all 0 and all 1, over its current awake and idle with the clock stopped and the same data, typical and 25 C | no limit | 0.8648 |  | tt | 0.8648 | 0.8648 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Whole macro's settled vdd current asleep, the larger of data-in registers all 0 and all 1, over its current awake and idle with the clock stopped and the same data, typical and 70 C | no limit | 0.743 |  | tt temp=70 | 0.743 | 0.743 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Whole macro's settled vdd current asleep, the larger of data-in registers all 0 and all 1, over its current awake and idle with the clock stopped and the same data, fast corner | no limit | 0.7697 |  | ff | 0.7697 | 0.7697 | measured on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Bits wrong in a read, a write and its read back, the first accesses after ready, woken from the sleeping macro's settled state | at most 0 | 0 | bits | ss | 0 | 0 | met on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
+| Output bits that change between the sleep request and the first read after the wake, over both sleeps of data_retention | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic (stretch) | extracted column, sleep block and kit cells, rest schematic |
 
 The drawn blocks alone (signoff/core.toml, at tt, ss and ff):
 
@@ -270,45 +277,45 @@ The records kept outside CI, and what they found, are in
 doc/design_notes.rst. doc/design_review.rst keeps the review findings and
 what covers each.
 
-The CI run of 2645a02 took 23.5 minutes of wall time and 134.2 CPU minutes
-(132.2 user and 2.0 system, from the script's own `times`), with six
-simulations at a time on 8 cores. signoff's report gives the spec check of
-signoff/kaoret.toml 1337 s of wall time and its planted faults 55 s, and
-signoff/core.toml took under 10 s. Each bench's time in that run, summed over
-its runs from their folders' file times (each run is one ngspice process at a
-time, so its wall time is its CPU time, six runs sharing the machine):
+The CI run of ba831bd took 33.3 minutes of wall time and 188.1 CPU minutes
+(185.3 user and 2.7 system, from the script's own `times`), with six
+simulations at a time on 8 cores, over the 30 minutes and 150 CPU minutes
+that a two-core machine needs, and signoff/pending lists the miss. signoff's
+spec check of signoff/kaoret.toml took 1868 s of wall time and its planted
+faults 96 s, and signoff/core.toml took under 10 s. Each bench's time in that
+run, summed over its runs from their folders' file times (each run is one
+ngspice process at a time, so its wall time is its CPU time, six runs sharing
+the machine):
 
 | Bench | Runs | Minutes | Longest run (s) |
 |---|---|---|---|
-| sleep_retention | 5 | 52.3 | 691 |
-| active | 5 | 38.0 | 469 |
-| read_access | 13 | 8.8 | 59 |
-| trim | 10 | 7.8 | 52 |
-| retention_current | 11 | 6.2 | 36 |
-| macro_sleep | 3 | 5.8 | 130 |
-| startup | 5 | 3.3 | 41 |
-| wake_settled | 2 | 3.3 | 113 |
-| footer_cost | 1 | 1.3 | 77 |
-| model | 5 | 1.3 | 20 |
-| flow | 1 | 1.0 | 62 |
-| sleep_snm | 80 | 0.9 | 1 |
-| wake | 1 | 0.7 | 42 |
+| sleep_retention | 5 | 79.6 | 1023 |
+| active | 5 | 54.4 | 737 |
+| read_access | 13 | 11.8 | 74 |
+| trim | 10 | 9.1 | 64 |
+| retention_current | 11 | 6.8 | 41 |
+| macro_sleep | 3 | 5.6 | 118 |
+| startup | 5 | 4.5 | 56 |
+| wake_settled | 2 | 3.9 | 124 |
+| footer_cost | 1 | 1.7 | 101 |
+| model | 5 | 1.5 | 23 |
+| sleep_snm | 80 | 1.5 | 2 |
+| flow | 1 | 1.2 | 72 |
+| wake | 1 | 0.9 | 53 |
 | test_buffer, logic | 6 | under 0.1 | 0 |
-| planted faults, after the rows | 3 | 0.9 of wall time | |
+| planted faults, after the rows | 3 | 1.6 of wall time | |
 
-The Makefile runs ngspice with its heap on transparent huge pages
-(`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), which cut the CPU time of a
-whole-macro run by about a tenth with the same figures, and the mismatch
+Every kit cell is extracted now, and each whole-macro run takes about half as
+long again as on the kit's plain cells: the CI run of 2645a02, before that
+view, took 23.5 minutes and 134.2 CPU minutes, sleep_retention 52.3 and
+active 38.0 of them. The Makefile runs ngspice with its heap on transparent
+huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), which cut the CPU time
+of a whole-macro run by about a tenth with the same figures, and the mismatch
 samples of read_access time the read without the latch split, which the
-nominal run still prints. The CI run of 8759e74, whose decks differ only in
-macro_sleep's count of lost cells, took 24.3 minutes and 139.3 CPU minutes
-with the same figures. The CI run of 4316e40, with both changes and before
-the sleep-current benches, took 22.3 minutes and 124.5 CPU minutes;
-the CI run of 137cb6d, before them, 31.5 minutes and 178.7 CPU minutes. The
-time of a run moves by up to 15% with the load on the machine, and the two
-whole-macro transients, active and sleep_retention, still take about two
-thirds of it, at about 5 CPU seconds a write and 10 a read
-(doc/design_notes.rst, Simulation cost).
+nominal run still prints. The time of a run moves by up to 15% with the load
+on the machine, and the two whole-macro transients, active and
+sleep_retention, take about seventy percent of it (doc/design_notes.rst,
+Simulation cost).
 
 ## Files
 
